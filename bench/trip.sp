@@ -1,0 +1,39 @@
+sabcap trip: comparator trip points against the dc mean of n2
+.param cx=2p
+.include circuit/core.spice
+
+vdd vdd 0 {vdd}
+
+* whole circuit as in sabcap, with an offset source at the comparator input
+xbias pbias vdd 0 bias
+xbank pbias ta_a tb_a ta_b tb_b ta_d tb_d t_lim t_fol t_fcmp t_cmp ref vdd mirror_bank
+xcore sensor n2 ref ref_lim ta_a tb_a ta_b tb_b ta_d tb_d t_lim t_fol vdd 0 core
+xrref ref 0 0 rppd w=1u l=67u b=19
+xcref ref 0 cap_cmim w=80u l=80u
+rx sensor sensor_cap 500
+cx sensor_cap 0 {cx}
+
+xfcmp n2 cref t_fcmp vdd 0 follower
+vshift inp n2 dc 0
+xcmp inp cref out t_cmp vdd 0 comparator
+xload out_buf out vdd 0 sg13g2_buf_1
+
+.option reltol=1e-5
+
+.control
+* the gate input draws no current, so the shift moves no other node
+dc vshift -40m 40m 0.05m
+meas dc trip_up when v(out)=0.6 rise=1
+dc vshift 40m -40m -0.05m
+meas dc trip_down when v(out)=0.6 fall=1
+let up_mv = 1000*dc1.trip_up
+let down_mv = 1000*dc2.trip_down
+let distance = abs(up_mv)
+if abs(down_mv) > distance
+  let distance = abs(down_mv)
+end
+let width = up_mv - down_mv
+echo "trip_distance_mv = $&distance"
+echo "hysteresis_mv = $&width"
+.endc
+.end

@@ -1,0 +1,58 @@
+.subckt bias pbias vdd vss
+
+* beta multiplier core, k = 8, units in a 3 by 3 common centroid with xp1 at the centre
+xp1 gp gp vdd vdd sg13_lv_pmos w=40u l=4u ng=8 ; weak inversion at 1 uA, 160 um2 for 0.17 mV of dvt
+xp2a gn gp sp2 sp2 sg13_lv_pmos w=40u l=4u ng=8
+xp2b gn gp sp2 sp2 sg13_lv_pmos w=40u l=4u ng=8
+xp2c gn gp sp2 sp2 sg13_lv_pmos w=40u l=4u ng=8
+xp2d gn gp sp2 sp2 sg13_lv_pmos w=40u l=4u ng=8
+xp2e gn gp sp2 sp2 sg13_lv_pmos w=40u l=4u ng=8
+xp2f gn gp sp2 sp2 sg13_lv_pmos w=40u l=4u ng=8
+xp2g gn gp sp2 sp2 sg13_lv_pmos w=40u l=4u ng=8
+xp2h gn gp sp2 sp2 sg13_lv_pmos w=40u l=4u ng=8
+xrb vdd sp2 vss rppd w=1u l=303u b=0 ; n ut ln 8 over 1 uA
+
+* nmos mirror, degenerated so that its error is a resistor ratio
+xn1 gp gn sn1 vss sg13_lv_nmos w=4u l=16u ng=1 ; moderate inversion at 1 uA, 64 um2
+xn2 gn gn sn2 vss sg13_lv_nmos w=4u l=16u ng=1
+xr1 sn1 vss vss rppd w=1u l=577u b=0 ; 0.15 v of degeneration
+xr2 sn2 vss vss rppd w=1u l=577u b=0
+
+* twice iref into eight bank units; their gate is pbias
+* the doubled current halves the time that pbias takes to slew down after power-up
+xn3a pbias gn sn3a vss sg13_lv_nmos w=4u l=16u ng=1
+xn3b pbias gn sn3b vss sg13_lv_nmos w=4u l=16u ng=1
+xr3a sn3a vss vss rppd w=1u l=577u b=0
+xr3b sn3b vss vss rppd w=1u l=577u b=0
+xd1 pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
+xd2 pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
+xd3 pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
+xd4 pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
+xd5 pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
+xd6 pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
+xd7 pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
+xd8 pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
+
+* start-up
+* xs1 pulls gp low while the core mirror xs2 sinks less than the pull-up current,
+* so it trips near a tenth of iref; once the core runs, sense sits near vss and xs1 is off
+xs1 gp sense vss vss sg13_lv_nmos w=0.5u l=5u ng=1 ; long to keep its leakage into gp small when hot
+xs2 sense gn vss vss sg13_lv_nmos w=8u l=16u ng=1 ; twice xn2, so the trip is half the pull-up current
+xs3 sense vss su1 vdd sg13_lv_pmos w=0.5u l=40u ng=1 ; 0.2 uA pull-up at typ
+xs4 su1 vss vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1
+
+* n-well of the k = 8 devices, about 2800 um2 and 400 um of edge at 0.07 fF/um2 and 0.45 fF/um
+cnw_sp2 sp2 vss 380f
+
+* estimated wire loads
+cw_gp gp vss 10f
+cw_gn gn vss 10f
+cw_sp2 sp2 vss 5f
+cw_sn1 sn1 vss 5f
+cw_sn2 sn2 vss 5f
+cw_sn3a sn3a vss 5f
+cw_sn3b sn3b vss 5f
+cw_sense sense vss 2f
+cw_su1 su1 vss 2f
+
+.ends bias

@@ -1,0 +1,29 @@
+.subckt core sensor n2 ref ref_lim ta_a tb_a ta_b tb_b ta_d tb_d t_lim t_fol vdd vss
+
+* integrators
+xint_b ref sensor n2 ta_b tb_b vdd vss ota_degen
+xint_a n2 ref sensor ta_a tb_a vdd vss ota_degen
+
+* damping, unity feedback on the sensor node
+xdamp ref sensor sensor ta_d tb_d vdd vss ota_degen
+
+* limiter, referred to the slow mean of the sensor node
+xlim sensor ref_lim sensor t_lim vdd vss ota_limiter
+xfol sensor ref_lim t_fol vdd vss follower
+
+xc2 n2 vss cap_cmim w=41u l=41u ; 2.5 pf, node 1 carries 0.7 pf of its own besides the sensor
+
+* estimated wire loads
+cw_sensor sensor vss 15f
+cw_n2 n2 vss 10f
+cw_ref_lim ref_lim vss 5f
+cw_ta_a ta_a vss 5f
+cw_tb_a tb_a vss 5f
+cw_ta_b ta_b vss 5f
+cw_tb_b tb_b vss 5f
+cw_ta_d ta_d vss 5f
+cw_tb_d tb_d vss 5f
+cw_t_lim t_lim vss 5f
+cw_t_fol t_fol vss 5f
+
+.ends core

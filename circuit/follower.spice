@@ -1,0 +1,43 @@
+* follower
+.subckt follower inp out tail vdd vss
+
+* input pair in a shared n-well tied to tail
+xm1 da inp tail tail sg13_lv_pmos w=20u l=4u ng=4 ; gm/id 28 at 0.125 uA, 0.25 mV sigma
+xm2 db out tail tail sg13_lv_pmos w=20u l=4u ng=4
+
+* 4:1 nmos mirrors, self-cascoded
+* the upper device holds the long device's drain near 0.1 V in every branch, because the pd
+* branch sits 0.4 V above da and a plain mirror gave 2.7 mV of systematic offset
+xm3a da da sa vss sg13_lv_nmos w=48u l=4u ng=8 ; upper, 60x the lower w/l
+xm3b sa da vss vss sg13_lv_nmos w=6u l=30u ng=4 ; long so mirror dvt counts less at the input
+xm4a out da s4 vss sg13_lv_nmos w=12u l=4u ng=2
+xm4b s4 da vss vss sg13_lv_nmos w=1.5u l=30u ; quarter of da, sets gm/4
+xm5a db db sb vss sg13_lv_nmos w=48u l=4u ng=8
+xm5b sb db vss vss sg13_lv_nmos w=6u l=30u ng=4
+xm6a pd db s6 vss sg13_lv_nmos w=12u l=4u ng=2
+xm6b s6 db vss vss sg13_lv_nmos w=1.5u l=30u
+
+* pmos mirror to the output, self-cascoded
+xm7a pd pd s7 vdd sg13_lv_pmos w=8u l=4u ng=2
+xm7b s7 pd vdd vdd sg13_lv_pmos w=1u l=30u ; 31 nA, 0.4 mV pair sigma
+xm8a out pd s8 vdd sg13_lv_pmos w=8u l=4u ng=2
+xm8b s8 pd vdd vdd sg13_lv_pmos w=1u l=30u
+
+* load, 11.5 pf at typ and 10.4 pf at bcs
+xc1 out vss cap_cmim w=62u l=62u
+xc2 out vss cap_cmim w=62u l=62u
+
+* estimated wire loads
+cw_da da vss 5f
+cw_db db vss 5f
+cw_pd pd vss 2f
+cw_sa sa vss 2f
+cw_sb sb vss 2f
+cw_s4 s4 vss 2f
+cw_s6 s6 vss 2f
+cw_s7 s7 vss 2f
+cw_s8 s8 vss 2f
+* pair well about 30 um by 12 um: 0.1 ff/um2 over 360 um2 plus 0.5 ff/um over 84 um
+cnw_tail tail vss 78f
+
+.ends follower

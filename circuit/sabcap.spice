@@ -1,0 +1,34 @@
+.subckt sabcap sensor out vdd vss
+
+* bias and currents
+xbias pbias vdd vss bias
+xbank pbias ta_a tb_a ta_b tb_b ta_d tb_d t_lim t_fol t_fcmp t_cmp ref vdd mirror_bank
+
+* oscillator
+xcore sensor n2 ref ref_lim ta_a tb_a ta_b tb_b ta_d tb_d t_lim t_fol vdd vss core
+
+* squarer, referred to the slow mean of n2
+xfcmp n2 cref t_fcmp vdd vss follower
+xcmp n2 cref out t_cmp vdd vss comparator
+
+* ref: four units into rppd, so it is ptat times a resistor ratio
+xrref ref vss vss rppd w=1u l=67u b=19 ; 350 kohm, 0.35 v at 1 ua and 27 c
+xcref ref vss cap_cmim w=80u l=80u ; 10 pf, pole near 45 khz, holds ref still at f0
+
+* estimated wire loads
+cw_ref ref vss 20f
+cw_cref cref vss 5f
+cw_out out vss 5f
+cw_pbias pbias vss 10f
+cw_ta_a ta_a vss 10f
+cw_tb_a tb_a vss 10f
+cw_ta_b ta_b vss 10f
+cw_tb_b tb_b vss 10f
+cw_ta_d ta_d vss 10f
+cw_tb_d tb_d vss 10f
+cw_t_lim t_lim vss 10f
+cw_t_fol t_fol vss 10f
+cw_t_fcmp t_fcmp vss 10f
+cw_t_cmp t_cmp vss 10f
+
+.ends sabcap

@@ -1,0 +1,144 @@
+import numpy as np
+import pytest
+
+from measure.chain import count_error
+from measure.vcd import counter_results, read_vcd
+from measure.waveform import (WaveformError, amplitude_pp, frequency, read_wrdata,
+                              rising_crossings, startup_cycles, thd_percent, window_mean)
+
+CASES = "tests/cases"
+F0 = 500e3
+
+
+def sine(amplitude=0.05, harmonics=None, periods=60, points=200, offset=0.35):
+    time = np.arange(periods * points) / (points * F0)
+    value = offset + amplitude * np.sin(2 * np.pi * F0 * time)
+    for order, share in (harmonics or {}).items():
+        value += share * amplitude * np.sin(2 * np.pi * order * F0 * time)
+    return time, value
+
+
+def write_wrdata(path, time, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_frequency_and_swing_of_a_known_sine():
+    time, value = sine(amplitude=0.05)
+    assert frequency(time, value) == pytest.approx(F0, rel=1e-4)
+    assert amplitude_pp(time, value) == pytest.approx(0.1, rel=2e-3)
+
+
+def test_thd_counts_harmonics_two_to_ten_only():
+    time, value = sine(harmonics={3: 0.02})
+    assert thd_percent(time, value) == pytest.approx(2.0, rel=1e-3)
+    time, value = sine(harmonics={2: 0.03, 10: 0.04})
+    assert thd_percent(time, value) == pytest.approx(5.0, rel=1e-3)
+    time, value = sine(harmonics={11: 0.05})
+    assert thd_percent(time, value) < 0.01
+
+
+def test_rising_crossings_take_the_rising_edge():
+    time = np.linspace(0, 1, 11)
+    value = np.array([0, 1, 2, 3, 2, 1, 0, 1, 2, 3, 2], dtype=float)
+    assert rising_crossings(time, value, 1.5) == pytest.approx([0.15, 0.75])
+
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0, 10e-6, 101)
+    assert window_mean(time, 2 * time, 2e-6, 6e-6) == pytest.approx(8e-6)
+
+
+def test_startup_cycles_of_a_growing_sine():
+    points = 200
+    time = np.arange(300 * points) / (points * F0)
+    cycles = time * F0
+    envelope = np.minimum(1.0, 0.01 * np.exp(cycles / 10))
+    value = 0.35 + 0.05 * envelope * np.sin(2 * np.pi * cycles)
+    # 90% of the final swing is reached at 10 ln(90) = 45.0 cycles,
+    # and the figure takes the end of that cycle
+    assert startup_cycles(time, value) == pytest.approx(46.0, abs=1.0)
+
+
+def test_wrdata_round_trip(tmp_path):
+    time, value = sine()
+    path = tmp_path / "wave.txt"
+    write_wrdata(path, time, value, 2 * value)
+    read_time, (first, second) = read_wrdata(path, 2)
+    assert read_time == pytest.approx(time)
+    assert second == pytest.approx(2 * first)
+
+
+def test_missing_and_garbled_waveforms_fail(tmp_path):
+    with pytest.raises(WaveformError):
+        read_wrdata(tmp_path / "absent.txt", 1)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 0.1\n1e-9 nan\n2e-9 0.2\n")
+    with pytest.raises(WaveformError):
+        read_wrdata(garbled, 1)
+    garbled.write_text("0 0.1\nthis is not a number\n")
+    with pytest.raises(WaveformError):
+        read_wrdata(garbled, 1)
+    short = tmp_path / "short.txt"
+    time, value = sine()
+    write_wrdata(short, time, value)
+    with pytest.raises(WaveformError):
+        read_wrdata(short, 2)
+
+
+def test_a_flat_waveform_has_no_frequency():
+    time = np.linspace(0, 100e-6, 1000)
+    with pytest.raises(WaveformError):
+        frequency(time, np.full_like(time, 0.35))
+
+
+def test_counter_results_from_a_known_vcd():
+    results = counter_results(read_vcd(f"{CASES}/counter_two_results.vcd"), width=1)
+    assert results == [(pytest.approx(1e-6), 0, 0), (pytest.approx(2e-6), 1, 0)]
+
+
+def test_counter_reads_the_high_bits(tmp_path):
+    changes = read_vcd(f"{CASES}/counter_two_results.vcd")
+    for bit in range(21):
+        changes.setdefault(f"c{bit}", [(0.0, 0)])
+    results = counter_results(changes)
+    assert [count for _, count, _ in results] == [256 + 2, 256 + 1]
+
+
+def test_garbled_or_missing_vcd_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        read_vcd(tmp_path / "absent.vcd")
+    text = open(f"{CASES}/counter_two_results.vcd").read()
+    garbled = tmp_path / "garbled.vcd"
+    garbled.write_text(text.replace("1%", "q%"))
+    with pytest.raises(WaveformError):
+        read_vcd(garbled)
+    garbled.write_text(text.replace("$timescale 1 ps $end", ""))
+    with pytest.raises(WaveformError):
+        read_vcd(garbled)
+
+
+def test_an_unknown_count_bit_fails(tmp_path):
+    text = open(f"{CASES}/counter_two_results.vcd").read()
+    unknown = tmp_path / "unknown.vcd"
+    unknown.write_text(text.replace("1%", "x%"))
+    with pytest.raises(WaveformError):
+        counter_results(read_vcd(unknown), width=9)
+
+
+def test_count_error_takes_the_worst_in_either_order():
+    period = 2e-6  # 8 periods are 256 counts at 16 MHz
+    low_first = [(1e-3, 254, 0), (2e-3, 257, 0)]
+    assert count_error(low_first, period, 0) == pytest.approx(2.0)
+    assert count_error(low_first[::-1], period, 0) == pytest.approx(2.0)
+    assert count_error([(1e-3, 255, 0), (2e-3, 258, 0)], period, 0) == pytest.approx(2.0)
+    assert count_error([(1e-3, 258, 0), (2e-3, 255, 0)], period, 0) == pytest.approx(2.0)
+
+
+def test_count_error_needs_a_steady_result():
+    with pytest.raises(WaveformError):
+        count_error([(1e-6, 256, 0)], 2e-6, since=1e-3)
+    with pytest.raises(WaveformError):
+        count_error([(2e-3, 256, 1)], 2e-6, since=1e-3)
