@@ -24,7 +24,7 @@ lint:
 	verilator --lint-only -Wall $(RTL)
 
 bank:
-	$(PYTHON) scripts/gen_mirror_bank.py > circuit/mirror_bank.spice
+	$(PYTHON) scripts/gen_mirror_bank.py
 
 test:
 	$(PYTHON) -m pytest -q tests

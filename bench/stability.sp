@@ -36,6 +36,16 @@ cgate_cref cref 0 30f
 xtail_cmp t_cmp t_cmp 0 0 sg13_lv_nmos w=1u l=2u
 
 .control
+* the latches and slow followers can leave ngspice on its transient fallback, so the
+* figures are printed only where the followers sit on their inputs at the operating point
+op
+let ref_lim_error = abs(v(ref_lim) - v(sensor))
+let cref_error = abs(v(cref) - v(n2))
+if ref_lim_error > 5e-3 | cref_error > 5e-3
+  echo "stability: operating point not settled, no figures"
+  quit 1
+end
+
 * damping loop by double injection: voltage first, then current
 alter vinject ac = 1
 ac dec 50 100 1g

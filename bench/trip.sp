@@ -26,6 +26,14 @@ dc vshift -40m 40m 0.05m
 meas dc trip_up when v(out)=0.6 rise=1
 dc vshift 40m -40m -0.05m
 meas dc trip_down when v(out)=0.6 fall=1
+* a sweep that started from a false operating point leaves a follower off its input
+let cref_error_up = vecmax(abs(dc1.v(cref) - dc1.v(n2)))
+let cref_error_down = vecmax(abs(dc2.v(cref) - dc2.v(n2)))
+let ref_lim_error = vecmax(abs(dc1.v(ref_lim) - dc1.v(sensor)))
+if cref_error_up > 5e-3 | cref_error_down > 5e-3 | ref_lim_error > 5e-3
+  echo "trip: a follower is off its input at the operating point, no figures"
+  quit 1
+end
 let up_mv = 1000*dc1.trip_up
 let down_mv = 1000*dc2.trip_down
 let distance = abs(up_mv)

@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 from .vcd import counter_results, read_vcd
-from .waveform import (WaveformError, amplitude_pp, frequency, read_wrdata, startup_cycles,
-                       steady_cycles, thd_percent, window_mean)
+from .waveform import (WaveformError, amplitude_pp, cycle_swings, frequency, read_wrdata,
+                       startup_cycles, steady_cycles, thd_percent, window_mean)
 
 CLOCK_HZ = 16e6
 LOG2_PERIODS = 3
@@ -22,30 +22,57 @@ def count_error(results, period, since):
     return max(abs(count - expected) for count in steady)
 
 
+def settled(time, value, periods=STEADY_PERIODS, tolerance=0.02):
+    """True when the swing of the last half of the window matches the first half."""
+    edges, _ = steady_cycles(time, value, periods)
+    swings = cycle_swings(time, value, edges)
+    half = periods // 2
+    early, late = swings[:half].mean(), swings[half:].mean()
+    return abs(late - early) <= tolerance * late
+
+
 def figures(folder):
+    """Figures that the run allows, and the reason for each one it does not."""
     time, (sensor, n2, out, supply) = read_wrdata(folder / "chain_analog.txt", 4)
-    edges, _ = steady_cycles(time, sensor, STEADY_PERIODS)
     results = counter_results(read_vcd(folder / "chain_counter.vcd"))
-    period = 1.0 / frequency(time, sensor, STEADY_PERIODS)
-    return {
-        "startup_cycles": startup_cycles(time, sensor, STEADY_PERIODS),
-        "amplitude_mvpp": 1e3 * amplitude_pp(time, sensor, STEADY_PERIODS),
-        "thd_pct": thd_percent(time, sensor, STEADY_PERIODS),
-        "frequency_khz": 1e-3 / period,
-        "idd_ua": 1e6 * abs(window_mean(time, supply, edges[0], edges[-1])),
-        "count_error_lsb": count_error(results, period, edges[0]),
+    names = ["startup_cycles", "amplitude_mvpp", "thd_pct", "frequency_khz", "idd_ua",
+             "count_error_lsb"]
+    try:
+        if not settled(time, sensor):
+            raise WaveformError("the sensor-node swing is still changing at the end of the run")
+        edges, _ = steady_cycles(time, sensor, STEADY_PERIODS)
+        period = 1.0 / frequency(time, sensor, STEADY_PERIODS)
+    except WaveformError as error:
+        return {}, {name: str(error) for name in names}
+
+    values, missing = {}, {}
+    measures = {
+        "startup_cycles": lambda: startup_cycles(time, sensor, STEADY_PERIODS),
+        "amplitude_mvpp": lambda: 1e3 * amplitude_pp(time, sensor, STEADY_PERIODS),
+        "thd_pct": lambda: thd_percent(time, sensor, STEADY_PERIODS),
+        "frequency_khz": lambda: 1e-3 / period,
+        "idd_ua": lambda: 1e6 * abs(window_mean(time, supply, edges[0], edges[-1])),
+        "count_error_lsb": lambda: count_error(results, period, edges[0]),
     }
+    for name in names:
+        try:
+            values[name] = measures[name]()
+        except WaveformError as error:
+            missing[name] = str(error)
+    return values, missing
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        values = figures(folder)
+        values, missing = figures(folder)
     except WaveformError as error:
         print(f"chain: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    for name, reason in missing.items():
+        print(f"chain: no {name}: {reason}", file=sys.stderr)
     return 0
 
 

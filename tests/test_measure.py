@@ -142,3 +142,11 @@ def test_count_error_needs_a_steady_result():
         count_error([(1e-6, 256, 0)], 2e-6, since=1e-3)
     with pytest.raises(WaveformError):
         count_error([(2e-3, 256, 1)], 2e-6, since=1e-3)
+
+
+def test_settled_tells_a_growing_swing_from_a_steady_one():
+    from measure.chain import settled
+    time, value = sine()
+    assert settled(time, value)
+    growing = 0.35 + (value - 0.35) * np.exp(time / 200e-6)
+    assert not settled(time, growing)

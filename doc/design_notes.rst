@@ -1,0 +1,64 @@
+Design notes
+============
+
+Each entry is a failure met while designing the first cut, with its cause and the fix that went into the circuit. Figures come from ``signoff sim`` runs of the named bench at the named corner on the schematic.
+
+Oscillator core
+---------------
+
+Low NMOS output resistance
+   The sg13_lv_nmos gives only about 1 Mohm of output resistance at 2 uA, even at L = 8 um, so a plain degenerated NMOS sink left ota_degen near 2.5 Mohm. A cascode does not fit under an output near 0.28 V at slow_cold. The NMOS loads and mirrors are self-cascoded (1u/0.5u under 12u/0.4u), which gives 9 Mohm at the output. That is still short of the 14 Mohm budget, and the cost in dynamic e is open.
+
+Mirror lag
+   The first self-cascoded mirrors had a large gate area and lagged 27 mrad at f0. Small gates bring the lag to 12 to 18 mrad, and a 4 um by 4 um cap_cmim across Rs cancels it together with the n-well, rppd and tail capacitances. The phase bench prints 0.75 mrad for int_a and 0.07 mrad for int_b at typ. The cancellation rests on the bank's tail capacitance, so the extracted layout must be checked against it.
+
+Pair too far into weak inversion for gm0 Rs
+   A 24u/0.13u pair reached gm0 Rs of about 6. A 48u/0.25u pair gives about 9.
+
+e too high
+   With the limiter's 0.75 uA tail the limiter gm was 10.9 uS, so e was 12% at typ and 10 to 11% at the slow corners. Rs was lowered to 640 um of rppd (165 kohm), which sets Rs/Rb = 640/262 and e near 7.5% at the slow corners.
+
+f0 low
+   The sensor node carries about 0.7 pF of its own besides Cx, so f0 was 466 kHz with C2 at 3 pF. C2 is 2.5 pF (41 um by 41 um).
+
+Bias and mirror bank
+--------------------
+
+Slow pbias
+   With 2u/12u bank units and four diode units carrying Iref, about 15 pF of gate capacitance on pbias slewed 0.4 V at 1 uA, so the bank settled in 9.6 us at slow_hot. Smaller units (1.5u/8u) and eight diode units carrying twice Iref bring it to 6.0 us.
+
+Start-up leakage
+   A 1u/1u start-up pull-down leaked 14 nA into gp at fast_hot (1.4% of Iref). At 0.5u/5u it leaks 2.9 nA.
+
+Core units in moderate inversion
+   At L = 2 um the beta-multiplier units were in moderate inversion and the drop on Rb was 71.5 mV instead of n UT ln 8. At L = 4 um it is 76.4 mV.
+
+Start-up fault not caught
+   A first planted slip (the start-up sense device's gate moved to gp) passed at typ, because the supply ramp alone starts the core. The planted fault now moves the start-up device's drain to gn, which leaves the core at zero current.
+
+Follower and comparator
+-----------------------
+
+Follower offset
+   The 4:1 output mirror feeding the PMOS mirror sat 0.4 to 0.5 V above its diode with a low output resistance, which gave 2.7 mV of systematic offset. Self-cascodes whose upper device is 60 times the lower device's W/L keep the long device saturated, and the offset is 0.15 mV.
+
+Hysteresis collapse
+   With a cross-pair ratio of 1.08 the hysteresis was 1.45 mV at typ and 0.15 mV at fast_hot, because drain-induced barrier lowering in the cross pair cancels most of a small ratio. Longer loads and a ratio of 1.16 give 5.45 mV at typ. The ratio is set by simulation, not by the weak-inversion formula. fast_hot still has only 2.95 mV.
+
+Comparator delay
+   Long loads (L = 10 um) and a large pair put too much capacitance on the x nodes, so the delay was near 560 ns. A 16u/1u pair and 1.5u/3.75u loads bring it to about 320 ns at 25 mVpp, equal on both edges within 6 ns.
+
+Comparator kickback held the oscillation at 7 mVpp
+   In the first whole-circuit chain run at typ the sensor node settled at 6.6 mVpp with 3 pF and 8.4 mVpp with 2 pF, while the core alone reached 57 mVpp. Moving the comparator's input off n2 restored 57.5 mVpp. The regenerating x nodes reached the input gates through the pair's gate-drain capacitance, and near the trip point that current took energy out of n2. PMOS cascodes with their gates on vss now sit between the pair and the x nodes, and the chain gives 57.5 mVpp at typ with 3 pF.
+
+Start-up after the supply-ramp kick
+   The displacement from the 10 us supply ramp decays before the oscillation can grow, because e is negative while the ref_lim follower slews to the sensor node's level (its output current is 62 nA into 11.5 pF, so it takes 90 to 100 us). The swing then grows again from the simulator's residue, not from the kick. With a 500 us chain the slow corners had not settled at 3 and 4 pF. The chain now runs 800 us, and the sign-off run of 2026-12-23 gave a worst start-up of 256 cycles at slow_cold with 3 pF against the 300-cycle limit. This is not fixed. A follower that slews faster at start-up, or a kick that survives the settling, is needed before the margin can be trusted.
+
+Benches
+-------
+
+Stability operating point
+   With the comparator in the stability bench the operating point did not converge (gmin and source stepping failed) whenever both comparator inputs sat at the same level, and the transient fallback left the followers unsettled, which gave meaningless margins. The bench now loads n2 and cref with the comparator's input gate capacitance and sinks its tail current in a diode. This converges at typ. At slow_cold, slow_hot and fast_hot the operating point still lands with ref_lim and cref 0.08 to 0.2 V below their inputs, although the chain transients show both followers on their inputs at every corner and the follower alone tracks from 0.1 to 0.5 V at slow_cold. The stability and trip benches now check that both followers sit within 5 mV of their inputs and print no figure otherwise, so the stability rows stay open at those corners.
+
+Phase wrap
+   The damping loop's margin was printed as 451 degrees because the unwrapped phase had gained a turn. The margin now uses the wrapped phase.
