@@ -29,12 +29,12 @@ First review
      - Large integrator mirrors put a 2 to 5 MHz pole in each integrator, 0.05 to 0.3 rad of lag at f0 against 5 mrad allowed.
      - serious
      - Small integrator mirrors with rppd degeneration, pole above 30 MHz, and the net phase of each integrator budgeted at 5 mrad.
-     - project rows integrator_a_phase and integrator_b_phase (bench phase, every corner)
+     - project rows integrator_a_phase and integrator_b_phase (bench phase, every corner), met on the schematic at 2.4 mrad or less
    * - R4
      - The comparator threshold sat three OTA offsets away from n2's mean, so 2.7 to 21% of parts at 2 pF would never toggle.
      - serious
      - The comparator's reference cref is the slow mean of n2 through its own follower.
-     - project row comparator_trip (bench trip, 64 samples at slow_cold)
+     - project row comparator_trip (bench trip, 64 samples at slow_cold); pending while 22 samples start from a false operating point
    * - R5
      - A shared high-impedance ref carried a fraction of the sensor signal into the limiter, taking 1.2 to 2.4 points of dynamic e.
      - serious
