@@ -104,7 +104,7 @@ Second review
      - Fix
      - Covered by
    * - S1
-     - The DC e row passes mismatch samples whose dynamic e at slow_cold with 4 pF is near 2%, which swing about 26 mVpp or never start, because the chain has no mismatch samples.
+     - The DC e row passes mismatch samples whose dynamic e at slow_cold with 4 pF is near 2%, which swing about 26 mVpp or never start, because the chain has no mismatch samples. The case holds for the first cut: the nominal chain at slow_cold with 4 pF swings 33.0 mVpp in the sign-off run of 2026-12-23, and 4 n UT sqrt(e) with n of 1.3 then puts its dynamic e near 2.5%, against a mean DC e of 6.4% over the 64 slow_cold samples.
      - serious
      - A row of the project's own for the dynamic e of the small-signal loop at 4 pF with Rx, 64 samples at slow_cold, at least 3.5%.
      - dynamic_epsilon (pending)
