@@ -36,8 +36,8 @@ cgate_cref cref 0 30f
 xtail_cmp t_cmp t_cmp 0 0 sg13_lv_nmos w=1u l=2u
 
 .control
-* the latches and slow followers can leave ngspice on its transient fallback, so the
-* figures are printed only where the followers sit on their inputs at the operating point
+* away from typ the operating point can land with a follower well off its input, which no
+* transient shows, so figures are printed only where both followers sit on their inputs
 op
 let ref_lim_error = abs(v(ref_lim) - v(sensor))
 let cref_error = abs(v(cref) - v(n2))

@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 from .vcd import counter_results, read_vcd
-from .waveform import (WaveformError, amplitude_pp, cycle_swings, frequency, read_wrdata,
-                       startup_cycles, steady_cycles, thd_percent, window_mean)
+from .waveform import (WaveformError, amplitude_pp, cycle_swings, read_wrdata, startup_cycles,
+                       steady_cycles, thd_percent, window_mean)
 
 CLOCK_HZ = 16e6
 LOG2_PERIODS = 3
@@ -33,7 +33,7 @@ def settled(time, value, periods=STEADY_PERIODS, tolerance=0.02):
 
 def figures(folder):
     """Figures that the run allows, and the reason for each one it does not."""
-    time, (sensor, n2, out, supply) = read_wrdata(folder / "chain_analog.txt", 4)
+    time, (sensor, _, _, supply) = read_wrdata(folder / "chain_analog.txt", 4)
     results = counter_results(read_vcd(folder / "chain_counter.vcd"))
     names = ["startup_cycles", "amplitude_mvpp", "thd_pct", "frequency_khz", "idd_ua",
              "count_error_lsb"]
@@ -41,7 +41,7 @@ def figures(folder):
         if not settled(time, sensor):
             raise WaveformError("the sensor-node swing is still changing at the end of the run")
         edges, _ = steady_cycles(time, sensor, STEADY_PERIODS)
-        period = 1.0 / frequency(time, sensor, STEADY_PERIODS)
+        period = (edges[-1] - edges[0]) / STEADY_PERIODS
     except WaveformError as error:
         return {}, {name: str(error) for name in names}
 
