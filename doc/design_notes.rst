@@ -62,3 +62,6 @@ Stability operating point
 
 Phase wrap
    The damping loop's margin was printed as 451 degrees because the unwrapped phase had gained a turn. The margin now uses the wrapped phase.
+
+Chain time-out
+   The chain runs 800 us of whole-circuit transient, and the sign-off runs its 16 corner and sensor cases beside the 192 mismatch runs of the other benches. Under that load the fast_hot run with 2 pF (the highest frequency, so the most time points) once passed the 10-minute limit set for the bench, while it had finished inside it in the two runs before. The bench's limit is now 30 minutes, the most that a run may take.
