@@ -57,7 +57,7 @@ Pass the tests (the measurement tests, then the whole sign-off):
 
     make check
 
-The project needs ngspice 45, Verilator, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`. `signoff run signoff/sabcap.toml` ends in one verdict line, and only SIGNOFF PASS is signed off. While any row stands in signoff/pending the verdict is SIGNOFF OPEN. `.ci/run` installs what it uses and runs `make check`. Its last run, on a clean clone on 2026-12-23, took 15 min 48 s on 8 cores, of which `make check` took 15 min 38 s.
+The project needs ngspice 45, Verilator, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`. `signoff run signoff/sabcap.toml` ends in one verdict line, and only SIGNOFF PASS is signed off. While any row stands in signoff/pending the verdict is SIGNOFF OPEN. `.ci/run` installs what it uses and runs `make check`. Its last run, on a clean clone on 2026-12-23, spent 16 min 30 s in `make check` on 8 cores.
 
 `make sim BENCH=name CORNER=corner` runs one bench at one corner. `make lint` lints the counter, and `make bank` writes circuit/mirror_bank.spice again from its script.
 
