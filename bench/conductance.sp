@@ -8,9 +8,8 @@ xbias pbias vdd 0 bias
 xbank pbias ta_a tb_a ta_b tb_b ta_d tb_d t_lim t_fol t_fcmp t_cmp ref vdd mirror_bank
 xcore sensor n2 ref ref_lim ta_a tb_a ta_b tb_b ta_d tb_d t_lim t_fol vdd 0 core
 
-* ref as at the top level
-xrref ref 0 0 rppd w=1u l=67u b=19
-xcref ref 0 cap_cmim w=80u l=80u
+* reference level as at the top level
+xref ref 0 reference
 
 * comparator tails, loaded by diodes so the bank units stay in saturation
 xnfcmp t_fcmp t_fcmp 0 0 sg13_lv_nmos w=1u l=2u

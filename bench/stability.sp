@@ -6,8 +6,9 @@ vdd vdd 0 {vdd}
 * currents and ref as in sabcap
 xbias pbias vdd 0 bias
 xbank pbias ta_a tb_a ta_b tb_b ta_d tb_d t_lim t_fol t_fcmp t_cmp ref vdd mirror_bank
-xrref ref 0 0 rppd w=1u l=67u b=19
-xcref ref 0 cap_cmim w=80u l=80u
+
+* reference level as at the top level
+xref ref 0 reference
 
 * sensor node: damping cell with its inverting input split off by the injection source
 xdamping ref damping_inn sensor ta_d tb_d vdd 0 ota_degen

@@ -11,9 +11,8 @@ xcore sensor n2 ref ref_lim ta_a tb_a ta_b tb_b ta_d tb_d t_lim t_fol vdd vss co
 xfcmp n2 cref t_fcmp vdd vss follower
 xcmp n2 cref out t_cmp vdd vss comparator
 
-* ref: four units into rppd, so it is ptat times a resistor ratio
-xrref ref vss vss rppd w=1u l=67u b=19 ; 350 kohm, 0.35 v at 1 ua and 27 c
-xcref ref vss cap_cmim w=80u l=80u ; 10 pf, pole near 45 khz, holds ref still at f0
+* ptat reference level
+xref ref vss reference
 
 * estimated wire loads
 cw_ref ref vss 20f
