@@ -18,11 +18,13 @@ rx sensor sensor_cap 500
 cx sensor_cap 0 {cx}
 
 * the rest of the core as passive load on the sensor node
-* the oscillator loop is opened at n2, which is held at ref
+* the oscillator loop is opened at n2, which a buffer holds at ref. a 0 V source from n2 to ref
+* sent int_b's output current into ref's 350 kohm, a loop gain near 3.5, and gmin and source
+* stepping then failed away from typ
 xint_a ref ref sensor ta_a tb_a vdd 0 ota_degen
 xint_b ref sensor n2 ta_b tb_b vdd 0 ota_degen
 xc2 n2 0 cap_cmim w=41u l=41u
-vhold n2 ref 0
+ehold n2 0 ref 0 1
 xlimiter ref_lim ref_lim sensor t_lim vdd 0 ota_limiter
 
 * followers, each driven through its own ac source at the input
@@ -37,9 +39,13 @@ cgate_cref cref 0 30f
 xtail_cmp t_cmp t_cmp 0 0 sg13_lv_nmos w=1u l=2u
 
 .control
-* away from typ the operating point can land with a follower well off its input, which no
-* transient shows, so figures are printed only where both followers sit on their inputs
+* a failed operating point must end the run. ngspice would otherwise fall back to a 10 us
+* transient and keep its last values, which leave the followers still slewing
+set strict_errorhandling
+optran 1 1 1 0 10u 0
 op
+
+* followers on their inputs
 let ref_lim_error = abs(v(ref_lim) - v(sensor))
 let cref_error = abs(v(cref) - v(n2))
 if ref_lim_error > 5e-3 | cref_error > 5e-3
