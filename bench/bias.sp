@@ -1,6 +1,7 @@
 bias and mirror bank start-up from a supply ramp
 .param ramp=10u
 .param window=40u
+.param cx=3p
 
 vsup vdd 0 pwl(0 0 {ramp} {vdd})
 vramp ramp_end 0 {ramp}
@@ -22,52 +23,35 @@ vm_t_fcmp t_fcmp l_fcmp 0
 vm_t_cmp t_cmp l_cmp 0
 vm_t_ref t_ref ref 0
 
-* ref: four units into rppd with its cap_cmim, near 0.35 v
-xrref ref 0 0 rppd w=1u l=1354u b=0
-xcref ref 0 cap_cmim w=40u l=40u
+* the bank's loads as at the top level
+xref ref 0 reference
+xcore sensor n2 ref ref_lim la_a lb_a la_b lb_b la_d lb_d l_lim l_fol vdd 0 core
+xfcmp n2 cref l_fcmp vdd 0 follower
+xcmp n2 cref out l_cmp vdd 0 comparator
+xload out_buf out vdd 0 sg13g2_buf_1
 
-* degenerated integrator and damping pairs, each half in its own well, rs between the sources
-xpa_a 0 ref la_a la_a sg13_lv_pmos w=10u l=1u ng=2
-xpb_a 0 ref lb_a lb_a sg13_lv_pmos w=10u l=1u ng=2
-xrs_a la_a lb_a 0 rppd w=1u l=620u b=0
-xpa_b 0 ref la_b la_b sg13_lv_pmos w=10u l=1u ng=2
-xpb_b 0 ref lb_b lb_b sg13_lv_pmos w=10u l=1u ng=2
-xrs_b la_b lb_b 0 rppd w=1u l=620u b=0
-xpa_d 0 ref la_d la_d sg13_lv_pmos w=10u l=1u ng=2
-xpb_d 0 ref lb_d lb_d sg13_lv_pmos w=10u l=1u ng=2
-xrs_d la_d lb_d 0 rppd w=1u l=620u b=0
-cnw_la_a la_a 0 60f
-cnw_lb_a lb_a 0 60f
-cnw_la_b la_b 0 60f
-cnw_lb_b lb_b 0 60f
-cnw_la_d la_d 0 60f
-cnw_lb_d lb_d 0 60f
+* sensor
+rx sensor sensor_cap 500
+cx sensor_cap 0 {cx}
 
-* limiter and comparator pairs on a common source
-xpl1 0 ref l_lim l_lim sg13_lv_pmos w=10u l=1u ng=2
-xpl2 0 ref l_lim l_lim sg13_lv_pmos w=10u l=1u ng=2
-cnw_l_lim l_lim 0 100f
-xpc1 0 ref l_cmp l_cmp sg13_lv_pmos w=4u l=1u ng=1
-xpc2 0 ref l_cmp l_cmp sg13_lv_pmos w=4u l=1u ng=1
-cnw_l_cmp l_cmp 0 40f
-
-* follower input devices
-xpf 0 ref l_fol l_fol sg13_lv_pmos w=4u l=1u ng=1
-xpfc 0 ref l_fcmp l_fcmp sg13_lv_pmos w=4u l=1u ng=1
-cnw_l_fol l_fol 0 20f
-cnw_l_fcmp l_fcmp 0 20f
-
-.tran 10n {ramp+window} 0 {min(ramp/50, 1u)}
+.tran 10n {ramp+window} 0 {min(ramp/50, 0.2u)}
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+
+* during the 1 ms ramp the comparator toggles near 0.8 V of supply, where second-order gear
+* stopped with a time step too small at slow_cold and fast_hot
+option method=gear maxord=1 reltol=1e-4
 run
 
 let t_ramp = v(ramp_end)[0]
 let t_window = v(window_length)[0]
 let last = length(time) - 1
 let t_end = time[last]
+if t_end lt 0.999 * (t_ramp + t_window)
+  echo "bias: the transient stopped early, no figure"
+  quit 1
+end
 let t_bad = 0
 let dead = 0
 

@@ -21,20 +21,31 @@ vshift inp n2 dc 0
 xcmp inp cref out t_cmp vdd 0 comparator
 xload out_buf out vdd 0 sg13g2_buf_1
 
-.option reltol=1e-5
+* just past each trip point the latch's old state is gone and the new one is far off, so
+* newton needs far more than the default 100 iterations there. 500 still left 2 of 64 samples
+* at slow_cold without a point, and the bench's own reltol of 1e-5 left 3
+.option itl2=2000
 
 .control
+* a failed operating point must end the run. ngspice would otherwise fall back to a 10 us
+* transient and keep its last values, which leave the followers still slewing
+set strict_errorhandling
+optran 1 1 1 0 10u 0
+
 * the gate input draws no current, so the shift moves no other node
 dc vshift -40m 40m 0.05m
 meas dc trip_up when v(out)=0.6 rise=1
 dc vshift 40m -40m -0.05m
 meas dc trip_down when v(out)=0.6 fall=1
-* a sweep that started from a false operating point leaves a follower off its input
+
+* followers on their inputs at every point
 let cref_error_up = vecmax(abs(dc1.v(cref) - dc1.v(n2)))
 let cref_error_down = vecmax(abs(dc2.v(cref) - dc2.v(n2)))
-let ref_lim_error = vecmax(abs(dc1.v(ref_lim) - dc1.v(sensor)))
-if cref_error_up > 5e-3 | cref_error_down > 5e-3 | ref_lim_error > 5e-3
-  echo "trip: a follower is off its input at the operating point, no figures"
+let ref_lim_error_up = vecmax(abs(dc1.v(ref_lim) - dc1.v(sensor)))
+let ref_lim_error_down = vecmax(abs(dc2.v(ref_lim) - dc2.v(sensor)))
+let worst_error = max(max(cref_error_up, cref_error_down), max(ref_lim_error_up, ref_lim_error_down))
+if worst_error > 5e-3
+  echo "trip: a follower is off its input, no figures"
   quit 1
 end
 let up_mv = 1000*dc1.trip_up
