@@ -5,7 +5,7 @@ COSIM := build/cosim/counter_cosim.so
 RTL := rtl/sabcap_counter.sv
 WRAPPER := bench/counter_cosim.sv
 
-.PHONY: all cosim lint bank test chain sim signoff check clean
+.PHONY: all cosim lint bank test chain sim signoff check clean crossings crossings-chain chain-mismatch
 
 all: cosim
 
@@ -40,6 +40,37 @@ signoff: cosim
 
 clean:
 	rm -rf build
+
+# runs kept out of the sign-off, each into its own folder under build/
+CROSSING_CONFIG := bench/crossings.toml
+CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs sf_cold sf_hot fs_cold fs_hot
+JOBS ?= 2
+
+# each block's shortest bench once at every crossing, the sensor's ends where it matters.
+# a failed run does not stop the others; the target fails at the end if any did
+crossings:
+	@failed=0; \
+	for crossing in $(CROSSINGS); do \
+	    signoff sim $(CROSSING_CONFIG) conductance trip bias --corner $$crossing --samples 0 \
+	        -j $(JOBS) --out build/crossings/$$crossing/dc || failed=1; \
+	    signoff sim $(CROSSING_CONFIG) phase stability --corner $$crossing --at cx=2p,4p \
+	        -j $(JOBS) --out build/crossings/$$crossing/ac || failed=1; \
+	done; \
+	exit $$failed
+
+# the chain at every crossing with 2 and 4 pF, some minutes a run
+crossings-chain: cosim
+	@failed=0; \
+	for crossing in $(CROSSINGS); do \
+	    signoff sim $(CROSSING_CONFIG) chain --corner $$crossing --at cx=2p,4p --samples 0 \
+	        -j $(JOBS) --out build/crossings/$$crossing/chain || failed=1; \
+	done; \
+	exit $$failed
+
+# the chain at slow_cold with 4 pF over the first 16 mismatch samples
+chain-mismatch: cosim
+	signoff sim $(CROSSING_CONFIG) chain --corner slow_cold --at cx=4p --samples 16 \
+	    -j $(JOBS) --out build/chain-mismatch
 
 # the test command: measurement tests, then the whole sign-off
 check: cosim test
