@@ -67,10 +67,12 @@ crossings-chain: cosim
 	done; \
 	exit $$failed
 
-# the chain at slow_cold with 4 pF over the first 16 mismatch samples
+# the chain at slow_cold with 4 pF over the first 16 mismatch samples, and once without mismatch
+# for the chain's own rows; the supply and temperature are pinned so that the supply current
+# row adds no run at 1.2 V and 27 C
 chain-mismatch: cosim
-	signoff sim $(CROSSING_CONFIG) chain --corner slow_cold --at cx=4p --samples 16 \
-	    -j $(JOBS) --out build/chain-mismatch
+	signoff sim $(CROSSING_CONFIG) chain --corner slow_cold --at cx=4p --at vdd=1.08 --at temp=-40 \
+	    --samples 16 -j $(JOBS) --out build/chain-mismatch
 
 # the test command: measurement tests, then the whole sign-off
 check: cosim test
