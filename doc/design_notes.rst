@@ -58,10 +58,10 @@ Benches
 -------
 
 Stability operating point
-   The stability bench opens the oscillator loop at n2 and held n2 at ref with a 0 V source. That source sent int_b's output current into ref, whose 350 kohm makes a loop gain near 3.5 through int_b, so gmin stepping and source stepping stopped at a fold of the solution (near 0.14 uS of gmin at slow_cold). ngspice then fell back to its transient operating point, which runs 10 us from zero and keeps its last values while the followers need about 100 us to slew, so ref_lim and cref were left 0.08 to 0.2 V below their inputs at slow_cold, slow_hot and fast_hot. n2 is now held at ref by a voltage-controlled source, which takes int_b's current without loading ref. The operating point then converges by gmin stepping at every corner, and both followers pass the bench's 5 mV check. The transient fallback is switched off in the stability and trip benches (``optran`` with a zero step, and ``strict_errorhandling``), so an operating point that does not converge ends the run with an error. The runs of 2026-12-24 with cx = 2p give a damping loop margin of 91.8 deg at typ, 91.6 at slow_cold, 92.1 at slow_hot and 91.9 at fast_hot, and a follower margin of 84.5, 85.4, 85.2 and 83.4 deg.
+   The stability bench opens the oscillator loop at n2 and held n2 at ref with a 0 V source. That source sent int_b's output current into ref, whose 350 kohm makes a loop gain near 3.5 through int_b, so gmin stepping and source stepping stopped at a fold of the solution. ngspice then fell back to its transient operating point, which runs 10 us from zero and keeps its last values while the followers need about 100 us to slew, so ref_lim and cref were left 0.08 to 0.2 V below their inputs at slow_cold, slow_hot and fast_hot. n2 is now held at ref by a voltage-controlled source, which takes int_b's current without loading ref. The operating point then converges by gmin stepping at every corner, and both followers pass the bench's 5 mV check. The transient fallback is switched off in the stability and trip benches (``optran`` with a zero step, and ``strict_errorhandling``), so an operating point that does not converge ends the run with an error. The runs of 2026-12-24 with cx = 2p give a damping loop margin of 91.8 deg at typ, 91.6 at slow_cold, 92.1 at slow_hot and 91.9 at fast_hot, and a follower margin of 84.5, 85.4, 85.2 and 83.4 deg.
 
 Trip sweeps past the trip point
-   The trip bench sweeps the comparator input across each trip point, where the latch's old state ends and the new one lies far away. With ngspice's default of 100 iterations a sweep point there did not converge, gmin stepping from zero failed as well in a narrow window past the trip point, and the transient fallback then left cref off n2 in 22 of 64 samples at slow_cold. With 500 iterations (``itl2``) and the project's reltol of 1e-4 in place of the bench's own 1e-5, the slow_cold run of 2026-12-24 converged in 62 of 64 samples. The trip points of samples that converge either way move by less than the 0.05 mV sweep step. The two samples left (18 and 33) still fail in the same window and give no figure. A transient ramp across the trip point was tried instead, but with the oscillator loop closed the core drifted by up to 1.1 mV before the comparator tripped, so that method was not kept.
+   The trip bench sweeps the comparator input across each trip point, where the latch's old state ends and the new one lies far away. With ngspice's default of 100 iterations a sweep point there did not converge, gmin stepping from zero also failed in a narrow window just past the trip point, and the transient fallback then left cref off n2 in 22 of 64 samples at slow_cold. With 500 iterations (``itl2``) 2 samples still failed, and with the bench's own reltol of 1e-5 it was 3. The bench now allows 2000 iterations at the project's reltol of 1e-4, and the slow_cold run of 2026-12-24 gives a figure in all 64 samples with no transient fallback: at most 6.98 mV (sample 55) against the 12 mV limit, and 1.07 mV at least. The 42 samples that converged before give the same figures to the last digit. The long Newton runs at the trip points make the run about four times slower than before (about 30 minutes on two cores for the 64 samples). A transient ramp across the trip point was tried instead, but with the oscillator loop closed the core drifted by up to 1.1 mV before the comparator tripped, so that method was not kept.
 
 Bias bench loads
    The bias bench loaded the bank with stand-in pairs, resistors and wells and a reference of its own. It now loads the bank with the core, the comparator follower, the comparator with its buffer load, the reference block and a 3 pF sensor with 500 ohm, as at the top level. During the 1 ms ramp the oscillator starts and the comparator toggles at a supply near 0.8 V. There the second-order gear method stopped with a time step too small, at fast_hot with a 1 us step and at slow_cold with a 0.2 us step, and the run passed without the comparator. The bench now integrates with first-order gear and a largest step of 0.2 us. The runs of 2026-12-24 give 3.24 us at typ, 3.03 us at slow_cold, 6.07 us at slow_hot and 3.30 us at fast_hot with the 10 us ramp, and 0 us at every corner with the 1 ms ramp, where every output is inside its band when the ramp ends. With the planted start-up fault the same bench gives 40 us (the window, not settled) at typ, slow_cold and slow_hot with the 10 us ramp.
