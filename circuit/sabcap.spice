@@ -14,6 +14,9 @@ xcmp n2 cref out t_cmp vdd vss comparator
 * ptat reference level
 xref ref vss reference
 
+* followers tied to their inputs until ref has settled
+xhold sensor ref_lim n2 cref pbias vdd vss hold
+
 * estimated wire loads
 cw_ref ref vss 20f
 cw_cref cref vss 5f

@@ -4,13 +4,19 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .vcd import counter_results, read_vcd
-from .waveform import (WaveformError, amplitude_pp, cycle_swings, read_wrdata, startup_cycles,
-                       steady_cycles, thd_percent, window_mean)
+from .waveform import (WaveformError, amplitude_pp, cycle_swings, falling_crossings, read_wrdata,
+                       running_mean, startup_cycles, steady_cycles, thd_percent, window_mean)
 
 CLOCK_HZ = 16e6
 LOG2_PERIODS = 3
 STEADY_PERIODS = 20
+SWING_FLOOR = 1e-3
+TIE_THRESHOLD = 0.5
+NAMES = ["startup_cycles", "amplitude_mvpp", "thd_pct", "frequency_khz", "idd_ua",
+         "count_error_lsb", "ref_lim_lag_mv"]
 
 
 def count_error(results, period, since):
@@ -31,19 +37,47 @@ def settled(time, value, periods=STEADY_PERIODS, tolerance=0.02):
     return abs(late - early) <= tolerance * late
 
 
+def release_time(time, tie):
+    """Time at which the start-up ties let go, from their common gate."""
+    if not np.any(tie >= TIE_THRESHOLD):
+        raise WaveformError("the start-up ties were never on")
+    if tie[-1] >= TIE_THRESHOLD:
+        raise WaveformError("the start-up ties are still on at the end of the run")
+    return falling_crossings(time, tie, TIE_THRESHOLD)[-1]
+
+
+def follower_lag(time, node, follower, start, period):
+    """Largest distance, either sign, between the one-period means of node and follower after start."""
+    return np.abs(running_mean(time, node - follower, start, time[-1], period)).max()
+
+
 def figures(folder):
     """Figures that the run allows, and the reason for each one it does not."""
-    time, (sensor, _, _, supply) = read_wrdata(folder / "chain_analog.txt", 4)
+    time, (sensor, _, _, supply, ref_lim, tie) = read_wrdata(folder / "chain_analog.txt", 6)
     results = counter_results(read_vcd(folder / "chain_counter.vcd"))
-    names = ["startup_cycles", "amplitude_mvpp", "thd_pct", "frequency_khz", "idd_ua",
-             "count_error_lsb"]
+    return oscillator_figures(time, sensor, supply, ref_lim, tie, results)
+
+
+def oscillator_figures(time, sensor, supply, ref_lim, tie, results):
+    try:
+        edges, _ = steady_cycles(time, sensor, STEADY_PERIODS)
+        swing = cycle_swings(time, sensor, edges).mean()
+    except WaveformError as error:
+        return {}, {name: str(error) for name in NAMES}
+
+    # a residue that no longer changes passes the settling test, so the swing is checked first
+    if swing < SWING_FLOOR:
+        reason = (f"the sensor node swings {1e3 * swing:.3g} mVpp, under the floor of "
+                  f"{1e3 * SWING_FLOOR:g} mVpp, so the oscillator has not started")
+        return ({"amplitude_mvpp": 1e3 * swing},
+                {name: reason for name in NAMES if name != "amplitude_mvpp"})
+
     try:
         if not settled(time, sensor):
             raise WaveformError("the sensor-node swing is still changing at the end of the run")
-        edges, _ = steady_cycles(time, sensor, STEADY_PERIODS)
         period = (edges[-1] - edges[0]) / STEADY_PERIODS
     except WaveformError as error:
-        return {}, {name: str(error) for name in names}
+        return {}, {name: str(error) for name in NAMES}
 
     values, missing = {}, {}
     measures = {
@@ -53,8 +87,10 @@ def figures(folder):
         "frequency_khz": lambda: 1e-3 / period,
         "idd_ua": lambda: 1e6 * abs(window_mean(time, supply, edges[0], edges[-1])),
         "count_error_lsb": lambda: count_error(results, period, edges[0]),
+        "ref_lim_lag_mv": lambda: 1e3 * follower_lag(time, sensor, ref_lim,
+                                                     release_time(time, tie), period),
     }
-    for name in names:
+    for name in NAMES:
         try:
             values[name] = measures[name]()
         except WaveformError as error:

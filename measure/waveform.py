@@ -59,6 +59,20 @@ def window_mean(time, value, start, end):
     return np.trapezoid(samples, grid) / (end - start)
 
 
+def running_mean(time, value, start, end, width):
+    """Means over windows of `width`, one starting every width/8 from start up to end - width."""
+    if end - start < width:
+        raise WaveformError(f"a span of {end - start:.3g} s holds no window of {width:.3g} s")
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))))
+    starts = np.arange(start, end - width, width / 8)
+    return (np.interp(starts + width, time, integral) - np.interp(starts, time, integral)) / width
+
+
+def falling_crossings(time, value, level):
+    """Times at which value falls through level, interpolated between points."""
+    return rising_crossings(time, -value, -level)
+
+
 def cycle_swings(time, value, edges):
     """Peak-to-peak value of each cycle between successive edges."""
     swings = []

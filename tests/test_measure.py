@@ -150,3 +150,78 @@ def test_settled_tells_a_growing_swing_from_a_steady_one():
     assert settled(time, value)
     growing = 0.35 + (value - 0.35) * np.exp(time / 200e-6)
     assert not settled(time, growing)
+
+
+def chain_inputs(swing, periods=200, decay=None, release=20e-6):
+    """Sensor node, supply, ref_lim and tie gate of a chain run with a known swing."""
+    time, value = sine(amplitude=swing / 2, periods=periods)
+    if decay:
+        value = 0.35 + (value - 0.35) * np.exp(-time / decay)
+    supply = np.full_like(time, -30e-6)
+    ref_lim = np.full_like(time, 0.35)
+    tie = np.where(time < release, 1.08, 0.0)
+    return time, value, supply, ref_lim, tie
+
+
+def test_a_decaying_oscillation_gives_its_swing_alone():
+    from measure.chain import oscillator_figures
+    time, *vectors = chain_inputs(0.05, decay=20e-6)
+    values, missing = oscillator_figures(time, *vectors, results=[])
+    assert list(values) == ["amplitude_mvpp"]
+    assert values["amplitude_mvpp"] < 1e-3
+    for name in ("startup_cycles", "thd_pct", "frequency_khz"):
+        assert "floor" in missing[name]
+
+
+def test_swing_floor_sits_at_one_millivolt():
+    from measure.chain import oscillator_figures
+    time, *vectors = chain_inputs(0.95e-3)
+    values, missing = oscillator_figures(time, *vectors, results=[])
+    assert values["amplitude_mvpp"] == pytest.approx(0.95, rel=1e-2)
+    assert {"startup_cycles", "thd_pct", "frequency_khz"} <= set(missing)
+
+    time, *vectors = chain_inputs(1.05e-3)
+    values, missing = oscillator_figures(time, *vectors, results=[])
+    assert values["amplitude_mvpp"] == pytest.approx(1.05, rel=1e-2)
+    assert values["frequency_khz"] == pytest.approx(500, rel=1e-3)
+    assert values["thd_pct"] < 0.01
+    assert values["startup_cycles"] <= 2
+    assert "count_error_lsb" in missing
+
+
+def test_release_is_the_last_fall_of_the_tie_gate():
+    from measure.chain import release_time
+    time = np.linspace(0, 100e-6, 1001)
+    tie = np.where(time < 30e-6, 1.2, 0.0)
+    assert release_time(time, tie) == pytest.approx(30e-6, abs=0.1e-6)
+    with pytest.raises(WaveformError):
+        release_time(time, np.zeros_like(time))
+    with pytest.raises(WaveformError):
+        release_time(time, np.full_like(time, 1.2))
+
+
+def test_follower_lag_takes_the_larger_of_either_sign():
+    from measure.chain import follower_lag
+    time, sensor = sine(periods=100)
+    below = np.where(time < 100e-6, 3e-3, -5e-3)
+    assert follower_lag(time, sensor, sensor - below, 10e-6, 2e-6) == pytest.approx(5e-3, rel=1e-3)
+    assert follower_lag(time, sensor, sensor + below, 10e-6, 2e-6) == pytest.approx(5e-3, rel=1e-3)
+    # the ripple at f0 on the node averages out over whole periods
+    assert follower_lag(time, sensor, np.full_like(time, 0.35), 0, 2e-6) < 1e-6
+
+
+def test_follower_lag_starts_at_the_release():
+    from measure.chain import follower_lag
+    time, sensor = sine(periods=100)
+    follower = np.where(time < 50e-6, sensor - 20e-3, sensor - 2e-3)
+    assert follower_lag(time, sensor, follower, 50e-6, 2e-6) == pytest.approx(2e-3, rel=1e-3)
+    assert follower_lag(time, sensor, follower, 40e-6, 2e-6) == pytest.approx(20e-3, rel=1e-3)
+
+
+def test_chain_needs_the_follower_and_tie_columns(tmp_path):
+    from measure.chain import figures
+    time, sensor = sine()
+    write_wrdata(tmp_path / "chain_analog.txt", time, sensor, sensor, sensor, sensor)
+    (tmp_path / "chain_counter.vcd").write_text(open(f"{CASES}/counter_two_results.vcd").read())
+    with pytest.raises(WaveformError):
+        figures(tmp_path)
