@@ -1,13 +1,12 @@
 .subckt hold sensor ref_lim n2 cref pbias vdd vss
 
 * timer
-* the source is a stack off pbias, so the delay counts from the moment the bias runs, not from
-* the supply. On a slow ramp the ties are released a fixed time after the bias starts, which is
-* right because ref follows the bias current and not the supply. A dip that leaves the bias
-* running leaves the ties released. A dip that stops the bias does not re-arm them, because the
-* timer node only discharges through the stack's drain-well diode to about one diode drop
-* above vdd and reads as high once vdd returns, so the restart then grows from whatever the dip
-* leaves behind.
+* the stack runs off pbias, so the delay counts from the start of the bias and not of the supply.
+* On a ramp much longer than the delay (1 ms, say) the ties can let go while the supply and ref are
+* still rising, and the start-up then gains nothing from them. A dip that leaves the bias running leaves the ties open. A dip that stops the bias
+* discharges the timer node only through the stack's drain-well diode, to about one diode drop
+* above the falling supply, so the ties may stay open when the supply returns and the restart
+* then grows from whatever the dip leaves behind.
 xs1 s1 pbias vdd vdd sg13_lv_pmos w=0.5u l=10u ; 8 x 10 um, 1/30 of a bank unit
 xs2 s2 pbias s1 vdd sg13_lv_pmos w=0.5u l=10u
 xs3 s3 pbias s2 vdd sg13_lv_pmos w=0.5u l=10u
@@ -16,7 +15,7 @@ xs5 s5 pbias s4 vdd sg13_lv_pmos w=0.5u l=10u
 xs6 s6 pbias s5 vdd sg13_lv_pmos w=0.5u l=10u
 xs7 s7 pbias s6 vdd sg13_lv_pmos w=0.5u l=10u
 xs8 timer pbias s7 vdd sg13_lv_pmos w=0.5u l=10u
-xct timer vss cap_cmim w=20u l=20u ; 0.6 pF, release 18 to 27 us after the bias starts
+xct timer vss cap_cmim w=20u l=20u ; 0.6 pF, trips 20 to 45 us after the bias starts
 
 * threshold
 * long first stage, because its input crosses the trip point over a few us
@@ -28,8 +27,8 @@ xi3p tie release vdd vdd sg13_lv_pmos w=0.5u l=1u
 xi3n tie release vss vss sg13_lv_nmos w=0.5u l=1u
 
 * ties
-* once released the gates sit at vss, 0.24 V or more below both sides, so the switches stay
-* well below their off-state leakage at zero bias
+* released, the gates sit at vss and both sides near ref (0.24 V or more), so each switch is
+* held at negative vgs and leaks far less than at zero bias, 85 C included
 xtl sensor tie ref_lim vss sg13_lv_nmos w=1u l=0.5u
 xtc n2 tie cref vss sg13_lv_nmos w=1u l=0.5u
 
