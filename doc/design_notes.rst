@@ -52,7 +52,23 @@ Comparator kickback held the oscillation at 7 mVpp
    In the first whole-circuit chain run at typ the sensor node settled at 6.6 mVpp with 3 pF and 8.4 mVpp with 2 pF, while the core alone reached 57 mVpp. Moving the comparator's input off n2 restored 57.5 mVpp. The regenerating x nodes reached the input gates through the pair's gate-drain capacitance, and near the trip point that current took energy out of n2. PMOS cascodes with their gates on vss now sit between the pair and the x nodes, and the chain gives 57.5 mVpp at typ with 3 pF.
 
 Start-up after the supply-ramp kick
-   The displacement from the 10 us supply ramp decays before the oscillation can grow, because e is negative while the ref_lim follower slews to the sensor node's level (its output current is 62 nA into 11.5 pF, so it takes 90 to 100 us). The swing then grows again from the simulator's residue, not from the kick. With a 500 us chain the slow corners had not settled at 3 and 4 pF. The chain now runs 800 us, and the sign-off run of 2026-12-23 gave a worst start-up of 256 cycles at slow_cold with 3 pF against the 300-cycle limit. This is not fixed. A follower that slews faster at start-up, or a kick that survives the settling, is needed before the margin can be trusted.
+   In the first cut the displacement from the 10 us supply ramp decayed before the oscillation could grow, because e was negative while the ref_lim follower slewed to the sensor node's level (62 nA into 11.5 pF, so 90 to 100 us). The swing then grew from the simulator's residue, and the 256 cycles that the sign-off run of 2026-12-23 gave at slow_cold with 3 pF measured that residue, not the circuit.
+
+   The hold block now ties ref_lim to the sensor node and cref to n2 through NMOS switches until ref has settled. While the ties hold, the limiter sees no input and the damping removes the ramp's swing, so the oscillation grows from the switches' release step and not from the ramp. A release while ref is still moving does not work, because node 1's mean follows ref and a follower with its pole at f0/25 then trails it by more than the 13 mV that holds e negative at slow_cold. Ref comes within 5 mV of its final value 10 to 20 us after the bank settles. The timer is a stack of eight 0.5u/10u PMOS devices off pbias (1/30 of a bank unit) charging 0.6 pF, followed by three inverters, and it lets go 20 to 45 us after the bias starts, from fast_hot to slow_cold. A first timer with half the stack let go before ref had settled at typ and fast_hot. Released, the switch gates sit at vss with both sides near ref, so the off switches hold a negative gate-source voltage and their leakage does not reach e.
+
+   The chain prints the largest distance of ref_lim from the one-period mean of the sensor node after the release (ref_lim_lag_mv, at most 13 mV at 3 pF). The start-up figure moved by less than 0.01% when reltol was tightened from 1e-4 to 1e-5, so it no longer depends on the simulator's residue.
+
+   ============  =====  ==========  =========  ===========  ==========
+   corner        Cx     reltol      start-up   ref_lim lag  run
+   ============  =====  ==========  =========  ===========  ==========
+   slow_cold     3 pF   1e-4        78.8       0.34 mV      2026-12-24
+   slow_cold     3 pF   1e-5        78.8       0.34 mV      2026-12-24
+   ============  =====  ==========  =========  ===========  ==========
+
+   Start-up is counted in cycles from the start of the ramp. Every figure is from ``signoff sim signoff/sabcap.toml chain`` at the named corner, the tighter run with ``-D reltol=1e-5``.
+
+Oscillation that never started
+   An oscillator whose swing had decayed to 73 nV still got start-up, THD and frequency figures, because a residue that no longer changes passes the settling test. Below 1 mVpp at the sensor node the chain now prints the amplitude alone and refuses every other figure with the swing in its reason.
 
 Benches
 -------

@@ -55,6 +55,11 @@ def figures(folder):
     """Figures that the run allows, and the reason for each one it does not."""
     time, (sensor, _, _, supply, ref_lim, tie) = read_wrdata(folder / "chain_analog.txt", 6)
     results = counter_results(read_vcd(folder / "chain_counter.vcd"))
+    try:
+        print(f"chain: the start-up ties let go at {1e6 * release_time(time, tie):.1f} us",
+              file=sys.stderr)
+    except WaveformError:
+        pass  # the lag figure gives the reason
     return oscillator_figures(time, sensor, supply, ref_lim, tie, results)
 
 
