@@ -39,7 +39,7 @@ acounter [k3 k2 k1 k0 osc rst_n clk] [overflow valid c20 c19 c18 c17 c16 c15 c14
 .save v(sensor) v(xdut.n2) v(out) vdd#branch v(xdut.ref_lim) v(xdut.xhold.tie)
 
 .control
-tran 5n 800u 0 20n
+tran 5n 600u 0 20n
 wrdata chain_analog.txt v(sensor) v(xdut.n2) v(out) i(vdd) v(xdut.ref_lim) v(xdut.xhold.tie)
 eprvcd clk osc rst_n valid overflow c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 > chain_counter.vcd
 .endc
