@@ -54,18 +54,22 @@ Comparator kickback held the oscillation at 7 mVpp
 Start-up after the supply-ramp kick
    In the first cut the displacement from the 10 us supply ramp decayed before the oscillation could grow, because e was negative while the ref_lim follower slewed to the sensor node's level (62 nA into 11.5 pF, so 90 to 100 us). The swing then grew from the simulator's residue, and the 256 cycles that the sign-off run of 2026-12-23 gave at slow_cold with 3 pF measured that residue, not the circuit.
 
-   The hold block now ties ref_lim to the sensor node and cref to n2 through NMOS switches until ref has settled. While the ties hold, the limiter sees no input and the damping removes the ramp's swing, so the oscillation grows from the switches' release step and not from the ramp. A release while ref is still moving does not work, because node 1's mean follows ref and a follower with its pole at f0/25 then trails it by more than the 13 mV that holds e negative at slow_cold. Ref comes within 5 mV of its final value 10 to 20 us after the bank settles. The timer is a stack of eight 0.5u/10u PMOS devices off pbias (1/30 of a bank unit) charging 0.6 pF, followed by three inverters, and it lets go 20 to 45 us after the bias starts, from fast_hot to slow_cold. A first timer with half the stack let go before ref had settled at typ and fast_hot. Released, the switch gates sit at vss with both sides near ref, so the off switches hold a negative gate-source voltage and their leakage does not reach e.
+   The hold block now ties ref_lim to the sensor node and cref to n2 through NMOS switches until ref has settled. While the ties hold, the limiter sees no input and the damping removes the ramp's swing, so the oscillation grows from the switches' release step. The release must wait for ref, which settles with its own 3.4 us time constant after the bank does. Node 1's mean follows ref, and a follower with its pole at f0/25 released while ref still moves trails it by more than the 13 mV that holds e negative at slow_cold. The timer is a stack of eight 0.5u/10u PMOS devices off pbias (1/30 of a bank unit) charging 0.6 pF, followed by three inverters. In hand-run transients of the whole circuit a first timer with half the stack let go before ref was within 5 mV of its final value at typ and fast_hot, and the stack was doubled. The chain runs below let go 28.2 us (fast_hot) to 54.7 us (slow_cold) after the start of the ramp. Released, the switch gates sit at vss with both sides near ref, so the off switches hold a negative gate-source voltage and their leakage does not reach e.
 
-   The chain prints the largest distance of ref_lim from the one-period mean of the sensor node after the release (ref_lim_lag_mv, at most 13 mV at 3 pF). The start-up figure moved by less than 0.01% when reltol was tightened from 1e-4 to 1e-5, so it no longer depends on the simulator's residue.
+   The chain prints the largest distance of ref_lim from the one-period mean of the sensor node after the release (ref_lim_lag_mv, at most 13 mV at 3 pF). Tightening reltol from 1e-4 to 1e-5 moved the start-up figure at slow_cold with 3 pF by less than 0.01%, and by 1.3% in the same run's 1.2 V, 27 C case, so the figure no longer rests on the simulator's residue.
 
-   ============  =====  ==========  =========  ===========  ==========
-   corner        Cx     reltol      start-up   ref_lim lag  run
-   ============  =====  ==========  =========  ===========  ==========
-   slow_cold     3 pF   1e-4        78.8       0.34 mV      2026-12-24
-   slow_cold     3 pF   1e-5        78.8       0.34 mV      2026-12-24
-   ============  =====  ==========  =========  ===========  ==========
+   =========  =====  =======  ========  ===========  ============  ==========
+   corner     Cx     reltol   start-up  ref_lim lag  amplitude     run
+   =========  =====  =======  ========  ===========  ============  ==========
+   typ        3 pF   1e-4     57.8      0.42 mV      57.5 mVpp     2026-12-24
+   slow_cold  3 pF   1e-4     78.8      0.34 mV      34.2 mVpp     2026-12-24
+   slow_cold  3 pF   1e-5     78.8      0.34 mV      34.3 mVpp     2026-12-24
+   slow_cold  4 pF   1e-4     89.1      0.31 mV      33.1 mVpp     2026-12-24
+   slow_hot   3 pF   1e-4     73.5      0.42 mV      60.2 mVpp     2026-12-24
+   fast_hot   2 pF   1e-4     47.7      0.71 mV      79.0 mVpp     2026-12-24
+   =========  =====  =======  ========  ===========  ============  ==========
 
-   Start-up is counted in cycles from the start of the ramp. Every figure is from ``signoff sim signoff/sabcap.toml chain`` at the named corner, the tighter run with ``-D reltol=1e-5``.
+   Start-up is counted in cycles from the start of the ramp. Every figure is from ``signoff sim signoff/sabcap.toml chain`` at the named corner with an 800 us transient, the tighter run with ``-D reltol=1e-5``. The longest start-up, 235 us at slow_cold with 4 pF, allowed the chain's transient to be cut to 600 us.
 
 Oscillation that never started
    An oscillator whose swing had decayed to 73 nV still got start-up, THD and frequency figures, because a residue that no longer changes passes the settling test. Below 1 mVpp at the sensor node the chain now prints the amplitude alone and refuses every other figure with the swing in its reason.
