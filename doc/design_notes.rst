@@ -68,12 +68,13 @@ Start-up after the supply-ramp kick
    slow_hot   3 pF  1e-4    73.5      0.42 mV      60.2 mVpp  800 us
    fast_hot   2 pF  1e-4    47.7      0.71 mV      79.0 mVpp  800 us
    typ        3 pF  1e-4    57.8      0.42 mV      57.5 mVpp  600 us
+   slow_cold  3 pF  1e-4    78.8      0.34 mV      34.2 mVpp  600 us
    slow_cold  4 pF  1e-4    89.1      0.31 mV      33.1 mVpp  600 us
    slow_hot   4 pF  1e-4    89.5      0.39 mV      56.7 mVpp  600 us
    fast_hot   3 pF  1e-4    55.0      0.64 mV      76.6 mVpp  600 us
    =========  ====  ======  ========  ===========  =========  =========
 
-   Start-up is counted in cycles from the start of the ramp. Every figure is from ``signoff sim signoff/sabcap.toml chain`` at the named corner on 2026-12-24, the tighter run with ``-D reltol=1e-5``. The longest start-up of the 800 us runs, 235 us at slow_cold with 4 pF, allowed the transient to be cut to 600 us. The typ run with 3 pF and the slow_cold run with 4 pF gave the same start-up at both lengths, and the longest start-up is now 251 us at slow_hot with 4 pF, under half of 600 us.
+   Start-up is counted in cycles from the start of the ramp. Every figure is from ``signoff sim signoff/sabcap.toml chain`` at the named corner on 2026-12-24, the tighter run with ``-D reltol=1e-5``. The longest start-up of the 800 us runs, 235 us at slow_cold with 4 pF, allowed the transient to be cut to 600 us. The typ and slow_cold runs gave the same start-up at both lengths, and the longest start-up is now 251 us at slow_hot with 4 pF, under half of 600 us.
 
 Oscillation that never started
    An oscillator whose swing had decayed to 73 nV still got start-up, THD and frequency figures, because a residue that no longer changes passes the settling test. Below 1 mVpp at the sensor node the chain now prints the amplitude alone and refuses every other figure with the swing in its reason.
