@@ -29,6 +29,7 @@ xcore sensor n2 ref ref_lim la_a lb_a la_b lb_b la_d lb_d l_lim l_fol vdd 0 core
 xfcmp n2 cref l_fcmp vdd 0 follower
 xcmp n2 cref out l_cmp vdd 0 comparator
 xload out_buf out vdd 0 sg13g2_buf_1
+xhold sensor ref_lim n2 cref pbias vdd 0 hold
 
 * sensor
 rx sensor sensor_cap 500
