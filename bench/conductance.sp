@@ -29,6 +29,7 @@ vhold_l hold_l 0 dc 0 ac 0
 
 .control
 op
+let v_lim_off = abs(v(ref_lim) - v(sensor))
 
 * node 1 driven, n2 and ref_lim held: every conductance on the sensor node, limiter included
 alter vhold_s ac = 1
@@ -43,13 +44,18 @@ let g_lim = -real(i(vhold_s))
 
 * damping side: damping gm plus the output conductances of int_a, damping and limiter
 let g_damp = ac1.y_node + g_lim
-if g_lim > 1e-6 & g_damp > 1e-6
-  let eps = 100*(g_lim/g_damp - 1)
-  let g_lim_us = 1e6*g_lim
-  let g_damp_us = 1e6*g_damp
-  echo "g_lim_us = $&g_lim_us"
-  echo "g_damp_us = $&g_damp_us"
-  echo "epsilon_pct = $&eps"
+if op1.v_lim_off > 2e-3
+  let off_mv = 1000*op1.v_lim_off
+  echo "no figure: ref_lim sits $&off_mv mV off the sensor node at the operating point"
+else
+  if g_lim > 1e-6 & g_damp > 1e-6
+    let eps = 100*(g_lim/g_damp - 1)
+    let g_lim_us = 1e6*g_lim
+    let g_damp_us = 1e6*g_damp
+    echo "g_lim_us = $&g_lim_us"
+    echo "g_damp_us = $&g_damp_us"
+    echo "epsilon_pct = $&eps"
+  end
 end
 .endc
 .end
