@@ -1,29 +1,43 @@
 * follower
 .subckt follower inp out tail vdd vss
 
-* input pair in a shared n-well tied to tail
-xm1 da inp tail tail sg13_lv_pmos w=20u l=4u ng=4 ; gm/id 28 at 0.125 uA, 0.25 mV sigma
-xm2 db out tail tail sg13_lv_pmos w=20u l=4u ng=4
+* input pair in a shared n-well on vdd
+* a well on tail coupled half the input swing into out through the gate-to-well capacitance,
+* which moved ref_lim by 0.8 % of the sensor swing in phase and took 0.6 point of dynamic e
+xm1 da inp tail vdd sg13_lv_pmos w=20u l=4u ng=4 ; gm/id 28 at 0.125 uA, 0.25 mV sigma
+xm2 db out tail vdd sg13_lv_pmos w=20u l=4u ng=4
 
 * 4:1 nmos mirrors, self-cascoded
 * the upper device holds the long device's drain near 0.1 V in every branch, because the pd
 * branch sits 0.4 V above da and a plain mirror gave 2.7 mV of systematic offset
 xm3a da da sa vss sg13_lv_nmos w=48u l=4u ng=8 ; upper, 60x the lower w/l
-xm3b sa da vss vss sg13_lv_nmos w=6u l=30u ng=4 ; long so mirror dvt counts less at the input
+xm3b sa da m3b vss sg13_lv_nmos w=6u l=10u ng=4 ; three in series, so mirror dvt counts less at the input
+xm3c m3b da m3c vss sg13_lv_nmos w=6u l=10u ng=4
+xm3d m3c da vss vss sg13_lv_nmos w=6u l=10u ng=4
 xm4a out da s4 vss sg13_lv_nmos w=12u l=4u ng=2
-xm4b s4 da vss vss sg13_lv_nmos w=1.5u l=30u ; quarter of da, sets gm/4
+xm4b s4 da m4b vss sg13_lv_nmos w=1.5u l=10u ; quarter of da, sets gm/4
+xm4c m4b da m4c vss sg13_lv_nmos w=1.5u l=10u
+xm4d m4c da vss vss sg13_lv_nmos w=1.5u l=10u
 xm5a db db sb vss sg13_lv_nmos w=48u l=4u ng=8
-xm5b sb db vss vss sg13_lv_nmos w=6u l=30u ng=4
+xm5b sb db m5b vss sg13_lv_nmos w=6u l=10u ng=4
+xm5c m5b db m5c vss sg13_lv_nmos w=6u l=10u ng=4
+xm5d m5c db vss vss sg13_lv_nmos w=6u l=10u ng=4
 xm6a pd db s6 vss sg13_lv_nmos w=12u l=4u ng=2
-xm6b s6 db vss vss sg13_lv_nmos w=1.5u l=30u
+xm6b s6 db m6b vss sg13_lv_nmos w=1.5u l=10u
+xm6c m6b db m6c vss sg13_lv_nmos w=1.5u l=10u
+xm6d m6c db vss vss sg13_lv_nmos w=1.5u l=10u
 
 * pmos mirror to the output, self-cascoded
 xm7a pd pd s7 vdd sg13_lv_pmos w=8u l=4u ng=2
-xm7b s7 pd vdd vdd sg13_lv_pmos w=1u l=30u ; 31 nA, 0.4 mV pair sigma
+xm7b s7 pd m7b vdd sg13_lv_pmos w=1u l=10u ; 31 nA, 0.4 mV pair sigma
+xm7c m7b pd m7c vdd sg13_lv_pmos w=1u l=10u
+xm7d m7c pd vdd vdd sg13_lv_pmos w=1u l=10u
 xm8a out pd s8 vdd sg13_lv_pmos w=8u l=4u ng=2
-xm8b s8 pd vdd vdd sg13_lv_pmos w=1u l=30u
+xm8b s8 pd m8b vdd sg13_lv_pmos w=1u l=10u
+xm8c m8b pd m8c vdd sg13_lv_pmos w=1u l=10u
+xm8d m8c pd vdd vdd sg13_lv_pmos w=1u l=10u
 
-* load, 11.5 pf at typ and 10.4 pf at bcs
+* load, 11.5 pF at typ and 10.4 pF at bcs
 xc1 out vss cap_cmim w=62u l=62u
 xc2 out vss cap_cmim w=62u l=62u
 
@@ -37,7 +51,7 @@ cw_s4 s4 vss 2f
 cw_s6 s6 vss 2f
 cw_s7 s7 vss 2f
 cw_s8 s8 vss 2f
-* pair well about 30 um by 12 um: 0.1 ff/um2 over 360 um2 plus 0.5 ff/um over 84 um
-cnw_tail tail vss 78f
+* pair n-well about 30 um by 12 um: 0.07 fF/um2 over 360 um2 plus 0.45 fF/um over 84 um
+cnw_pair vdd vss 63f
 
 .ends follower

@@ -8,7 +8,7 @@ xrs tail_a tail_b vss rppd w=1u l=640u b=0 ; 165 kohm, rs/rb = 640/262 sets e ne
 * phase lead across rs
 * the lead cancels the lag of the nmos and pmos mirrors at f0 (about 12 mrad at typ) together with
 * the bank's tail capacitance, so the net phase of the integrators in the core stays near zero
-xcl tail_a tail_b cap_cmim w=4u l=4u
+xcl tail_a tail_b cap_cmim w=4.4u l=4.4u
 
 * nmos loads, self-cascoded
 * the upper device holds the lower one near 60 mV, because a plain load at 2 uA gave only
@@ -30,10 +30,10 @@ xr4 sd vss vss rppd w=1u l=194u b=0
 
 * pmos mirror, self-cascoded
 xp5b me dp pe vdd sg13_lv_pmos w=0.5u l=0.5u
-xp5t dp dp me vdd sg13_lv_pmos w=1u l=0.3u ; small gate, this pole counts at half weight
+xp5t dp dp me vdd sg13_lv_pmos w=3u l=1u ; long, so the output device holds n2 at 80 Mohm
 xr5 vdd pe vss rppd w=1u l=194u b=0
 xp6b mf dp pf vdd sg13_lv_pmos w=0.5u l=0.5u
-xp6t out dp mf vdd sg13_lv_pmos w=1u l=0.3u
+xp6t out dp mf vdd sg13_lv_pmos w=3u l=1u
 xr6 vdd pf vss rppd w=1u l=194u b=0
 
 * n-wells of the pair, about 8 um by 9 um each: 0.07 ff/um2 over 72 um2 plus 0.45 ff/um over 34 um
