@@ -1,21 +1,21 @@
 .subckt ota_degen inp inn out tail_a tail_b vdd vss
 
 * input pair, each device in its own n-well tied to its source
-xp1 da inp tail_a tail_a sg13_lv_pmos w=48u l=0.25u ng=8 ; gm/id 28 at 2 uA, gm0 rs near 9
+xp1 da inp tail_a tail_a sg13_lv_pmos w=48u l=0.25u ng=8 ; gm/id 28 at 2 uA, gm0 Rs near 9
 xp2 db inn tail_b tail_b sg13_lv_pmos w=48u l=0.25u ng=8
-xrs tail_a tail_b vss rppd w=1u l=640u b=0 ; 165 kohm, rs/rb = 640/262 sets e near 7.5 % at the slow corners
+xrs tail_a tail_b vss rppd w=1u l=640u b=0 ; 165 kohm, e follows this Rs against Rb in bias (640 um against 303 um)
 
-* phase lead across rs
-* the lead cancels the lag of the nmos and pmos mirrors at f0 (about 12 mrad at typ) together with
-* the bank's tail capacitance, so the net phase of the integrators in the core stays near zero
+* phase lead across Rs
+* the lead cancels most of the mirror lag at f0 together with the bank's tail capacitance;
+* it is sized to leave a small net lag at every corner, because a lead costs dynamic e
 xcl tail_a tail_b cap_cmim w=4.4u l=4.4u
 
 * nmos loads, self-cascoded
-* the upper device holds the lower one near 60 mV, because a plain load at 2 uA gave only
-* 2 mohm at the output
+* the upper device holds the lower one near 0.1 V, because a plain load at 2 uA gave only
+* 2 Mohm at the output
 xn1b ma da sa vss sg13_lv_nmos w=1u l=0.5u
-xn1t da da ma vss sg13_lv_nmos w=12u l=0.4u ; weak inversion, small gate for a pole above 30 mhz
-xr1 sa vss vss rppd w=1u l=194u b=0 ; 0.1 v of degeneration
+xn1t da da ma vss sg13_lv_nmos w=12u l=0.4u ; weak inversion, small gate for a pole above 30 MHz
+xr1 sa vss vss rppd w=1u l=194u b=0 ; 0.1 V of degeneration
 xn2b mb db sb vss sg13_lv_nmos w=1u l=0.5u
 xn2t db db mb vss sg13_lv_nmos w=12u l=0.4u
 xr2 sb vss vss rppd w=1u l=194u b=0
@@ -36,7 +36,7 @@ xp6b mf dp pf vdd sg13_lv_pmos w=0.5u l=0.5u
 xp6t out dp mf vdd sg13_lv_pmos w=3u l=1u
 xr6 vdd pf vss rppd w=1u l=194u b=0
 
-* n-wells of the pair, about 8 um by 9 um each: 0.07 ff/um2 over 72 um2 plus 0.45 ff/um over 34 um
+* n-wells of the pair, about 8 um by 9 um each: 0.07 fF/um2 over 72 um2 plus 0.45 fF/um over 34 um
 cnw_tail_a tail_a vss 20f
 cnw_tail_b tail_b vss 20f
 
