@@ -5,19 +5,19 @@ xp1 da inp tail tail sg13_lv_pmos w=40u l=1u ng=8 ; weak inversion at 0.375 uA, 
 xp2 db inn tail tail sg13_lv_pmos w=40u l=1u ng=8
 
 * nmos loads and mirrors
-xn1 da da sa vss sg13_lv_nmos w=4u l=4u ; 16 um2, mirror error near 0.5 %
+xn1 da da sa vss sg13_lv_nmos w=2u l=2u ; 4 um2 and a short L, because a slower mirror loses its gm at f0
 xr1 sa vss vss rppd w=0.5u l=524u b=0 ; 0.1 V of degeneration at 0.375 uA
-xn2 db db sb vss sg13_lv_nmos w=4u l=4u
+xn2 db db sb vss sg13_lv_nmos w=2u l=2u
 xr2 sb vss vss rppd w=0.5u l=524u b=0
-xn3 out da sc vss sg13_lv_nmos w=4u l=4u
+xn3 out da sc vss sg13_lv_nmos w=2u l=2u
 xr3 sc vss vss rppd w=0.5u l=524u b=0
-xn4 dp db sd vss sg13_lv_nmos w=4u l=4u
+xn4 dp db sd vss sg13_lv_nmos w=2u l=2u
 xr4 sd vss vss rppd w=0.5u l=524u b=0
 
 * pmos mirror
-xp5 dp dp pe vdd sg13_lv_pmos w=2u l=4u
+xp5 dp dp pe vdd sg13_lv_pmos w=1u l=2u
 xr5 vdd pe vss rppd w=0.5u l=524u b=0
-xp6 out dp pf vdd sg13_lv_pmos w=2u l=4u
+xp6 out dp pf vdd sg13_lv_pmos w=1u l=2u
 xr6 vdd pf vss rppd w=0.5u l=524u b=0
 
 * pair n-well, about 14 um by 12 um: 0.07 fF/um2 over 170 um2 plus 0.45 fF/um over 52 um
