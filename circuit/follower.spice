@@ -10,22 +10,22 @@ xm2 db out tail vdd sg13_lv_pmos w=20u l=4u ng=4
 * 4:1 nmos mirrors, self-cascoded
 * the upper device holds the long device's drain near 0.1 V in every branch, because the pd
 * branch sits 0.4 V above da and a plain mirror gave 2.7 mV of systematic offset
-xm3a da da sa vss sg13_lv_nmos w=48u l=4u ng=8 ; upper, 60x the lower w/l
-xm3b sa da m3b vss sg13_lv_nmos w=6u l=10u ng=4 ; three in series, so mirror dvt counts less at the input
-xm3c m3b da m3c vss sg13_lv_nmos w=6u l=10u ng=4
-xm3d m3c da vss vss sg13_lv_nmos w=6u l=10u ng=4
-xm4a out da s4 vss sg13_lv_nmos w=12u l=4u ng=2
-xm4b s4 da m4b vss sg13_lv_nmos w=1.5u l=10u ; quarter of da, sets gm/4
-xm4c m4b da m4c vss sg13_lv_nmos w=1.5u l=10u
-xm4d m4c da vss vss sg13_lv_nmos w=1.5u l=10u
-xm5a db db sb vss sg13_lv_nmos w=48u l=4u ng=8
-xm5b sb db m5b vss sg13_lv_nmos w=6u l=10u ng=4
-xm5c m5b db m5c vss sg13_lv_nmos w=6u l=10u ng=4
-xm5d m5c db vss vss sg13_lv_nmos w=6u l=10u ng=4
-xm6a pd db s6 vss sg13_lv_nmos w=12u l=4u ng=2
-xm6b s6 db m6b vss sg13_lv_nmos w=1.5u l=10u
-xm6c m6b db m6c vss sg13_lv_nmos w=1.5u l=10u
-xm6d m6c db vss vss sg13_lv_nmos w=1.5u l=10u
+xm3a da da sa vss sg13_lv_nmos w=96u l=4u ng=16 ; upper, 60x the lower w/l
+xm3b sa da m3b vss sg13_lv_nmos w=12u l=10u ng=8 ; three in series; the mirrors run in weak inversion, so their dvt counts one for one at the input
+xm3c m3b da m3c vss sg13_lv_nmos w=12u l=10u ng=8
+xm3d m3c da vss vss sg13_lv_nmos w=12u l=10u ng=8
+xm4a out da s4 vss sg13_lv_nmos w=24u l=4u ng=4
+xm4b s4 da m4b vss sg13_lv_nmos w=3u l=10u ng=2 ; quarter of da, sets gm/4
+xm4c m4b da m4c vss sg13_lv_nmos w=3u l=10u ng=2
+xm4d m4c da vss vss sg13_lv_nmos w=3u l=10u ng=2
+xm5a db db sb vss sg13_lv_nmos w=96u l=4u ng=16
+xm5b sb db m5b vss sg13_lv_nmos w=12u l=10u ng=8
+xm5c m5b db m5c vss sg13_lv_nmos w=12u l=10u ng=8
+xm5d m5c db vss vss sg13_lv_nmos w=12u l=10u ng=8
+xm6a pd db s6 vss sg13_lv_nmos w=24u l=4u ng=4
+xm6b s6 db m6b vss sg13_lv_nmos w=3u l=10u ng=2
+xm6c m6b db m6c vss sg13_lv_nmos w=3u l=10u ng=2
+xm6d m6c db vss vss sg13_lv_nmos w=3u l=10u ng=2
 
 * pmos mirror to the output, self-cascoded
 xm7a pd pd s7 vdd sg13_lv_pmos w=8u l=4u ng=2
