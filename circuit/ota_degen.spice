@@ -3,7 +3,7 @@
 * input pair, each device in its own n-well tied to its source
 xp1 da inp tail_a tail_a sg13_lv_pmos w=48u l=0.25u ng=8 ; gm/id 28 at 2 uA, gm0 Rs near 9
 xp2 db inn tail_b tail_b sg13_lv_pmos w=48u l=0.25u ng=8
-xrs tail_a tail_b vss rppd w=1u l=656u b=0 ; 170 kohm, e follows this Rs against Rb in bias (656 um against 303 um)
+xrs tail_a tail_b vss rppd w=1u l=661u b=0 ; 170 kohm, e follows this Rs against Rb in bias (661 um against 303 um)
 
 * phase lead across Rs
 * the lead cancels most of the mirror lag at f0 together with the bank's tail capacitance;
