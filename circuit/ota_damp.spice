@@ -6,7 +6,7 @@ xp2 db inn tail_b tail_b sg13_lv_pmos w=48u l=0.25u ng=8
 xrs tail_a tail_b vss rppd w=1u l=661u b=0 ; as in ota_degen, so the damping gm equals the integrators'
 
 * the same lead as ota_degen, so the damping gm has the integrators' phase
-xcl tail_a tail_b cap_cmim w=4.4u l=4.4u
+xcl tail_a tail_b cap_cmim w=4.15u l=4.15u
 
 * nmos loads, self-cascoded
 * the lower devices have 16 times the integrators' area, because their dvt moves e one for one;

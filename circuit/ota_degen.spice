@@ -8,7 +8,7 @@ xrs tail_a tail_b vss rppd w=1u l=661u b=0 ; 170 kohm, e follows this Rs against
 * phase lead across Rs
 * the lead cancels most of the mirror lag at f0 together with the bank's tail capacitance;
 * it is sized to leave a small net lag at every corner, because a lead costs dynamic e
-xcl tail_a tail_b cap_cmim w=4.4u l=4.4u
+xcl tail_a tail_b cap_cmim w=4.15u l=4.15u
 
 * nmos loads, self-cascoded
 * the upper device holds the lower one near 0.1 V, because a plain load at 2 uA gave only
