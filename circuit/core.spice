@@ -11,7 +11,7 @@ xdamp ref sensor sensor ta_d tb_d vdd vss ota_damp
 xlim sensor ref_lim sensor t_lim vdd vss ota_limiter
 xfol sensor ref_lim t_fol vdd vss follower
 
-xc2 n2 vss cap_cmim w=41u l=41u ; 2.5 pf, node 1 carries 0.7 pf of its own besides the sensor
+xc2 n2 vss cap_cmim w=41u l=41u ; 2.5 pF, node 1 carries 0.7 pF of its own besides the sensor
 
 * estimated wire loads
 cw_sensor sensor vss 15f

@@ -1,9 +1,8 @@
-* follower
 .subckt follower inp out tail vdd vss
 
 * input pair in a shared n-well on vdd
 * a well on tail coupled half the input swing into out through the gate-to-well capacitance,
-* which moved ref_lim by 0.8 % of the sensor swing in phase and took 0.6 point of dynamic e
+* in phase with the sensor node, which costs dynamic e
 xm1 da inp tail vdd sg13_lv_pmos w=20u l=4u ng=4 ; gm/id 28 at 0.125 uA, 0.25 mV sigma
 xm2 db out tail vdd sg13_lv_pmos w=20u l=4u ng=4
 

@@ -30,7 +30,7 @@ xr4 sd vss vss rppd w=1u l=194u b=0
 
 * pmos mirror, self-cascoded
 xp5b me dp pe vdd sg13_lv_pmos w=0.5u l=0.5u
-xp5t dp dp me vdd sg13_lv_pmos w=3u l=1u ; long, so the output device holds n2 at 80 Mohm
+xp5t dp dp me vdd sg13_lv_pmos w=3u l=1u ; long, for output resistance at n2
 xr5 vdd pe vss rppd w=1u l=194u b=0
 xp6b mf dp pf vdd sg13_lv_pmos w=0.5u l=0.5u
 xp6t out dp mf vdd sg13_lv_pmos w=3u l=1u
