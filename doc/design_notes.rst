@@ -89,7 +89,7 @@ Follower offset at the 2 mV check
    With its long devices stacked in three and its well on vdd, the ref_lim follower sat 2.2 to 2.3 mV off the sensor node in 2 of 64 samples at slow_cold and slow_hot, so the conductance and dynamic benches refused those samples (conductance, 2026-12-24). The follower's mirrors run in weak inversion at 15 to 62 nA, so their dvt counts one for one at the input, and long devices do not help. Doubling the NMOS mirrors brought every sample within 2 mV.
 
 e centring
-   With the changes above, Rs of 656 um gave dynamic e from 3.29 to 7.40% at slow_cold with 4 pF, two samples under 3.5%. Rs of 661 um raises e by about half a point. The dynamic bench then gives 4.12 to 8.31% at slow_cold with 4 pF and 7.93 to 10.18% at fast_hot with 2 pF, and the conductance bench 7.09 to 10.74% at slow_cold and 6.02 to 9.55% at slow_hot (64 samples each, 2026-12-24).
+   With the changes above, Rs of 656 um gave dynamic e from 3.29 to 7.40% at slow_cold with 4 pF, two samples under 3.5%. Rs of 661 um raises e by about half a point. The dynamic bench then gives 4.12 to 8.31% at slow_cold with 4 pF and 7.93 to 10.18% at fast_hot with 2 pF, and the conductance bench 7.09 to 10.74% at slow_cold and 6.02 to 9.55% at slow_hot (64 samples each, 2026-12-24). The chain at slow_cold with 4 pF swings 51.1 mVpp, against 51.05 mVpp from 8 n UT sqrt(e) with the dynamic bench's nominal 6.46% and n of 1.25. At fast_hot with 2 pF it swings 99.1 mVpp against 92.1 mVpp from the bench's 8.91%, so n of 1.25 reads about 7% low there (chain and dynamic benches, 2026-12-24).
 
 Integrator lead at slow_cold
    After the changes above the phase bench gave a lead at slow_cold (int_a 1.68 mrad and int_b 0.91 mrad with 2 pF), which costs dynamic e where it is smallest. The lead capacitor across Rs went from 4.4 um to 4.15 um on a side. slow_cold with 2 pF then gives -0.01 and -0.77 mrad, and fast_hot with 2 pF -3.74 and -4.61 mrad, against the 5 mrad rows (phase bench, 2026-12-24). The spread of about 4.6 mrad between those two corners leaves little room either way.
@@ -108,6 +108,9 @@ Core units in moderate inversion
 
 Devices beyond the model's range
    The beta multiplier's NMOS mirror and its pbias feed (4u/16u), the start-up sense device (8u/16u), the start-up pull-up (two 0.5u/40u) and the follower's long devices (30 um) lay outside the lv MOS model's L range of 0.13 to 10 um. Each is now a series stack of devices inside the range with the same total length.
+
+DC e spread with process
+   The conductance bench gives a DC e of 7.46% at slow_hot, 8.81% at slow_cold, 10.57% at typ and 11.84% at fast_hot (nominal, 2026-12-24), a spread of 4.4 points from ss to ff against the 2 points aimed at. The beta-multiplier units are still near moderate inversion and gm0 Rs of the degenerated pairs is still about 9, so the residue 2/(gm0 Rs) and the drop on Rb move with process. The dynamic e holds both of its rows at this spread, but the core has not been moved deeper into weak inversion yet, so this is not fixed. sigma(e) at slow_cold is 0.84 points against the 0.8 aimed at, and the bank units and the bias core are its largest remaining terms.
 
 Start-up fault not caught
    A first planted slip (the start-up sense device's gate moved to gp) passed at typ, because the supply ramp alone starts the core. The planted fault now moves the start-up device's drain to gn, which leaves the core at zero current.
