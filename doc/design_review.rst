@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading it against the specification, the locked rows and the reference paper, and working each case by hand from the kit's model files. A second review of the plan followed with four more cases (S1 to S4). Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. A row marked pending is on signoff/pending and is printed by every sign-off run.
+The plan was reviewed before any design work by reading it against the specification, the locked rows and the reference paper, and working each case by hand from the kit's model files. A second review of the plan followed with four more cases (S1 to S4). The first cut was then reviewed with its own benches (C1 to C9), and the revised plan once more (D1 to D7). Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. A row marked pending is on signoff/pending and is printed by every sign-off run.
 
 First review
 ------------
@@ -19,12 +19,12 @@ First review
      - int_b's offset (4.6 to 11.7 mV sigma) moves the limiter off its centre, so e falls to about 1.3% at 2.4 sigma at slow_cold.
      - serious
      - The limiter compares with ref_lim, the slow mean of the sensor node through a follower with a gate input, so only the limiter's and the follower's own offsets act on e.
-     - epsilon row, 64 samples at slow_hot and slow_cold (pending)
+     - epsilon row, 64 samples at slow_hot and slow_cold
    * - R2
      - Every first-order current ratio (Iref error, limiter tail against the bank, output-mirror gains) was missing from the e budget, so sigma(e) was 2.5 to 3.5 points.
      - serious
      - DC target of 7.5%, bank outputs as whole counts of one strong-inversion unit, degenerated mirrors, K = 8 with large core units, and the conductance bench drives the core from the real bias and bank.
-     - epsilon row (pending)
+     - epsilon row
    * - R3
      - Large integrator mirrors put a 2 to 5 MHz pole in each integrator, 0.05 to 0.3 rad of lag at f0 against 5 mrad allowed.
      - serious
@@ -34,7 +34,7 @@ First review
      - The comparator threshold sat three OTA offsets away from n2's mean, so 2.7 to 21% of parts at 2 pF would never toggle.
      - serious
      - The comparator's reference cref is the slow mean of n2 through its own follower.
-     - project row comparator_trip (bench trip, 64 samples at slow_cold); pending while 22 samples start from a false operating point
+     - project row comparator_trip (bench trip, 64 samples at slow_cold), met in all 64 samples
    * - R5
      - A shared high-impedance ref carried a fraction of the sensor signal into the limiter, taking 1.2 to 2.4 points of dynamic e.
      - serious
@@ -44,17 +44,17 @@ First review
      - count[19:0] wrapped at log2_periods = 15, and a live compare of k let a change run a conversion long.
      - serious
      - count[20:0] with an overflow flag, k latched at each start, and a conversion abandoned when log2_periods changes.
-     - logic_bench row (pending)
+     - logic_bench row
    * - R7
      - An edge detector whose history resets to 0 took a high osc at reset release as an edge, giving a short first result.
      - minor
      - Edges count only after the history holds a synchronised sample, and the first result after reset is dropped.
-     - logic_reset and logic_bench rows (pending)
+     - logic_reset and logic_bench rows
    * - R8
      - e = 3% less sensor loss gives 28.8 mVpp at n = 1.15, below the 30 mVpp floor at -40 C.
      - minor
      - The dynamic e must stay at 3.5% or more at slow_cold with 4 pF.
-     - amplitude row; dynamic_epsilon (S1, pending)
+     - amplitude row; dynamic_epsilon row (S1)
    * - R9
      - A dynamic e of 6 to 7% at typical gives a THD of 0.76 to 0.9%, near or over the 0.8% stretch goal.
      - minor
@@ -107,7 +107,7 @@ Second review
      - The DC e row passes mismatch samples whose dynamic e at slow_cold with 4 pF is near 2%, which swing about 26 mVpp or never start, because the chain has no mismatch samples. The case holds for the first cut: the nominal chain at slow_cold with 4 pF swings 33.0 mVpp in the sign-off run of 2026-12-23, and 4 n UT sqrt(e) with n of 1.3 then puts its dynamic e near 2.5%, against a mean DC e of 6.4% over the 64 slow_cold samples.
      - serious
      - A row of the project's own for the dynamic e of the small-signal loop at 4 pF with Rx, 64 samples at slow_cold, at least 3.5%.
-     - dynamic_epsilon (pending)
+     - dynamic_epsilon row (bench dynamic, 64 samples at slow_cold with 4 pF)
    * - S2
      - The n-well of each source-tied PMOS pair loads both ends of Rs (about 0.23 mrad of lead per fF), and no four-terminal MOS model carries it.
      - serious
@@ -122,4 +122,112 @@ Second review
      - After a change of log2_periods, a valid count could belong to the old setting with nothing to show it.
      - minor
      - A change of log2_periods abandons the conversion under way, so every result is counted over one setting.
-     - logic_bench row, with a change just after valid (pending)
+     - logic_bench row, with a change just after valid
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read again and its benches were run on the schematic at the four corners, with the 64 fixed-seed samples where named, and with AC runs of the core at the loop's own operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At slow_cold with 4 pF the dynamic e (real part of node 1's admittance where its imaginary part is zero, over the damping conductance) is 2.97% against a DC e of 6.25%, and over 64 samples it spans -1.05 to 6.03%, so parts that pass the DC row never reach 30 mVpp.
+     - serious
+     - A dynamic bench of the core with its real bias, bank and reference, Rx and Cx, and every loop closed, with two rows of its own. int_b's PMOS self-cascode tops went from 1u/0.3u to 3u/1u, the ref_lim follower's pair well moved from its tail to vdd, and Rs was lengthened to 661 um to centre e. The NMOS side of n2's conductance is unchanged, because no size within the room at n2 did better, and no negative-conductance cell was built. The runs of 2026-12-24 give 4.12 to 8.31% over the 64 slow_cold samples with 4 pF and 7.93 to 10.18% over the 64 fast_hot samples with 2 pF.
+     - dynamic_epsilon row (bench dynamic, 64 samples at slow_cold with 4 pF) and the epsilon row
+   * - C2
+     - sigma(e) is 1.41 points at slow_cold and 1.94 at slow_hot, and 2 of 128 DC samples exceed 12%.
+     - serious
+     - The damping cell is its own block, ota_damp, with 4u/2u NMOS and 1u/1u PMOS self-cascode bottoms. sigma(e) is 0.84 points at slow_cold and 0.69 at slow_hot (conductance bench, 64 samples, 2026-12-24), so slow_cold is still above the 0.8 point aimed at. The bank units and the bias core are now the largest terms and are unchanged. The damping cell is no longer identical to the integrators, which the specification asks for, so that cell stands in signoff/pending.
+     - epsilon row
+   * - C3
+     - The DC e moves from 6.25% at slow_cold to 9.84% at fast_hot, because the beta-multiplier units sit in moderate inversion and gm0 Rs leaves a process-dependent residue.
+     - serious
+     - Not fixed. The DC e is 7.46% at slow_hot, 8.81% at slow_cold, 10.57% at typ and 11.84% at fast_hot (conductance bench, nominal, 2026-12-24), 4.4 points against the 2 aimed at. The beta multiplier has not been moved deeper into weak inversion. The epsilon, dynamic_epsilon and dynamic_epsilon_high rows hold at this spread.
+     - epsilon row at the slow corners, thd row at fast_hot
+   * - C4
+     - The supply-ramp kick decays while the ref_lim follower slews for 90 to 100 us with e negative, so the oscillation grows from the simulator's residue.
+     - serious
+     - A hold block ties ref_lim to the sensor node and cref to n2 through NMOS switches until a timer off pbias lets go, 28 to 55 us after the ramp starts, once ref has settled. The oscillation then grows from the switches' release step. At slow_cold with 3 pF a tenfold tighter reltol moved the start-up figure by less than 0.01% (chain, 2026-12-24).
+     - startup row, the ref_lim lag row and the chain run at tighter reltol in the design notes
+   * - C5
+     - The stability and trip benches' false operating point is ngspice's 10 us transient-op fallback, which leaves a follower off its input.
+     - serious
+     - The stability bench holds n2 at ref with a controlled source, which does not load ref, and its operating point then converges by gmin stepping. The trip bench allows 2000 iterations a sweep point. Both benches switch the transient fallback off, so an operating point that does not converge ends the run, and both still refuse figures when a follower is more than 5 mV off its input.
+     - damping_stability, follower_stability and comparator_trip rows at every corner and sample
+   * - C6
+     - The chain's measurement gave start-up, THD and frequency for an oscillator swinging 73 nV.
+     - serious
+     - Below a steady swing of 1 mV the measurement prints the amplitude alone and refuses the other figures with a reason.
+     - measurement tests (a decaying waveform, and swings on both sides of the floor)
+   * - C7
+     - The integrator phase rows held n2 and node 1 with sources, printed magnitudes only and ran at 3 pF only.
+     - minor
+     - The phase bench prints the signed phase at 2, 3 and 4 pF, and the dynamic e row judges the loop as a whole.
+     - integrator_a_phase, integrator_b_phase, dynamic_epsilon
+   * - C8
+     - The bias bench loaded the bank with stand-ins and a reference of its own, and every bench repeated the reference wiring.
+     - minor
+     - The reference resistor and capacitor are one block (reference), used by the top level and every bench, and the bias bench loads the bank with the real next stages.
+     - bias_start row
+   * - C9
+     - A result whose last edge meets a change of log2_periods carries the old k with nothing to show it.
+     - minor
+     - Not built yet. The counter is to give out the k of each result beside count.
+     - logic_bench row, once the port exists
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A cascode under n2 needs about 0.36 V at n2's lowest point at slow_cold, while int_a's tail leaves the bank units their room only while ref stays under about 0.36 V.
+     - serious
+     - No cascode. int_b's PMOS side got a longer self-cascode top within the room. The dynamic bench prints n2's lowest point, int_a's tail at n2's highest point and the smallest bank source-drain voltage. At slow_cold with 4 pF these are 0.224 V, 0.689 V and 0.364 V nominal (dynamic bench, 2026-12-24).
+     - dynamic bench at slow_cold, dynamic_epsilon row
+   * - D2
+     - Halving the residue or raising C2 costs supply current (about 52 uA) or THD (2.15% at fast_hot with 2 pF).
+     - serious
+     - gm0 Rs stays near 9 and C2 at 2.5 pF. The chain gives 32.8 uA at typ and THD of 1.17% at fast_hot with 2 pF (chain, 2026-12-24).
+     - supply_current and thd rows
+   * - D3
+     - With sigma(e) of 1.0 point the dynamic and DC ends met only at the typical worst of 64 samples, and the integrator phase was missing from the loss table.
+     - serious
+     - sigma(e) is 0.84 points at slow_cold and 0.69 at slow_hot, the phase rows print the signed phase, and the lead capacitor across Rs is sized for a small net lag at every corner. Both e rows and both dynamic rows hold over their 64 samples.
+     - epsilon, dynamic_epsilon and the signed phase rows
+   * - D4
+     - A tie or boost released when the bank settles lets the follower trail ref by up to 37 mV, so e stays negative and the seed shrinks to the simulator's residue.
+     - serious
+     - The hold block's timer lets go 28 to 55 us after the ramp starts, after ref is within 5 mV of its final value, and the chain prints the largest lag of ref_lim behind the sensor node's mean after the release.
+     - startup row, ref_lim_lag row, chain run at tighter reltol in the design notes
+   * - D5
+     - A 5 mV error of ref_lim lowers e by 1.1 points at slow_cold, and the e benches did not check it.
+     - minor
+     - The conductance and dynamic benches print no figure when ref_lim is more than 2 mV off the sensor node. The ref_lim follower's NMOS mirrors were doubled so that every slow_cold and slow_hot sample passes that check.
+     - epsilon and dynamic_epsilon rows
+   * - D6
+     - The beta multiplier's mirror and pbias feed (16 um), the start-up devices (16 and 40 um) and the follower's long devices (30 um) lay outside the lv model's range.
+     - minor
+     - Each is a series stack of devices of 10 um or less with the same total length.
+     - the netlists of bias and follower
+   * - D7
+     - A dynamic e of 12% gives a THD of 2.3% at fast_hot with 2 pF at the measured 1.5 times e/8.
+     - minor
+     - A row of the project's own holds the dynamic e at 10.5% or less at fast_hot with 2 pF.
+     - dynamic_epsilon_high row
