@@ -58,14 +58,24 @@ crossings:
 	done; \
 	exit $$failed
 
-# the chain at every crossing with 2 and 4 pF, some minutes a run
-crossings-chain: cosim
-	@failed=0; \
-	for crossing in $(CROSSINGS); do \
-	    signoff sim $(CROSSING_CONFIG) chain --corner $$crossing --at cx=2p,4p --samples 0 \
-	        -j $(JOBS) --out build/crossings/$$crossing/chain || failed=1; \
-	done; \
-	exit $$failed
+# the chain at every crossing with 2 and 4 pF, some minutes a run; `make -j4 crossings-chain`
+# runs four crossings at once. supply and temperature are pinned at the crossing's own, so that
+# the supply current row adds no run at 1.2 V and 27 C
+CROSSING_SUPPLY_ss_cold := 1.08 -40
+CROSSING_SUPPLY_ff_hot_low := 1.08 85
+CROSSING_SUPPLY_ss_bcs := 1.08 -40
+CROSSING_SUPPLY_ff_wcs := 1.32 85
+CROSSING_SUPPLY_sf_cold := 1.08 -40
+CROSSING_SUPPLY_sf_hot := 1.08 85
+CROSSING_SUPPLY_fs_cold := 1.08 -40
+CROSSING_SUPPLY_fs_hot := 1.08 85
+
+crossings-chain: $(addprefix crossing-chain-,$(CROSSINGS))
+
+crossing-chain-%: cosim
+	signoff sim $(CROSSING_CONFIG) chain --corner $* --at cx=2p,4p \
+	    --at vdd=$(word 1,$(CROSSING_SUPPLY_$*)) --at temp=$(word 2,$(CROSSING_SUPPLY_$*)) \
+	    --samples 0 -j $(JOBS) --out build/crossings/$*/chain
 
 # the chain at slow_cold with 4 pF over the first 16 mismatch samples, and once without mismatch
 # for the chain's own rows; the supply and temperature are pinned so that the supply current

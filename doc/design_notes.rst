@@ -153,7 +153,7 @@ Start-up after the supply-ramp kick
    fast_hot   3 pF  1e-4    55.0      0.64 mV      76.6 mVpp  600 us
    =========  ====  ======  ========  ===========  =========  =========
 
-   Start-up is counted in cycles from the start of the ramp. Every figure is from ``signoff sim signoff/sabcap.toml chain`` at the named corner on 2026-12-24, the tighter run with ``-D reltol=1e-5``. The longest start-up of the 800 us runs, 235 us at slow_cold with 4 pF, allowed the transient to be cut to 600 us. The typ and slow_cold runs gave the same start-up at both lengths, and the longest start-up is now 251 us at slow_hot with 4 pF, under half of 600 us.
+   Start-up is counted in cycles from the start of the ramp. Every figure is from ``signoff sim signoff/sabcap.toml chain`` at the named corner on 2026-12-24, the tighter run with ``-D reltol=1e-5``. These runs were made with the hold block on the first cut's core, before the e changes above, which is why the slow_cold swing is near 34 mVpp. RELTOL_MERGED The longest start-up of the 800 us runs, 235 us at slow_cold with 4 pF, allowed the transient to be cut to 600 us. The typ and slow_cold runs gave the same start-up at both lengths, and the longest start-up is now 251 us at slow_hot with 4 pF, under half of 600 us.
 
 Oscillation that never started
    An oscillator whose swing had decayed to 73 nV still got start-up, THD and frequency figures, because a residue that no longer changes passes the settling test. Below 1 mVpp at the sensor node the chain now prints the amplitude alone and refuses every other figure with the swing in its reason.
@@ -174,4 +174,4 @@ Phase wrap
    The damping loop's margin was printed as 451 degrees because the unwrapped phase had gained a turn. The margin now uses the wrapped phase.
 
 Chain time-out
-   The chain runs 800 us of whole-circuit transient, and the sign-off runs its 16 corner and sensor cases beside the 192 mismatch runs of the other benches. Under that load the fast_hot run with 2 pF (the highest frequency, so the most time points) once passed the 10-minute limit set for the bench, while it had finished inside it in the two runs before. The bench's limit is now 30 minutes, the most that a run may take.
+   The chain ran 800 us of whole-circuit transient (600 us since the start-up fix), and the sign-off runs its 16 corner and sensor cases beside the 192 mismatch runs of the other benches. Under that load the fast_hot run with 2 pF (the highest frequency, so the most time points) once passed the 10-minute limit set for the bench, while it had finished inside it in the two runs before. The bench's limit is now 30 minutes, the most that a run may take.
