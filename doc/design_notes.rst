@@ -153,7 +153,7 @@ Start-up after the supply-ramp kick
    fast_hot   3 pF  1e-4    55.0      0.64 mV      76.6 mVpp  600 us
    =========  ====  ======  ========  ===========  =========  =========
 
-   Start-up is counted in cycles from the start of the ramp. Every figure is from ``signoff sim signoff/sabcap.toml chain`` at the named corner on 2026-12-24, the tighter run with ``-D reltol=1e-5``. These runs were made with the hold block on the first cut's core, before the e changes above, which is why the slow_cold swing is near 34 mVpp. RELTOL_MERGED The longest start-up of the 800 us runs, 235 us at slow_cold with 4 pF, allowed the transient to be cut to 600 us. The typ and slow_cold runs gave the same start-up at both lengths, and the longest start-up is now 251 us at slow_hot with 4 pF, under half of 600 us.
+   Start-up is counted in cycles from the start of the ramp. Every figure is from ``signoff sim signoff/sabcap.toml chain`` at the named corner on 2026-12-24, the tighter run with ``-D reltol=1e-5``. These runs were made with the hold block on the first cut's core, before the e changes above, which is why the slow_cold swing is near 34 mVpp. With the e changes in place the sign-off run of 2026-12-24 gives 49.93 cycles at slow_cold with 3 pF, and a run with ``-D reltol=1e-5`` on the same day gives 49.93 cycles as well (0.002% apart). The longest start-up of the 800 us runs, 235 us at slow_cold with 4 pF, allowed the transient to be cut to 600 us. The typ and slow_cold runs gave the same start-up at both lengths, and the longest start-up is now 251 us at slow_hot with 4 pF, under half of 600 us.
 
 Oscillation that never started
    An oscillator whose swing had decayed to 73 nV still got start-up, THD and frequency figures, because a residue that no longer changes passes the settling test. Below 1 mVpp at the sensor node the chain now prints the amplitude alone and refuses every other figure with the swing in its reason.
@@ -162,7 +162,7 @@ Benches
 -------
 
 Stability operating point
-   The stability bench opens the oscillator loop at n2 and held n2 at ref with a 0 V source. That source sent int_b's output current into ref, whose 350 kohm makes a loop gain near 3.5 through int_b, so gmin stepping and source stepping stopped at a fold of the solution. ngspice then fell back to its transient operating point, which runs 10 us from zero and keeps its last values while the followers need about 100 us to slew, so ref_lim and cref were left 0.08 to 0.2 V below their inputs at slow_cold, slow_hot and fast_hot. n2 is now held at ref by a voltage-controlled source, which takes int_b's current without loading ref. The operating point then converges by gmin stepping at every corner, and both followers pass the bench's 5 mV check. The transient fallback is switched off in the stability and trip benches (``optran`` with a zero step, and ``strict_errorhandling``), so an operating point that does not converge ends the run with an error. The runs of 2026-12-24 with cx = 2p give a damping loop margin of 91.8 deg at typ, 91.6 at slow_cold, 92.1 at slow_hot and 91.9 at fast_hot, and a follower margin of 84.5, 85.4, 85.2 and 83.4 deg.
+   The stability bench opens the oscillator loop at n2 and held n2 at ref with a 0 V source. That source sent int_b's output current into ref, whose 350 kohm makes a loop gain near 3.5 through int_b, so gmin stepping and source stepping stopped at a fold of the solution. ngspice then fell back to its transient operating point, which runs 10 us from zero and keeps its last values while the followers need about 100 us to slew, so ref_lim and cref were left 0.08 to 0.2 V below their inputs at slow_cold, slow_hot and fast_hot. n2 is now held at ref by a voltage-controlled source, which takes int_b's current without loading ref. The operating point then converges by gmin stepping at every corner, and both followers pass the bench's 5 mV check. The transient fallback is switched off in the stability, trip, conductance, dynamic and phase benches (``optran`` with a zero step, and ``strict_errorhandling``), so an operating point that does not converge ends the run with an error. The 64 samples of the conductance bench at both slow corners and of the dynamic bench at slow_cold and fast_hot all converged with it (2026-12-24). The runs of 2026-12-24 with cx = 2p give a damping loop margin of 91.8 deg at typ, 91.6 at slow_cold, 92.1 at slow_hot and 91.9 at fast_hot, and a follower margin of 84.5, 85.4, 85.2 and 83.4 deg.
 
 Trip sweeps past the trip point
    The trip bench sweeps the comparator input across each trip point, where the latch's old state ends and the new one lies far away. With ngspice's default of 100 iterations a sweep point there did not converge, gmin stepping from zero also failed in a narrow window just past the trip point, and the transient fallback then left cref off n2 in 22 of 64 samples at slow_cold. With 500 iterations (``itl2``) 2 samples still failed, and with the bench's own reltol of 1e-5 it was 3. The bench now allows 2000 iterations at the project's reltol of 1e-4, and the slow_cold run of 2026-12-24 gives a figure in all 64 samples with no transient fallback: at most 6.98 mV (sample 55) against the 12 mV limit, and 1.07 mV at least. The 42 samples that converged before give the same figures to the last digit. The long Newton runs at the trip points make the run about four times slower than before (about 30 minutes on two cores for the 64 samples). A transient ramp across the trip point was tried instead, but with the oscillator loop closed the core drifted by up to 1.1 mV before the comparator tripped, so that method was not kept.
