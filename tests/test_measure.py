@@ -206,6 +206,8 @@ def test_follower_lag_takes_the_larger_of_either_sign():
     below = np.where(time < 100e-6, 3e-3, -5e-3)
     assert follower_lag(time, sensor, sensor - below, 10e-6, 2e-6) == pytest.approx(5e-3, rel=1e-3)
     assert follower_lag(time, sensor, sensor + below, 10e-6, 2e-6) == pytest.approx(5e-3, rel=1e-3)
+    larger_first = np.where(time < 100e-6, -5e-3, 3e-3)
+    assert follower_lag(time, sensor, sensor - larger_first, 10e-6, 2e-6) == pytest.approx(5e-3, rel=1e-3)
     # the ripple at f0 on the node averages out over whole periods
     assert follower_lag(time, sensor, np.full_like(time, 0.35), 0, 2e-6) < 1e-6
 
