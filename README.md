@@ -62,7 +62,7 @@ Pass the tests (the measurement tests, then the whole sign-off):
 
     make check
 
-The project needs ngspice 45, Verilator, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`. `signoff run signoff/sabcap.toml` ends in one verdict line, and only SIGNOFF PASS is signed off. While any row stands in signoff/pending the verdict is SIGNOFF OPEN. `.ci/run` installs what it uses and runs `make check`. Its last run, on a clean clone on 2026-12-24, spent 26 min in `make check` on 8 cores.
+The project needs ngspice 45, Verilator, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`. `signoff run signoff/sabcap.toml` ends in one verdict line, and only SIGNOFF PASS is signed off. While any row stands in signoff/pending the verdict is SIGNOFF OPEN. `.ci/run` installs what it uses and runs `make check`. Its last run, on a clean clone on 2026-12-24, spent 28 min (1663 s) in `make check` on 8 cores.
 
 | target | what it runs |
 |---|---|
