@@ -46,19 +46,19 @@ CROSSING_CONFIG := bench/crossings.toml
 CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs sf_cold sf_hot fs_cold fs_hot
 JOBS ?= 2
 
-# each block's shortest bench once at every crossing, the sensor's ends where it matters.
-# a failed run does not stop the others; the target fails at the end if any did
-crossings:
+# each block's shortest bench once at every crossing, the sensor's ends where it matters;
+# `make -k -j4 crossings` runs four crossings at once and the rest after a failed one
+crossings: $(addprefix crossing-benches-,$(CROSSINGS))
+
+crossing-benches-%:
 	@failed=0; \
-	for crossing in $(CROSSINGS); do \
-	    signoff sim $(CROSSING_CONFIG) conductance trip bias --corner $$crossing --samples 0 \
-	        -j $(JOBS) --out build/crossings/$$crossing/dc || failed=1; \
-	    signoff sim $(CROSSING_CONFIG) phase stability --corner $$crossing --at cx=2p,4p \
-	        -j $(JOBS) --out build/crossings/$$crossing/ac || failed=1; \
-	done; \
+	signoff sim $(CROSSING_CONFIG) conductance trip bias --corner $* --samples 0 \
+	    -j $(JOBS) --out build/crossings/$*/dc || failed=1; \
+	signoff sim $(CROSSING_CONFIG) phase stability --corner $* --at cx=2p,4p \
+	    -j $(JOBS) --out build/crossings/$*/ac || failed=1; \
 	exit $$failed
 
-# the chain at every crossing with 2 and 4 pF, some minutes a run; `make -j4 crossings-chain`
+# the chain at every crossing with 2 and 4 pF, some minutes a run; `make -k -j4 crossings-chain`
 # runs four crossings at once. supply and temperature are pinned at the crossing's own, so that
 # the supply current row adds no run at 1.2 V and 27 C
 CROSSING_SUPPLY_ss_cold := 1.08 -40

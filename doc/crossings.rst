@@ -45,7 +45,7 @@ The sign-off corners pair slow transistors with low supply and worst-case passiv
 Runs
 ----
 
-Every crossing was run once on 2026-12-24 with ``make crossings`` and ``make -j4 crossings-chain`` on the schematic, nominal with no mismatch. The chain ran at each crossing's own supply and temperature. The table below is written by scripts/crossings_table.py from the sign-off tables of those runs, and from the run logs for the two rows that need mismatch samples. The frequency, supply_current and thd_typical rows hold at their own conditions only, so their status at a crossing means nothing. int_b's net lag passes the 5 mrad of the integrator phase rows at two hot crossings with 2 pF (6.05 mrad at ff_hot_low and 5.09 mrad at fs_hot). A lag adds to the dynamic e, and the chain at those crossings gives a THD of 0.90% and 0.82% with 2 pF. A larger lead capacitor across Rs would move slow_cold, where int_a sits at -0.01 mrad, into a lead, which costs dynamic e where it is smallest, so both cases are listed in signoff/pending.
+Every crossing was run once on 2026-12-24 with ``make crossings`` and ``make -k -j4 crossings-chain`` on the schematic, nominal with no mismatch. The chain ran at each crossing's own supply and temperature. The table below is written by scripts/crossings_table.py from the sign-off tables of those runs, and from the run logs for the two rows that need mismatch samples. The frequency, supply_current and thd_typical rows hold at their own conditions only, so their status at a crossing means nothing. int_b's net lag passes the 5 mrad of the integrator phase rows at two hot crossings with 2 pF (6.05 mrad at ff_hot_low and 5.09 mrad at fs_hot). A lag adds to the dynamic e, and the chain at those crossings gives a THD of 0.90% and 0.82% with 2 pF. A larger lead capacitor across Rs would move slow_cold, where int_a sits at -0.01 mrad, into a lead, which costs dynamic e where it is smallest, so both cases are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1

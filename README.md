@@ -70,7 +70,7 @@ The project needs ngspice 45, Verilator, Icarus Verilog, the IHP SG13G2 kit unde
 | `make lint` | Verilator lint of the counter |
 | `make bank` | writes circuit/mirror_bank.spice again from its script |
 | `make crossings` | each block's shortest bench at the crossings in bench/crossings.toml, outside the sign-off |
-| `make -j4 crossings-chain` | the chain at each crossing with 2 and 4 pF |
+| `make -k -j4 crossings-chain` | the chain at each crossing with 2 and 4 pF |
 | `make chain-mismatch` | the chain at slow_cold with 4 pF over the first 16 mismatch samples |
 
 The start-up run at a tighter tolerance is `signoff sim signoff/sabcap.toml chain --corner slow_cold --at cx=3p -D reltol=1e-5`.
