@@ -54,23 +54,4 @@ xs4b su5 vss su6 vdd sg13_lv_pmos w=0.5u l=10u ng=1
 xs4c su6 vss su7 vdd sg13_lv_pmos w=0.5u l=10u ng=1
 xs4d su7 vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
 
-* n-well of the k = 8 devices, about 2800 um2 and 400 um of edge at 0.07 fF/um2 and 0.45 fF/um
-cnw_sp2 sp2 vss 380f
-
-* estimated wire loads
-cw_gp gp vss 10f
-cw_gn gn vss 10f
-cw_sp2 sp2 vss 5f
-cw_sn1 sn1 vss 5f
-cw_sn2 sn2 vss 5f
-cw_sn3a sn3a vss 5f
-cw_sn3b sn3b vss 5f
-cw_sense sense vss 2f
-cw_su1 su1 vss 2f
-cw_n1 n1 vss 2f
-cw_n2 n2 vss 2f
-cw_n3a n3a vss 2f
-cw_n3b n3b vss 2f
-cw_s2 s2 vss 2f
-
 .ends bias

@@ -34,10 +34,11 @@ cw_x1 x1 vss 5f
 cw_x2 x2 vss 5f
 cw_pm pm vss 2f
 cw_o2 o2 vss 2f
-* pair well about 20 um by 10 um: 0.1 ff/um2 over 200 um2 plus 0.5 ff/um over 60 um
-cnw_tail tail vss 50f
+* n-wells at 0.07 fF/um2 and 0.45 fF/um of edge
+* pair well about 20 um by 10 um
+cnw_tail tail vss 41f
 * cascode wells, each about 10 um by 8 um
-cnw_c1 c1 vss 15f
-cnw_c2 c2 vss 15f
+cnw_c1 c1 vss 22f
+cnw_c2 c2 vss 22f
 
 .ends comparator

@@ -13,17 +13,4 @@ xfol sensor ref_lim t_fol vdd vss follower
 
 xc2 n2 vss cap_cmim w=41u l=41u ; 2.5 pF, node 1 carries 0.7 pF of its own besides the sensor
 
-* estimated wire loads
-cw_sensor sensor vss 15f
-cw_n2 n2 vss 10f
-cw_ref_lim ref_lim vss 5f
-cw_ta_a ta_a vss 5f
-cw_tb_a tb_a vss 5f
-cw_ta_b ta_b vss 5f
-cw_tb_b tb_b vss 5f
-cw_ta_d ta_d vss 5f
-cw_tb_d tb_d vss 5f
-cw_t_lim t_lim vss 5f
-cw_t_fol t_fol vss 5f
-
 .ends core

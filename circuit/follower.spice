@@ -40,17 +40,4 @@ xm8d m8c pd vdd vdd sg13_lv_pmos w=1u l=10u
 xc1 out vss cap_cmim w=62u l=62u
 xc2 out vss cap_cmim w=62u l=62u
 
-* estimated wire loads
-cw_da da vss 5f
-cw_db db vss 5f
-cw_pd pd vss 2f
-cw_sa sa vss 2f
-cw_sb sb vss 2f
-cw_s4 s4 vss 2f
-cw_s6 s6 vss 2f
-cw_s7 s7 vss 2f
-cw_s8 s8 vss 2f
-* pair n-well about 30 um by 12 um: 0.07 fF/um2 over 360 um2 plus 0.45 fF/um over 84 um
-cnw_pair vdd vss 63f
-
 .ends follower

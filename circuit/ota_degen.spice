@@ -36,25 +36,4 @@ xp6b mf dp pf vdd sg13_lv_pmos w=0.5u l=0.5u
 xp6t out dp mf vdd sg13_lv_pmos w=3u l=1u
 xr6 vdd pf vss rppd w=1u l=194u b=0
 
-* n-wells of the pair, about 8 um by 9 um each: 0.07 fF/um2 over 72 um2 plus 0.45 fF/um over 34 um
-cnw_tail_a tail_a vss 20f
-cnw_tail_b tail_b vss 20f
-
-* estimated wire loads
-cw_da da vss 3f
-cw_db db vss 3f
-cw_dp dp vss 3f
-cw_ma ma vss 1f
-cw_mb mb vss 1f
-cw_mc mc vss 1f
-cw_md md vss 1f
-cw_me me vss 1f
-cw_mf mf vss 1f
-cw_sa sa vss 2f
-cw_sb sb vss 2f
-cw_sc sc vss 2f
-cw_sd sd vss 2f
-cw_pe pe vss 2f
-cw_pf pf vss 2f
-
 .ends ota_degen

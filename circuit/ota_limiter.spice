@@ -20,18 +20,4 @@ xr5 vdd pe vss rppd w=0.5u l=524u b=0
 xp6 out dp pf vdd sg13_lv_pmos w=1u l=2u
 xr6 vdd pf vss rppd w=0.5u l=524u b=0
 
-* pair n-well, about 14 um by 12 um: 0.07 fF/um2 over 170 um2 plus 0.45 fF/um over 52 um
-cnw_tail tail vss 35f
-
-* estimated wire loads
-cw_da da vss 3f
-cw_db db vss 3f
-cw_dp dp vss 3f
-cw_sa sa vss 3f
-cw_sb sb vss 3f
-cw_sc sc vss 3f
-cw_sd sd vss 3f
-cw_pe pe vss 3f
-cw_pf pf vss 3f
-
 .ends ota_limiter

@@ -109,13 +109,6 @@ def netlist(grid):
                 continue
             lines.append(f"xu_r{row + 1}c{column + 1}_dummy vdd vdd vdd vdd sg13_lv_pmos {UNIT}")
 
-    lines += [
-        "",
-        "* estimated wire loads; the routing runs over the array's own n-well, so they go to vdd",
-    ]
-    lines.append("cw_pbias pbias vdd 20f")
-    for name, count in OUTPUTS:
-        lines.append(f"cw_{name} {name} vdd {5 + 2 * count}f")
     lines += ["", ".ends mirror_bank", ""]
     return "\n".join(lines)
 
