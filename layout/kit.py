@@ -1,4 +1,3 @@
-"""Kit access shared by the layout scripts: the SG13_dev PCells, layers, and plain-shape cuts."""
 import os
 import sys
 
