@@ -5,7 +5,8 @@ COSIM := build/cosim/counter_cosim.so
 RTL := rtl/sabcap_counter.sv
 WRAPPER := bench/counter_cosim.sv
 
-.PHONY: all cosim lint bank test chain sim signoff check clean crossings crossings-chain chain-mismatch
+.PHONY: all cosim lint bank test chain sim signoff check clean crossings crossings-chain chain-mismatch \
+	layout wells rules
 
 all: cosim
 
@@ -84,6 +85,33 @@ chain-mismatch: cosim
 	signoff sim $(CROSSING_CONFIG) chain --corner slow_cold --at cx=4p --at vdd=1.08 --at temp=-40 \
 	    --samples 16 -j $(JOBS) --out build/chain-mismatch
 
-# the test command: measurement tests, then the whole sign-off
-check: cosim test
-	signoff run $(CONFIG)
+# drawn blocks; each script writes build/layout/NAME.gds
+DRAWN := mirror_bank bias ota_degen ota_damp ota_limiter follower core
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/kit.py
+	$(PYTHON) layout/$*.py
+
+build/layout/ota_damp.gds: layout/ota_degen.py
+build/layout/mirror_bank.gds: scripts/gen_mirror_bank.py
+build/layout/core.gds: layout/ota_degen.py layout/ota_damp.py layout/ota_limiter.py layout/follower.py
+
+# Magic's extraction with the drawn n-wells added, which Magic leaves out
+wells: build/wells/core.spice build/wells/bias.spice
+
+build/wells/%.spice: build/layout/%.gds circuit/%.spice measure/wells.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) -m measure.wells build/layout/$*.gds $* build/extracted/$*.spice $@
+
+# the project's own measure of the substrate-tie distance and the wide-line space
+rules: build/layout/core.gds build/layout/bias.gds build/layout/mirror_bank.gds
+	@failed=0; for block in core bias mirror_bank; do \
+	    $(PYTHON) -m measure.rules build/layout/$$block.gds $$block || failed=1; \
+	done; exit $$failed
+
+# the test command: measurement tests, the layouts and their rules, then every sign-off configuration
+CONFIGS := sabcap core bias mirror_bank
+check: cosim test layout wells rules
+	@failed=0; for config in $(CONFIGS); do \
+	    signoff run signoff/$$config.toml || failed=1; \
+	done; exit $$failed
