@@ -44,12 +44,11 @@ def measure_wells(layout, cell):
     polygons = list(wells.each())
     dbu = layout.dbu
     names = {}
-    texts = cell.begin_shapes_rec(layout.layer(*TEXT))
-    while not texts.at_end():
-        shape = texts.shape()
+    # top-cell texts only, because the kit's PCells put texts of their own on 63/0
+    for shape in cell.shapes(layout.layer(*TEXT)).each():
         if shape.is_text():
             net = shape.text_string
-            point = texts.trans() * shape.text_pos
+            point = shape.text_pos
             inside = [index for index, polygon in enumerate(polygons) if polygon.inside(point)]
             if not inside:
                 raise WellError(f"text {net} at {point.to_dtype(dbu)} lies in no n-well")
@@ -57,7 +56,6 @@ def measure_wells(layout, cell):
             if names.get(index, net) != net:
                 raise WellError(f"one well is named both {names[index]} and {net}")
             names[index] = net
-        texts.next()
     if not names:
         raise WellError("no well text on 63/0")
     found = {}

@@ -94,3 +94,17 @@ def test_missing_layout_or_cell_fails(tmp_path):
     gds = layout_with(tmp_path, [(0, 0, 10, 10)], [("tail", 5, 5)])
     assert wells.main([str(gds), "other", str(source), str(tmp_path / "o")]) == 1
     assert wells.main([str(gds), "block", str(tmp_path / "none.spice"), str(tmp_path / "o")]) == 1
+
+
+def test_texts_inside_placed_cells_are_ignored(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("block")
+    device = layout.create_cell("pmos")
+    device.shapes(layout.layer(*wells.TEXT)).insert(db.DText("well", db.DTrans(db.DVector(1, 1))))
+    top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(0, 0))))
+    top.shapes(layout.layer(*wells.NWELL)).insert(db.DBox(0, 0, 10, 10))
+    top.shapes(layout.layer(*wells.TEXT)).insert(db.DText("tail", db.DTrans(db.DVector(5, 5))))
+    path = tmp_path / "block.gds"
+    layout.write(str(path))
+    assert wells.measure_wells(*wells.read_layout(path, "block")) == {"tail": pytest.approx((100.0, 40.0))}
