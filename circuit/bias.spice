@@ -10,15 +10,15 @@ xp2e gn gp sp2 sp2 sg13_lv_pmos w=40u l=4u ng=8
 xp2f gn gp sp2 sp2 sg13_lv_pmos w=40u l=4u ng=8
 xp2g gn gp sp2 sp2 sg13_lv_pmos w=40u l=4u ng=8
 xp2h gn gp sp2 sp2 sg13_lv_pmos w=40u l=4u ng=8
-xrb vdd sp2 vss rppd w=1u l=303u b=0 ; n ut ln 8 over 1 uA
+xrb vdd sp2 vss rppd w=1u l=303.05u b=0 ; n ut ln 8 over 1 uA, 11 segments of 27.55 um
 
 * nmos mirror, degenerated so that its error is a resistor ratio; each device is two in series
 xn1 gp gn n1 vss sg13_lv_nmos w=4u l=8u ng=1 ; moderate inversion at 1 uA, 64 um2 in all
 xn1s n1 gn sn1 vss sg13_lv_nmos w=4u l=8u ng=1
 xn2 gn gn n2 vss sg13_lv_nmos w=4u l=8u ng=1
 xn2s n2 gn sn2 vss sg13_lv_nmos w=4u l=8u ng=1
-xr1 sn1 vss vss rppd w=1u l=577u b=0 ; 0.15 V of degeneration
-xr2 sn2 vss vss rppd w=1u l=577u b=0
+xr1 sn1 vss vss rppd w=1u l=578.55u b=0 ; 0.15 V of degeneration, 21 segments of 27.55 um
+xr2 sn2 vss vss rppd w=1u l=578.55u b=0 ; 21 segments of 27.55 um
 
 * twice iref into eight bank units; their gate is pbias
 * the doubled current halves the time that pbias takes to slew down after power-up
@@ -26,8 +26,8 @@ xn3a pbias gn n3a vss sg13_lv_nmos w=4u l=8u ng=1
 xn3as n3a gn sn3a vss sg13_lv_nmos w=4u l=8u ng=1
 xn3b pbias gn n3b vss sg13_lv_nmos w=4u l=8u ng=1
 xn3bs n3b gn sn3b vss sg13_lv_nmos w=4u l=8u ng=1
-xr3a sn3a vss vss rppd w=1u l=577u b=0
-xr3b sn3b vss vss rppd w=1u l=577u b=0
+xr3a sn3a vss vss rppd w=1u l=578.55u b=0 ; 21 segments of 27.55 um
+xr3b sn3b vss vss rppd w=1u l=578.55u b=0 ; 21 segments of 27.55 um
 xd1 pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
 xd2 pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
 xd3 pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
