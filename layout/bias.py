@@ -11,15 +11,15 @@ JOG_Y = 31.6
 NMOS_X, NMOS_Y = 12.0, 34.5
 DIODE_X, CHAIN_Y = 20.0, 46.0
 DIODE_Y = CHAIN_Y + 2.6
-PMOS_X, PMOS_Y = 8.0, DIODE_Y + 6.5
-VDD_X, VSS_X, BUS_Y = -4.0, 137.0, 83.0
+PMOS_X, PMOS_Y = 8.0, DIODE_Y + 7.0
+VDD_X, VSS_X, BUS_Y = -4.0, 137.0, 84.5
 PBIAS_X, SENSE_X = 60.0, 107.5
 
 # 3 by 3 pmos array, xp1 in the centre
 UNIT_W = 35.34
 GAP = 3.8
 PMOS_PITCH_X = UNIT_W + GAP
-PMOS_PITCH_Y = 9.6
+PMOS_PITCH_Y = 10.3
 FINGER = 4.38
 
 NMOS_PITCH = 9.2
@@ -326,10 +326,10 @@ def pmos_array(top, ly):
     vline(top, M3, sp2_x[0], JOG_Y - 0.25, row_top + 6.1, 0.2)
     vline(top, M3, sp2_x[1], PMOS_Y + 5.7, row_top + 6.1, 0.2)
 
-    # wells: xp1 alone on vdd in a hole of the sp2 well
+    # wells: xp1 alone on vdd in a hole of the sp2 well, 1 um clear of its active on every side
     dbu = ly.dbu
-    inner = db.DBox(PMOS_X + PMOS_PITCH_X - 1.0, cy - 0.31, PMOS_X + PMOS_PITCH_X + UNIT_W + 1.0, cy + 7.4)
-    outer = db.DBox(PMOS_X - 1.0, PMOS_Y - 0.31, PMOS_X + 3 * UNIT_W + 2 * GAP + 1.0, row_top + 7.4)
+    inner = db.DBox(PMOS_X + PMOS_PITCH_X - 1.0, cy - 1.0, PMOS_X + PMOS_PITCH_X + UNIT_W + 1.0, cy + 7.4)
+    outer = db.DBox(PMOS_X - 1.0, PMOS_Y - 1.0, PMOS_X + 3 * UNIT_W + 2 * GAP + 1.0, row_top + 7.4)
     sp2 = db.Region(outer.to_itype(dbu)) - db.Region(inner.enlarged(1.8, 1.8).to_itype(dbu))
     top.shapes(ly.layer(*kit.NWELL)).insert(sp2)
     top.shapes(ly.layer(*kit.NWELL)).insert(inner)
