@@ -100,7 +100,7 @@ build/layout/core.gds: layout/ota_degen.py layout/ota_damp.py layout/ota_limiter
 wells: build/wells/core.spice build/wells/bias.spice
 
 build/wells/%.spice: build/layout/%.gds circuit/%.spice measure/wells.py
-	signoff extract signoff/$*.toml $*
+	signoff extract -D wells= signoff/$*.toml $*
 	$(PYTHON) -m measure.wells build/layout/$*.gds $* build/extracted/$*.spice $@
 
 # the project's own measure of the substrate-tie distance and the wide-line space

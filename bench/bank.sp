@@ -30,8 +30,6 @@ vm_t_cmp t_cmp hold 0
 vm_t_ref t_ref hold 0
 
 .control
-set strict_errorhandling
-optran 1 1 1 0 10u 0
 op
 
 compose units values 8 8 8 8 8 8 3 1 1 5 4

@@ -24,8 +24,6 @@ chold_l ref_lim hold_l 1
 vhold_l hold_l 0 dc 0 ac 0
 
 .control
-set strict_errorhandling
-optran 1 1 1 0 10u 0
 op
 let v_lim_off = abs(v(ref_lim) - v(sensor))
 

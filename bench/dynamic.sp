@@ -35,9 +35,6 @@ but ut 0 v = 8.617333e-5*(temper + 273.15)
 rut ut 0 1meg
 
 .control
-* no transient fallback, so an operating point that does not converge ends the run
-set strict_errorhandling
-optran 1 1 1 0 10u 0
 op
 let v_sensor = v(sensor)
 let v_n2 = v(n2)

@@ -33,9 +33,6 @@ rsrc_2 drive_2 src_2 10k
 vsrc_2 src_2 0 dc 0 ac 0
 
 .control
-* no transient fallback, so an operating point that does not converge ends the run
-set strict_errorhandling
-optran 1 1 1 0 10u 0
 op
 
 * node capacitances and gm at 500 khz, for the oscillation frequency

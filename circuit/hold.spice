@@ -1,12 +1,9 @@
 .subckt hold sensor ref_lim n2 cref pbias vdd vss
 
 * timer
-* the stack runs off pbias, so the delay counts from the start of the bias and not of the supply.
-* On a ramp much longer than the delay (1 ms, say) the ties can let go while the supply and ref
-* are still rising, and the start-up then gains nothing from them. A dip that leaves the bias
-* running leaves the ties open. A dip that stops the bias discharges the timer node only through
-* the stack's drain-well diode, to about one diode drop above the falling supply, so the ties may
-* stay open when the supply returns and the restart then grows from whatever the dip leaves.
+* the delay counts from the start of the bias, not of the supply, so a 1 ms ramp can see the
+* ties let go before ref has risen. A supply dip that stops the bias leaves the timer node
+* charged (it drains only through the stack's drain-well diode), so the ties stay open on return.
 xs1 s1 pbias vdd vdd sg13_lv_pmos w=0.5u l=10u ; 8 x 10 um, 1/30 of a bank unit
 xs2 s2 pbias s1 vdd sg13_lv_pmos w=0.5u l=10u
 xs3 s3 pbias s2 vdd sg13_lv_pmos w=0.5u l=10u
