@@ -55,15 +55,23 @@ class Wires:
             wide, wide_space = WIDE.get(metal, (0.39, 0.24))
             for i, a in enumerate(shapes):
                 for b in shapes[i + 1:]:
-                    if a[0] == b[0]:
-                        continue
                     dx = max(a[2] - b[4], b[2] - a[4])
                     dy = max(a[3] - b[5], b[3] - a[5])
+                    if a[0] == b[0]:
+                        continue
                     space = SPACE.get(metal, 0.21)
                     if max(min(s[4] - s[2], s[5] - s[3]) for s in (a, b)) > wide + 1e-6 and min(dx, dy) < -1:
                         space = wide_space
                     if dx < space - 1e-6 and dy < space - 1e-6:
                         problems.append((metal, a, b))
+        # shapes of one net must merge or keep their space, else they leave a notch
+        groups = {}
+        for net, metal, *corners in self.shapes:
+            groups.setdefault((net, metal), kit.db.Region()).insert(
+                kit.db.Box(*(round(value * 1000) for value in corners)))
+        for (net, metal), region in groups.items():
+            for pair in region.merged().space_check(round(SPACE.get(metal, 0.21) * 1000)).each():
+                problems.append(("notch", net, metal, str(pair)))
         for i, (metal, x, y) in enumerate(self.cuts):
             for other, u, v in self.cuts[i + 1:]:
                 if metal == other and (x, y) != (u, v) and abs(x - u) < 0.41 and abs(y - v) < 0.41:
