@@ -172,52 +172,57 @@ def draw(ly):
     wires = Wires(cell)
     ports = {}
 
-    # input pair, one row of 18 fingers in the tail well: dummy, pairs of fingers ABBAABBA, dummy
-    pair = kit.pcell(ly, "pmos", w="90u", l="1u", ng=18)
+    # input pair in the tail well: 16 fingers ABBA finger by finger on shared sources,
+    # with a separate dummy finger at each end tied to tail
+    pair = kit.pcell(ly, "pmos", w="80u", l="1u", ng=16)
+    dummy = kit.pcell(ly, "pmos", w="5u", l="1u", ng=1)
     tap = kit.pcell(ly, "ntap1", w="1u", l="5u")
-    px = 1.7
+    px = 1.7 + 1.68 + 0.67
+    dummies = (1.7, px + 22.38 + 0.67)
+    right_tap = dummies[1] + 1.68 + 0.7 + 0.5
     kit.place(cell, pair, px, 0)
+    for x in dummies:
+        kit.place(cell, dummy, x, 0)
     kit.place(cell, tap, 0, 0)
-    kit.place(cell, tap, px + 25.14 + 0.7, 0)
-    right_tap = px + 25.14 + 1.2
+    kit.place(cell, tap, right_tap - 0.5, 0)
     kit.box(cell, kit.NWELL, -0.6, -0.6, right_tap + 1.1, 5.6)
     lines = {"tail": 0.9, "da": 2.5, "db": 4.1}
-    for net, y in lines.items():
-        wires.line(net, 2, 0.5 if net == "tail" else px + 0.15, y, right_tap if net == "tail" else px + 24.99, y)
+    wires.line("tail", 2, 0.5, lines["tail"], right_tap, lines["tail"])
+    wires.line("da", 2, mos_strip(px, 1, 0), lines["da"], mos_strip(px, 1, 16), lines["da"])
+    wires.line("db", 2, mos_strip(px, 1, 2), lines["db"], mos_strip(px, 1, 14), lines["db"])
     wires.via("tail", 1, 2, 0.5, lines["tail"])
     wires.via("tail", 1, 2, right_tap, lines["tail"])
-    devices = "ABBAABBA"
-    for k in range(19):
-        if k % 2 == 1 or k in (0, 18):
-            net = "tail"
-        else:
-            net = "da" if devices[k // 2 - 1] == "A" else "db"
+    for k in range(17):
+        net = "tail" if k % 2 else ("da" if k % 4 == 0 else "db")
         wires.via(net, 1, 2, mos_strip(px, 1, k), lines[net])
-    for f in range(1, 17):
-        if devices[(f - 1) // 2] == "A":
+    for f in range(16):
+        if f % 4 in (0, 3):
             gate_contact(wires, "inp", mos_gate(px, 1, f), 1, 5.0, 1)
         else:
             gate_contact(wires, "inn", mos_gate(px, 1, f), 1, 0.0, -1)
-    wires.line("inp", 1, mos_gate(px, 1, 1), 5.5, mos_gate(px, 1, 16), 5.5)
-    wires.line("inn", 1, mos_gate(px, 1, 3), -0.5, mos_gate(px, 1, 14), -0.5)
-    for f, k in ((0, 0), (17, 18)):
-        gate_contact(wires, "tail", mos_gate(px, 1, f), 1, 5.0, 1)
-        wires.line("tail", 1, mos_strip(px, 1, k), 5.0, mos_strip(px, 1, k), 5.5, width=0.16)
-        wires.line("tail", 1, mos_strip(px, 1, k), 5.5, mos_gate(px, 1, f), 5.5)
-    wires.line("inp", 1, mos_gate(px, 1, 1), 5.5, mos_gate(px, 1, 1), 6.2)
-    wires.via("inp", 1, 3, mos_gate(px, 1, 1), 6.2)
-    ports["inp"] = wires.pad("inp", mos_gate(px, 1, 1), 6.2)
-    wires.via("inn", 1, 3, mos_gate(px, 1, 3), -1.2)
-    wires.line("inn", 1, mos_gate(px, 1, 3), -0.5, mos_gate(px, 1, 3), -1.2)
-    ports["inn"] = wires.pad("inn", mos_gate(px, 1, 3), -1.2)
+    wires.line("inp", 1, mos_gate(px, 1, 0), 5.5, mos_gate(px, 1, 15), 5.5)
+    wires.line("inn", 1, mos_gate(px, 1, 1), -0.5, mos_gate(px, 1, 14), -0.5)
+    for x in dummies:
+        gate_contact(wires, "tail", mos_gate(x, 1, 0), 1, 5.0, 1)
+        for k in (0, 1):
+            wires.via("tail", 1, 2, mos_strip(x, 1, k), lines["tail"])
+        wires.line("tail", 1, mos_strip(x, 1, 0), 5.0, mos_strip(x, 1, 0), 5.5, width=0.16)
+        wires.line("tail", 1, mos_strip(x, 1, 0), 5.5, mos_gate(x, 1, 0), 5.5)
+    wires.line("inp", 1, mos_gate(px, 1, 0), 5.5, mos_gate(px, 1, 0), 6.2)
+    wires.via("inp", 1, 3, mos_gate(px, 1, 0), 6.2)
+    ports["inp"] = wires.pad("inp", mos_gate(px, 1, 0), 6.2)
+    wires.via("inn", 1, 3, mos_gate(px, 1, 1), -1.2)
+    wires.line("inn", 1, mos_gate(px, 1, 1), -0.5, mos_gate(px, 1, 1), -1.2)
+    ports["inn"] = wires.pad("inn", mos_gate(px, 1, 1), -1.2)
     wires.via("tail", 2, 3, 0.5, lines["tail"])
     ports["tail"] = wires.pad("tail", 0.5, lines["tail"])
 
     # lower channel: drains of the pair to the loads and mirrors
     track = {"da": 7.0, "db": 7.7, "out": 8.4, "dp": 9.1}
     below = {net: [] for net in track}
-    below["da"].append(mos_strip(px, 1, 2) + 0.69)
-    below["db"].append(mos_strip(px, 1, 4) + 0.69)
+    below["da"].append(mos_strip(px, 1, 4) + 0.69)
+    nx, ny, pitch = 7.0, 12.0, 3.6
+    below["db"].append(mos_gate(nx + 3 * pitch, 2, 0))
     for net in ("da", "db"):
         x = below[net][0]
         wires.via(net, 2, 3, x, lines[net])
@@ -225,7 +230,6 @@ def draw(ly):
 
     # nmos row in a ptap ring: dummy, xn3, xn1, xn2, xn4, dummy
     nmos = kit.pcell(ly, "nmos", w="2u", l="2u", ng=1)
-    nx, ny, pitch = 7.0, 12.0, 3.6
     row = [None, ("out", "da", "sc"), ("da", "da", "sa"), ("db", "db", "sb"), ("dp", "db", "sd"), None]
     ptap_ring(ly, wires, nx - 1.9, 10.0, nx + 5 * pitch + 2.68 + 1.9, 15.58)
     sources = {}
