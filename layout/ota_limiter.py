@@ -55,10 +55,10 @@ class Wires:
             wide, wide_space = WIDE.get(metal, (0.39, 0.24))
             for i, a in enumerate(shapes):
                 for b in shapes[i + 1:]:
-                    dx = max(a[2] - b[4], b[2] - a[4])
-                    dy = max(a[3] - b[5], b[3] - a[5])
                     if a[0] == b[0]:
                         continue
+                    dx = max(a[2] - b[4], b[2] - a[4])
+                    dy = max(a[3] - b[5], b[3] - a[5])
                     space = SPACE.get(metal, 0.21)
                     if max(min(s[4] - s[2], s[5] - s[3]) for s in (a, b)) > wide + 1e-6 and min(dx, dy) < -1:
                         space = wide_space
@@ -171,6 +171,7 @@ def draw(ly):
     cell = ly.create_cell("ota_limiter")
     wires = Wires(cell)
     ports = {}
+    nx, ny, pitch = 7.0, 12.0, 3.6
 
     # input pair in the tail well: 16 fingers ABBA finger by finger on shared sources,
     # with a separate dummy finger at each end tied to tail
@@ -221,8 +222,7 @@ def draw(ly):
     track = {"da": 7.0, "db": 7.7, "out": 8.4, "dp": 9.1}
     below = {net: [] for net in track}
     below["da"].append(mos_strip(px, 1, 4) + 0.69)
-    nx, ny, pitch = 7.0, 12.0, 3.6
-    below["db"].append(mos_gate(nx + 3 * pitch, 2, 0))
+    below["db"].append(mos_gate(nx + 3 * pitch, 2, 0))  # on the line of xn2's gate
     for net in ("da", "db"):
         x = below[net][0]
         wires.via(net, 2, 3, x, lines[net])
