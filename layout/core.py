@@ -52,7 +52,7 @@ def draw(ly):
         pads = {nets[p]: (x0 + px, y0 + py) for p, (_, px, py) in sub_ports.items()}
         foreign(wires, sub, x0, y0, name, pads)
         for port, (_, px, py) in sub_ports.items():
-            drops.append((nets[port], grid(x0 + px), grid(y0 + py), 1))
+            drops.append((nets[port], grid(x0 + px), grid(y0 + py)))
         for well, (wx, wy) in sub_wells.items():
             wells[nets[well]] = (grid(x0 + wx), grid(y0 + wy))
         x = x0 + box.right + GAP
@@ -67,7 +67,7 @@ def draw(ly):
     sub, sub_ports, _ = buffer
     box = sub.dbbox()
     nets = {"inp": "sensor", "out": "ref_lim", "tail": "t_fol", "vdd": "vdd", "vss": "vss"}
-    rising = [(net, px, py, bus_y[net]) for net, px, py, _ in drops if net in bus_y]
+    rising = [(net, px, py, bus_y[net]) for net, px, py in drops if net in bus_y]
     for shift in (0.5 * k for k in range(40)):
         x0, y0 = grid(shift - box.left), grid(second_row - box.bottom)
         falling = [(nets[p], grid(x0 + px), bus_y[nets[p]], grid(y0 + py))
@@ -79,7 +79,7 @@ def draw(ly):
     pads = {nets[p]: (x0 + px, y0 + py) for p, (_, px, py) in sub_ports.items()}
     foreign(wires, sub, x0, y0, "xfol", pads)
     for port, (_, px, py) in sub_ports.items():
-        drops.append((nets[port], grid(x0 + px), grid(y0 + py), -1))
+        drops.append((nets[port], grid(x0 + px), grid(y0 + py)))
 
     cap = kit.pcell(ly, "cmim", must=kit.MIM, w="41u", l="41u")
     cx, cy = grid(x0 + box.right + GAP), grid(second_row + 6.0)
@@ -98,7 +98,7 @@ def draw(ly):
     reach = {"n2": [lead], "vss": [ground]}
 
     # each port pad to its bus on a Metal4 line; the tails end at core ports of their own
-    for net, px, py, _ in drops:
+    for net, px, py in drops:
         if net not in bus_y:
             wires.box(net, 3, px - 0.4, py - 0.4, px + 0.4, py + 0.4)
             ports[net] = (3, px, py)
