@@ -1,0 +1,545 @@
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
+
+SALBLOCK, EXTBLOCK, TOPVIA1 = (28, 0), (111, 0), (125, 0)
+PITCH = 1.42
+RS_SEGMENT = 27.55
+DEGEN_SEGMENT = 27.7
+TRACK = 0.7
+WIRE = 0.3
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def hwire(cell, metal, x1, x2, y, width=WIRE):
+    kit.box(cell, kit.METAL[metal], min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+
+def vwire(cell, metal, x, y1, y2, width=WIRE):
+    kit.box(cell, kit.METAL[metal], x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+
+def pad(cell, x, y):
+    kit.box(cell, kit.METAL[3], x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+
+
+def boxes(cell, layer, shift):
+    # the PCells draw some shapes twice
+    found = {}
+    for shape in cell.shapes(cell.layout().layer(*layer)).each():
+        if shape.is_box():
+            box = shape.dbox.moved(shift)
+            found[(box.left, box.bottom, box.right, box.top)] = box
+    return sorted(found.values(), key=lambda box: box.left)
+
+
+class Mos:
+    def __init__(self, cell, kind, w, l, x, y, ng=1):
+        device = kit.pcell(cell.layout(), kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+        kit.place(cell, device, x, y)
+        shift = db.DVector(x, y)
+        self.active = kit.extent(device).moved(shift)
+        self.strips = [box.center().x for box in boxes(device, kit.METAL[1], shift)]
+        self.gates = boxes(device, kit.GATPOLY, shift)
+
+    def gate_contacts(self, cell, side):
+        if side == "top":
+            edge = self.active.top
+            y, low, high = edge + 0.41, edge, edge + 0.6
+        else:
+            edge = self.active.bottom
+            y, low, high = edge - 0.41, edge - 0.6, edge
+        for gate in self.gates:
+            x = gate.center().x
+            kit.box(cell, kit.GATPOLY, gate.left, low, gate.right, high)
+            if gate.width() < 0.3:
+                # widen short gates only clear of the active edge (Gat.d)
+                near, far = (edge + 0.15, high) if side == "top" else (low, edge - 0.15)
+                kit.box(cell, kit.GATPOLY, x - 0.15, near, x + 0.15, far)
+            kit.box(cell, kit.CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        hwire(cell, 1, self.gates[0].center().x, self.gates[-1].center().x, y)
+        return y
+
+    def gate_x(self, index=0):
+        return self.gates[index].center().x
+
+
+def cascode(cell, kind, bottom, top, x):
+    """Self-cascode pair: the lower device at (x, 0), the upper one above it sharing the middle strip column."""
+    low = Mos(cell, kind, bottom[0], bottom[1], x, 0)
+    high = Mos(cell, kind, top[0], top[1], snap(low.strips[-1] - 0.15), low.active.top + 0.6)
+    middle = low.strips[-1]
+    kit.box(cell, kit.METAL[1], middle - 0.08, low.active.top, middle + 0.08, high.active.bottom)
+    low.bar = low.gate_contacts(cell, "bottom")
+    high.bar = high.gate_contacts(cell, "top")
+    return low, high
+
+
+def diode(cell, device):
+    x = device.strips[-1]
+    kit.box(cell, kit.METAL[1], x - 0.08, device.active.top - 0.1, x + 0.08, device.bar)
+
+
+def gate_link(cell, x, low, high):
+    kit.via(cell, 1, x, low.bar)
+    kit.via(cell, 1, x, high.bar)
+    vwire(cell, 2, x, low.bar, high.bar)
+
+
+def ring(cell, left, bottom, right, top, tap="ptap1"):
+    ly = cell.layout()
+    height = snap(top - bottom - 2)
+    for x, y, w, l in ((left, bottom, right - left, 1), (left, top - 1, right - left, 1),
+                       (left, bottom + 1, 1, height), (right - 1, bottom + 1, 1, height)):
+        kit.place(cell, kit.pcell(ly, tap, w=f"{snap(w):g}u", l=f"{snap(l):g}u"), x, y)
+    for x1, y1, x2, y2 in ((left, bottom, right, bottom + 1), (left, top - 1, right, top),
+                           (left, bottom, left + 1, top), (right - 1, bottom, right, top)):
+        kit.box(cell, kit.METAL[1], x1 + 0.08, y1 + 0.08, x2 - 0.08, y2 - 0.08)
+
+
+def draw_resistors(ly, name, order, length, first_join="top"):
+    """Straight rppd segments in `order`, each resistor's segments joined in series, alternating
+    top and bottom joins; returns the cell and each resistor's (start, end) head centres."""
+    cell = ly.create_cell(name)
+    segment = kit.pcell(ly, "rppd", must=kit.POLYRES, w="1u", l=f"{length:g}u", b=0)
+    xs = [snap(i * PITCH) for i in range(len(order))]
+    for x in xs:
+        kit.place(cell, segment, x, 0)
+
+    # merged implant and blocks, since single segments at this pitch fail Sal.b and pSD.b
+    right = xs[-1] + 1
+    kit.box(cell, SALBLOCK, -0.2, 0, right + 0.2, length)
+    kit.box(cell, EXTBLOCK, -0.2, 0, right + 0.2, length)
+    kit.box(cell, EXTBLOCK, -0.18, -0.61, right + 0.18, length + 0.61)
+    kit.box(cell, kit.PSD, -0.18, -0.61, right + 0.18, length + 0.61)
+
+    head = {"bottom": -0.28, "top": length + 0.28}
+    other = {"top": "bottom", "bottom": "top"}
+    joins = {"top": [], "bottom": []}
+    ends = {}
+    for resistor in dict.fromkeys(order):
+        positions = [i for i, r in enumerate(order) if r == resistor]
+        if resistor == "dummy":
+            for i in positions:
+                kit.box(cell, kit.METAL[1], xs[i] + 0.35, head["bottom"], xs[i] + 0.65, head["top"])
+            ends["dummy"] = [(xs[i] + 0.5, head["bottom"]) for i in positions]
+            continue
+        side = first_join
+        for a, b in zip(positions, positions[1:]):
+            joins[side].append((a, b))
+            side = other[side]
+        ends[resistor] = ((xs[positions[0]] + 0.5, head[other[first_join]]), (xs[positions[-1]] + 0.5, head[side]))
+
+    # joins of neighbours on Metal1, nested ones on Metal2 tracks, the inner track nearest
+    depth = {}
+    for side, pairs in joins.items():
+        sign = 1 if side == "top" else -1
+        y = head[side]
+        for a, b in sorted(pairs, key=lambda pair: pair[1] - pair[0]):
+            if b == a + 1:
+                kit.box(cell, kit.METAL[1], xs[a] + 0.02, y - 0.15, xs[b] + 0.98, y + 0.15)
+                continue
+            inner = [depth[(side, c, d)] for c, d in pairs if a < c < d < b and d != c + 1]
+            assert all(not (a < c < b < d or c < a < d < b) for c, d in pairs), (name, a, b)
+            level = 1 + max(inner, default=0)
+            depth[(side, a, b)] = level
+            track = y + sign * TRACK * level
+            for i in (a, b):
+                kit.via(cell, 1, xs[i] + 0.5, y)
+                vwire(cell, 2, xs[i] + 0.5, y, track)
+            hwire(cell, 2, xs[a] + 0.5, xs[b] + 0.5, track)
+    levels = {side: max([v for (s, *_), v in depth.items() if s == side], default=0) for side in joins}
+    return cell, ends, xs, levels
+
+
+def draw_nmos(ly, name, bottom):
+    """Bottoms in one row (dummy n3 n1 n2 n4 dummy), each top above its bottom, in a ptap ring."""
+    cell = ly.create_cell(name)
+    width = 0.68 + bottom[1]
+    pitch = snap(width + 1.9)
+    columns = {}
+    for i, tag in enumerate(("n3", "n1", "n2", "n4")):
+        columns[tag] = cascode(cell, "nmos", bottom, (12, 0.4), (i + 1) * pitch)
+    (n3b, n3t), (n1b, n1t), (n2b, n2t), (n4b, n4t) = (columns[t] for t in ("n3", "n1", "n2", "n4"))
+
+    # gates and diodes
+    hwire(cell, 1, n3b.gate_x(), n1b.gate_x(), n3b.bar)
+    hwire(cell, 1, n2b.gate_x(), n4b.gate_x(), n2b.bar)
+    hwire(cell, 1, n3t.gate_x(), n1t.strips[-1], n3t.bar)
+    hwire(cell, 1, n2t.gate_x(), n4t.gate_x(), n2t.bar)
+    diode(cell, n1t)
+    diode(cell, n2t)
+    link_a, link_b = 2 * pitch - 0.6, 4 * pitch - 0.6
+    gate_link(cell, link_a, n3b, n3t)
+    gate_link(cell, link_b, n2b, n4t)
+
+    # ring
+    top_edge = n3t.bar + 1.2
+    ring_bottom, ring_top = -2.6, snap(top_edge + 1)
+    left, right = -2.0, snap(5 * pitch + width + 2)
+
+    # dummies tied to the ring
+    for x in (0, 5 * pitch):
+        dummy = Mos(cell, "nmos", bottom[0], bottom[1], x, 0)
+        dummy.gate_contacts(cell, "bottom")
+        kit.box(cell, kit.METAL[1], x + 0.07, ring_bottom + 0.9, x + width - 0.07, 0.1)
+    ring(cell, left, ring_bottom, right, ring_top)
+
+    # sources down out of the ring
+    exits = {}
+    exit_y = ring_bottom - 0.6
+    for tag, net in (("n3", "sc"), ("n1", "sa"), ("n2", "sb"), ("n4", "sd")):
+        low = columns[tag][0]
+        x = low.strips[0]
+        kit.via(cell, 1, x, low.active.center().y)
+        vwire(cell, 2, x, low.active.center().y, exit_y)
+        exits[net] = (x, exit_y)
+
+    vss = (left + 0.5, ring_bottom + 0.5)
+    kit.via_stack(cell, 1, 3, *vss)
+    terminals = {
+        "sources": exits,
+        "da": (link_a, n3b.bar, n3t.bar),
+        "db": (link_b, n2b.bar, n2t.bar),
+        "out": (n3t.strips[-1], n3t.active.bottom + 0.5, n3t.active.top - 0.5),
+        "dp": (n4t.strips[-1], n4t.active.bottom + 0.5, n4t.active.top - 0.5),
+        "vss": vss,
+    }
+    return cell, terminals, db.DBox(left, exit_y - 0.15, right, ring_top)
+
+
+def draw_pmos(ly, name, bottom):
+    """Two self-cascode columns (p5, p6) in one n-well on vdd, tie on the left."""
+    cell = ly.create_cell(name)
+    width = 0.68 + bottom[1]
+    pitch = snap(width + 1.9)
+    p5b, p5t = cascode(cell, "pmos", bottom, (3, 1), 0)
+    p6b, p6t = cascode(cell, "pmos", bottom, (3, 1), pitch)
+    hwire(cell, 1, p5b.gate_x(), p6b.gate_x(), p5b.bar)
+    hwire(cell, 1, p5t.gate_x(), p6t.gate_x(), p5t.bar)
+    diode(cell, p5t)
+    link = pitch - 0.6
+    gate_link(cell, link, p5b, p5t)
+
+    exit_y = -1.6
+    exits = {}
+    for device, net in ((p5b, "pe"), (p6b, "pf")):
+        x = device.strips[0]
+        kit.via(cell, 1, x, device.active.center().y)
+        vwire(cell, 2, x, device.active.center().y, exit_y)
+        exits[net] = (x, exit_y)
+
+    # one pSD over both columns closes the notches between them (pSD.b)
+    kit.box(cell, kit.PSD, -0.18, -0.3, p6t.active.right + 0.18, p5t.active.top + 0.3)
+
+    # tie and well
+    tie_bottom, tie_top = -0.6, p5t.active.top
+    kit.place(cell, kit.pcell(ly, "ntap1", w="1u", l=f"{snap(tie_top - tie_bottom):g}u"), -2.0, tie_bottom)
+    vdd = (-1.5, tie_bottom + 0.3)
+    kit.via_stack(cell, 1, 3, *vdd)
+    right = p6t.active.right + 0.6
+    kit.box(cell, kit.NWELL, -2.5, -1.0, right, p5t.bar + 0.6)
+
+    terminals = {
+        "sources": exits,
+        "dp": (link, p5b.bar, p5t.bar),
+        "out": (p6t.strips[-1], p6t.active.bottom + 0.3, p6t.active.top - 0.3),
+        "vdd": vdd,
+    }
+    return cell, terminals, db.DBox(-2.5, exit_y - 0.15, right, p5t.bar + 0.6)
+
+
+def draw_pair(ly, name):
+    """Input pair as A B B A halves of 24u ng=4; the two A wells are joined by a bridge over B."""
+    cell = ly.create_cell(name)
+    xs = {"a1": 0.0, "b1": 5.24, "b2": 8.73, "a2": 13.97}
+    half = {tag: Mos(cell, "pmos", 24, 0.25, x, 0, ng=4) for tag, x in xs.items()}
+    bars = {tag: device.gate_contacts(cell, "bottom") for tag, device in half.items()}
+    hwire(cell, 1, half["b1"].gate_x(-1), half["b2"].gate_x(0), bars["b1"])
+
+    # sources and drains on Metal2 bars
+    source_y, drain_y, tail_y, da_y = 1.2, 4.8, 2.4, 3.6
+    for device in half.values():
+        for i, x in enumerate(device.strips):
+            kit.via(cell, 1, x, source_y if i % 2 == 0 else drain_y)
+    for group in (("a1",), ("b1", "b2"), ("a2",)):
+        first, last = half[group[0]], half[group[-1]]
+        hwire(cell, 2, first.strips[0], last.strips[-1], source_y)
+        hwire(cell, 2, first.strips[1], last.strips[-2], drain_y)
+    a1, a2 = half["a1"], half["a2"]
+    vwire(cell, 2, a1.strips[0], source_y, tail_y)
+    vwire(cell, 2, a2.strips[-1], source_y, tail_y)
+    hwire(cell, 2, a1.strips[0], a2.strips[-1], tail_y)
+    vwire(cell, 2, a1.strips[1], drain_y, da_y)
+    vwire(cell, 2, a2.strips[-2], drain_y, da_y)
+    hwire(cell, 2, a1.strips[1], a2.strips[-2], da_y)
+
+    # gates: inp on a Metal2 line under the pair, inn straight up to its pad
+    inp_y = -1.3
+    for tag in ("a1", "a2"):
+        x = half[tag].gate_x(1)
+        kit.via(cell, 1, x, bars[tag])
+        vwire(cell, 2, x, bars[tag], inp_y)
+    hwire(cell, 2, a1.gate_x(1), a2.gate_x(1), inp_y)
+    inp = (4.0, inp_y)
+    kit.via(cell, 2, *inp)
+    pad(cell, *inp)
+    inn = (7.0, bars["b1"])
+    kit.via_stack(cell, 1, 3, *inn)
+    pad(cell, *inn)
+
+    # wells: B well with its tie below, A wells joined by a bridge carrying their tie
+    well_b = (4.93, -3.44, 11.86, 6.31)
+    bridge = (-0.31, 8.11, 17.10, 10.35)
+    kit.box(cell, kit.NWELL, *well_b)
+    kit.box(cell, kit.NWELL, -0.31, -0.31, 3.13, bridge[3])
+    kit.box(cell, kit.NWELL, 13.66, -0.31, 17.10, bridge[3])
+    kit.box(cell, kit.NWELL, *bridge)
+    kit.place(cell, kit.pcell(ly, "ntap1", w="4.9u", l="1u"), 5.93, -3.2)
+    kit.place(cell, kit.pcell(ly, "ntap1", w="15.6u", l="1u"), 0.5, 9.11)
+
+    # tails on Metal3
+    tail_b = 9.5
+    kit.via_stack(cell, 1, 3, tail_b, -2.7)
+    kit.via(cell, 2, tail_b, source_y)
+    tail_a = 12.6
+    kit.via(cell, 2, tail_a, tail_y)
+    kit.via_stack(cell, 1, 3, tail_a, 9.61)
+
+    # drains leave to the left on Metal3
+    kit.via(cell, 2, a1.strips[1], da_y)
+    kit.via(cell, 2, half["b1"].strips[1], drain_y)
+
+    terminals = {
+        "inp": inp, "inn": inn,
+        "tail_a": (tail_a, tail_y, 9.61), "tail_b": (tail_b, -2.7, source_y),
+        "da": (a1.strips[1], da_y), "db": (half["b1"].strips[1], drain_y),
+        "well_a": (1.5, 9.0), "well_b": (8.4, 3.0),
+    }
+    return cell, terminals, db.DBox(-0.31, -3.44, 17.10, 10.35)
+
+
+def draw_lead(ly, name, tail_b_x, tail_a_x):
+    """Lead MIM with a Metal5 tab for the bottom plate at tail_b_x and a top plate island at tail_a_x."""
+    cell = ly.create_cell(name)
+    x0 = snap(tail_a_x - 0.5 - 0.8 - 4.75)
+    y0 = 1.6
+    kit.place(cell, kit.pcell(ly, "cmim", must=kit.MIM, w="4.15u", l="4.15u"), x0, y0)
+    kit.box(cell, kit.METAL[5], tail_b_x - 0.5, y0 - 1.6, tail_b_x + 0.5, y0 - 0.6)
+    bottom = (tail_b_x, y0 - 1.1)
+    kit.via_stack(cell, 3, 5, *bottom)
+
+    yc = y0 + 2.075
+    top = (tail_a_x, yc)
+    kit.box(cell, kit.METAL[5], tail_a_x - 0.5, yc - 0.5, tail_a_x + 0.5, yc + 0.5)
+    kit.box(cell, TOPVIA1, tail_a_x - 0.21, yc - 0.21, tail_a_x + 0.21, yc + 0.21)
+    kit.box(cell, kit.METAL[6], x0 + 2.0, yc - 0.82, tail_a_x + 0.82, yc + 0.82)
+    kit.via_stack(cell, 3, 5, *top)
+    return cell, {"tail_a": top, "tail_b": bottom}, db.DBox(x0 - 0.6, y0 - 1.6, tail_a_x + 0.82, y0 + 4.75)
+
+
+def place_block(top, block, x, y):
+    kit.place(top, block, x, y)
+
+
+def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
+    top = ly.create_cell(name)
+
+    # resistor arrays: r1 to r4 interleaved (rows of r3 r1 r2 r4, mirrored every other group)
+    group = ["r3", "r1", "r2", "r4"]
+    low_order = ["dummy"] + sum((group if i % 2 == 0 else group[::-1] for i in range(7)), []) + ["dummy"]
+    pair56 = ["r5", "r6"]
+    high_order = ["dummy"] + sum((pair56 if i % 2 == 0 else pair56[::-1] for i in range(7)), []) + ["dummy"]
+    low, low_ends, low_xs, low_levels = draw_resistors(ly, name + "_r1to4", low_order, DEGEN_SEGMENT)
+    high, high_ends, high_xs, high_levels = draw_resistors(ly, name + "_r5r6", high_order, DEGEN_SEGMENT)
+    rs, rs_ends, rs_xs, _ = draw_resistors(ly, name + "_rs", ["rs"] * 24, RS_SEGMENT)
+
+    nmos, nmos_t, nmos_box = draw_nmos(ly, name + "_nmos", nmos_bottom)
+    pmos, pmos_t, pmos_box = draw_pmos(ly, name + "_pmos", pmos_bottom)
+    pair, pair_t, pair_box = draw_pair(ly, name + "_pair")
+
+    # rows from the bottom: vss rail, r1 to r4 with the lead, transistors, r5 r6 with rs, vdd rail
+    rail = 1.0
+    low_x, low_y = 1.0, snap(rail + 0.45 + 0.28 + TRACK * low_levels["bottom"] + 0.3)
+    low_top = low_y + DEGEN_SEGMENT + 0.28 + TRACK * low_levels["top"]
+    stair = [snap(low_top + TRACK * (k + 1)) for k in range(4)]
+    band = stair[-1] + 0.6
+
+    nmos_x = snap(1.5 + pmos_box.width() + 1.5 - nmos_box.left)
+    nmos_y = snap(band - nmos_box.bottom)
+    pair_x = snap(nmos_x + nmos_box.right + 1.5 - pair_box.left)
+    pair_y = snap(nmos_y + 2.0)
+    middle_top = max(nmos_y + nmos_box.top, pair_y + pair_box.top)
+
+    high_x = 1.0
+    high_y = snap(middle_top + 1.5 + 0.28 + TRACK * 2 + 0.3)
+    pmos_x = snap(1.5 - pmos_box.left)
+    pmos_y = snap(high_y - 0.28 - TRACK * 3 - 0.6 + pmos_box.bottom)
+    rs_x = snap(high_x + high_xs[-1] + 1 + 1.5)
+    rs_y = high_y
+    width = snap(max(rs_x + rs_xs[-1] + 1, pair_x + pair_box.right, low_x + low_xs[-1] + 1) + 1.0)
+    height = snap(high_y + DEGEN_SEGMENT + 0.28 + TRACK * 2 + 1.0 + rail)
+
+    for block, x, y in ((low, low_x, low_y), (high, high_x, high_y), (rs, rs_x, rs_y),
+                        (nmos, nmos_x, nmos_y), (pair, pair_x, pair_y)):
+        place_block(top, block, x, y)
+    kit.place(top, pmos, pmos_x, pmos_y, mirror=True)
+
+    def at(origin, point, mirror=False):
+        return (snap(origin[0] + point[0]), snap(origin[1] + (-point[1] if mirror else point[1])))
+
+    # rails
+    kit.box(top, kit.METAL[1], 0, 0, width, rail)
+    kit.box(top, kit.METAL[1], 0, height - rail, width, height)
+
+    # r1 to r4: vss ends and dummies down to the rail
+    low_origin = (low_x, low_y)
+    for tag in ("r3", "r1", "r2", "r4"):
+        x, y = at(low_origin, low_ends[tag][0])
+        vwire(top, 1, x, y, rail / 2)
+    for point in low_ends["dummy"]:
+        x, y = at(low_origin, point)
+        vwire(top, 1, x, y, rail / 2)
+
+    # sa to sd from the nmos sources to the top ends of r1 to r4, the leftmost lowest
+    nmos_origin = (nmos_x, nmos_y)
+    for k, (tag, net) in enumerate((("r3", "sc"), ("r1", "sa"), ("r2", "sb"), ("r4", "sd"))):
+        rx, ry = at(low_origin, low_ends[tag][1])
+        nx, ny = at(nmos_origin, nmos_t["sources"][net])
+        kit.via(top, 1, rx, ry)
+        vwire(top, 2, rx, ry, stair[k])
+        hwire(top, 2, rx, nx, stair[k])
+        vwire(top, 2, nx, stair[k], ny)
+
+    # nmos ring to the vss rail
+    vx, vy = at(nmos_origin, nmos_t["vss"])
+    vwire(top, 3, vx, vy, rail / 2)
+    kit.via_stack(top, 1, 3, vx, rail / 2)
+
+    # da and db from the pair into the nmos gate links
+    pair_origin = (pair_x, pair_y)
+    for net in ("da", "db"):
+        px, py = at(pair_origin, pair_t[net])
+        lx = snap(nmos_x + nmos_t[net][0])
+        assert nmos_y + nmos_t[net][1] < py < nmos_y + nmos_t[net][2], net
+        hwire(top, 3, lx, px, py)
+        kit.via(top, 2, lx, py)
+
+    # out and dp from the nmos drains to the pmos, at heights inside both
+    pmos_origin = (pmos_x, pmos_y)
+    px_out, *p_out = pmos_t["out"]
+    px_dp, *p_dp = pmos_t["dp"]
+    out_y = snap(pmos_y - (p_out[0] + p_out[1]) / 2)
+    dp_y = out_y - 1.0
+    assert pmos_y - p_out[1] < out_y < pmos_y - p_out[0]
+    assert pmos_y - p_dp[1] < dp_y < pmos_y - p_dp[0]
+    for net, y, pmos_px in (("out", out_y, px_out), ("dp", dp_y, px_dp)):
+        nx = snap(nmos_x + nmos_t[net][0])
+        assert nmos_y + nmos_t[net][1] < y < nmos_y + nmos_t[net][2], net
+        px = snap(pmos_x + pmos_px)
+        kit.via_stack(top, 1, 3, nx, y)
+        if net == "out":
+            kit.via_stack(top, 1, 3, px, y)
+        else:
+            kit.via(top, 2, px, y)
+        hwire(top, 3, px, nx, y)
+    out_pad = (snap((px_out + pmos_x + nmos_x + nmos_box.left) / 2 + 0.5), out_y)
+    pad(top, *out_pad)
+
+    # pe and pf up to r5 and r6, the leftmost lowest
+    high_origin = (high_x, high_y)
+    bottom_track = high_y - 0.28 - TRACK * high_levels["bottom"]
+    for k, (tag, net) in enumerate((("r5", "pe"), ("r6", "pf"))):
+        rx, ry = at(high_origin, high_ends[tag][0])
+        qx, qy = at(pmos_origin, pmos_t["sources"][net], mirror=True)
+        y = snap(bottom_track - TRACK * (2 - k))
+        kit.via(top, 1, rx, ry)
+        vwire(top, 2, rx, ry, y)
+        hwire(top, 2, rx, qx, y)
+        vwire(top, 2, qx, y, qy)
+
+    # r5 and r6 to the vdd rail, the pmos tie up the same way
+    for tag in ("r5", "r6"):
+        x, y = at(high_origin, high_ends[tag][1])
+        vwire(top, 1, x, y, height - rail / 2)
+    tx, ty = at(pmos_origin, pmos_t["vdd"], mirror=True)
+    vwire(top, 3, tx, ty, height - rail / 2)
+    kit.via_stack(top, 1, 3, tx, height - rail / 2)
+
+    # r5 r6 dummies to vss along the top channel and the left edge
+    dummy_track = snap(high_y + DEGEN_SEGMENT + 0.28 + TRACK * 2)
+    for point in high_ends["dummy"]:
+        x, _ = at(high_origin, point)
+        y = high_y + DEGEN_SEGMENT + 0.28
+        kit.via(top, 1, x, y)
+        vwire(top, 2, x, y, dummy_track)
+    edge_x = 0.45
+    hwire(top, 2, edge_x, at(high_origin, high_ends["dummy"][-1])[0], dummy_track)
+    kit.via(top, 2, edge_x, dummy_track)
+    vwire(top, 3, edge_x, dummy_track, rail / 2)
+    kit.via_stack(top, 1, 3, edge_x, rail / 2)
+    vss_pad = (edge_x, snap(rail + 1.0))
+    pad(top, *vss_pad)
+
+    # rs ends to the tails
+    rs_origin = (rs_x, rs_y)
+    tail_a_x = snap(pair_x + pair_t["tail_a"][0])
+    tail_b_x = snap(pair_x + pair_t["tail_b"][0])
+    rs_track = {"tail_a": snap(rs_y - 0.28 - TRACK * 2), "tail_b": snap(rs_y - 0.28 - TRACK * 3)}
+    for net, point, tail_x in (("tail_a", rs_ends["rs"][0], tail_a_x), ("tail_b", rs_ends["rs"][1], tail_b_x)):
+        x, y = at(rs_origin, point)
+        vwire(top, 1, x, y, rs_track[net])
+        kit.via(top, 1, x, rs_track[net])
+        hwire(top, 2, x, tail_x, rs_track[net])
+        kit.via(top, 2, tail_x, rs_track[net])
+
+    # lead capacitor under the pair, on the bottom edge
+    lead, lead_t, lead_box = draw_lead(ly, name + "_lead", tail_b_x, tail_a_x)
+    place_block(top, lead, 0, rail + 0.6)
+    tails = {}
+    for net in ("tail_a", "tail_b"):
+        x = snap(pair_x + pair_t[net][0])
+        lead_y = snap(rail + 0.6 + lead_t[net][1])
+        pad_y = snap(pair_y + pair_box.bottom - 1.5)
+        vwire(top, 3, x, lead_y, rs_track[net])
+        tails[net] = (x, pad_y)
+        pad(top, *tails[net])
+
+    vdd_pad = (snap(width / 2), snap(height - rail / 2))
+    kit.via_stack(top, 1, 3, *vdd_pad)
+    pad(top, *vdd_pad)
+
+    ports = {
+        "inp": (3, *at(pair_origin, pair_t["inp"])),
+        "inn": (3, *at(pair_origin, pair_t["inn"])),
+        "out": (3, *out_pad),
+        "tail_a": (3, *tails["tail_a"]),
+        "tail_b": (3, *tails["tail_b"]),
+        "vdd": (3, *vdd_pad),
+        "vss": (3, *vss_pad),
+    }
+    wells = {"tail_a": at(pair_origin, pair_t["well_a"]), "tail_b": at(pair_origin, pair_t["well_b"])}
+    return top, ports, wells
+
+
+def write_cell(draw_function, name):
+    ly = kit.new_layout()
+    top, ports, wells = draw_function(ly)
+    for port, (metal, x, y) in ports.items():
+        kit.label(top, metal, port, x, y)
+    for net, (x, y) in wells.items():
+        top.shapes(ly.layer(63, 0)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+    kit.write(ly, f"build/layout/{name}.gds")
+    box = top.dbbox()
+    print(name, "%.2f x %.2f um" % (box.width(), box.height()))
+
+
+if __name__ == "__main__":
+    write_cell(draw, "ota_degen")
