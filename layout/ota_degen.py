@@ -256,13 +256,29 @@ def draw_pmos(ly, name, bottom):
     return cell, terminals, db.DBox(-2.5, exit_y - 0.15, right, p5t.bar + 0.6)
 
 
+def end_dummies(cell, first, last):
+    # a finger at each end of a group, sharing the group's outer source strip; gate, source,
+    # drain and well all sit on the well's source net
+    for x in (first.active.left - 0.63, last.active.right - 0.3):
+        dummy = Mos(cell, "pmos", 6, 0.25, snap(x), 0)
+        bar = dummy.gate_contacts(cell, "top")
+        kit.box(cell, kit.METAL[1], dummy.strips[0] - 0.08, dummy.active.top - 0.1, dummy.strips[-1] + 0.08, bar + 0.15)
+
+
 def draw_pair(ly, name):
-    """Input pair as A B B A halves of 24u ng=4; the two A wells are joined by a bridge over B."""
+    # A B B A halves of 24u ng=4 with end dummies; the A wells are joined by a bridge over B
     cell = ly.create_cell(name)
-    xs = {"a1": 0.0, "b1": 5.24, "b2": 8.73, "a2": 13.97}
-    half = {tag: Mos(cell, "pmos", 24, 0.25, x, 0, ng=4) for tag, x in xs.items()}
+    span, finger = 2.82, 0.63
+    reach = finger + 0.31
+    a1 = reach - 0.31
+    b1 = snap(a1 + span + reach + 1.8 + reach)
+    b2 = snap(b1 + span - 0.3)
+    a2 = snap(b2 + span + reach + 1.8 + reach)
+    half = {tag: Mos(cell, "pmos", 24, 0.25, x, 0, ng=4) for tag, x in (("a1", a1), ("b1", b1), ("b2", b2), ("a2", a2))}
     bars = {tag: device.gate_contacts(cell, "bottom") for tag, device in half.items()}
     hwire(cell, 1, half["b1"].gate_x(-1), half["b2"].gate_x(0), bars["b1"])
+    for group in (("a1", "a1"), ("b1", "b2"), ("a2", "a2")):
+        end_dummies(cell, half[group[0]], half[group[1]])
 
     # sources and drains on Metal2 bars
     source_y, drain_y, tail_y, da_y = 1.2, 4.8, 2.4, 3.6
@@ -273,57 +289,63 @@ def draw_pair(ly, name):
         first, last = half[group[0]], half[group[-1]]
         hwire(cell, 2, first.strips[0], last.strips[-1], source_y)
         hwire(cell, 2, first.strips[1], last.strips[-2], drain_y)
-    a1, a2 = half["a1"], half["a2"]
-    vwire(cell, 2, a1.strips[0], source_y, tail_y)
-    vwire(cell, 2, a2.strips[-1], source_y, tail_y)
-    hwire(cell, 2, a1.strips[0], a2.strips[-1], tail_y)
-    vwire(cell, 2, a1.strips[1], drain_y, da_y)
-    vwire(cell, 2, a2.strips[-2], drain_y, da_y)
-    hwire(cell, 2, a1.strips[1], a2.strips[-2], da_y)
+    left, right = half["a1"], half["a2"]
+    vwire(cell, 2, left.strips[0], source_y, tail_y)
+    vwire(cell, 2, right.strips[-1], source_y, tail_y)
+    hwire(cell, 2, left.strips[0], right.strips[-1], tail_y)
+    vwire(cell, 2, left.strips[1], drain_y, da_y)
+    vwire(cell, 2, right.strips[-2], drain_y, da_y)
+    hwire(cell, 2, left.strips[1], right.strips[-2], da_y)
 
-    # gates: inp on a Metal2 line under the pair, inn straight up to its pad
+    # wells: B well with its tie below, A wells joined by a bridge carrying their tie
+    well_a1 = (a1 - reach, a1 + span + reach)
+    well_b = (b1 - reach, b2 + span + reach)
+    well_a2 = (a2 - reach, a2 + span + reach)
+    bridge = (well_a1[0], 6.31 + 1.8, well_a2[1], 6.31 + 1.8 + 2.24)
+    kit.box(cell, kit.NWELL, well_b[0], -3.44, well_b[1], 6.31)
+    kit.box(cell, kit.NWELL, well_a1[0], -0.31, well_a1[1], bridge[3])
+    kit.box(cell, kit.NWELL, well_a2[0], -0.31, well_a2[1], bridge[3])
+    kit.box(cell, kit.NWELL, *bridge)
+    # ties stay 1 um inside every well edge that faces the other net (NBL.d)
+    b_tie = snap(well_b[1] - well_b[0] - 2.0)
+    kit.place(cell, kit.pcell(ly, "ntap1", w=f"{b_tie:g}u", l="1u"), well_b[0] + 1.0, -3.2)
+    a_tie = snap(bridge[2] - bridge[0] - 1.62)
+    kit.place(cell, kit.pcell(ly, "ntap1", w=f"{a_tie:g}u", l="1u"), bridge[0] + 0.81, bridge[1] + 1.0)
+    a_tie_y = bridge[1] + 1.5
+
+    # gates: inp on a Metal2 line under the pair, inn straight down to its pad
     inp_y = -1.3
     for tag in ("a1", "a2"):
         x = half[tag].gate_x(1)
         kit.via(cell, 1, x, bars[tag])
         vwire(cell, 2, x, bars[tag], inp_y)
-    hwire(cell, 2, a1.gate_x(1), a2.gate_x(1), inp_y)
-    inp = (4.0, inp_y)
+    hwire(cell, 2, left.gate_x(1), right.gate_x(1), inp_y)
+    inp = (snap((well_a1[1] + well_b[0]) / 2), inp_y)
     kit.via(cell, 2, *inp)
     pad(cell, *inp)
-    inn = (7.0, bars["b1"])
+    inn = (half["b1"].gate_x(2), bars["b1"])
     kit.via_stack(cell, 1, 3, *inn)
     pad(cell, *inn)
 
-    # wells: B well with its tie below, A wells joined by a bridge carrying their tie
-    well_b = (4.93, -3.44, 11.86, 6.31)
-    bridge = (-0.31, 8.11, 17.10, 10.35)
-    kit.box(cell, kit.NWELL, *well_b)
-    kit.box(cell, kit.NWELL, -0.31, -0.31, 3.13, bridge[3])
-    kit.box(cell, kit.NWELL, 13.66, -0.31, 17.10, bridge[3])
-    kit.box(cell, kit.NWELL, *bridge)
-    kit.place(cell, kit.pcell(ly, "ntap1", w="4.9u", l="1u"), 5.93, -3.2)
-    kit.place(cell, kit.pcell(ly, "ntap1", w="15.6u", l="1u"), 0.5, 9.11)
-
     # tails on Metal3
-    tail_b = 9.5
+    tail_b = half["b2"].strips[2]
     kit.via_stack(cell, 1, 3, tail_b, -2.7)
     kit.via(cell, 2, tail_b, source_y)
-    tail_a = 12.6
+    tail_a = snap((well_b[1] + well_a2[0]) / 2)
     kit.via(cell, 2, tail_a, tail_y)
-    kit.via_stack(cell, 1, 3, tail_a, 9.61)
+    kit.via_stack(cell, 1, 3, tail_a, a_tie_y)
 
     # drains leave to the left on Metal3
-    kit.via(cell, 2, a1.strips[1], da_y)
+    kit.via(cell, 2, left.strips[1], da_y)
     kit.via(cell, 2, half["b1"].strips[1], drain_y)
 
     terminals = {
         "inp": inp, "inn": inn,
-        "tail_a": (tail_a, tail_y, 9.61), "tail_b": (tail_b, -2.7, source_y),
-        "da": (a1.strips[1], da_y), "db": (half["b1"].strips[1], drain_y),
-        "well_a": (1.5, 9.0), "well_b": (8.4, 3.0),
+        "tail_a": (tail_a, tail_y, a_tie_y), "tail_b": (tail_b, -2.7, source_y),
+        "da": (left.strips[1], da_y), "db": (half["b1"].strips[1], drain_y),
+        "well_a": (well_a1[0] + 1.0, a_tie_y - 0.8), "well_b": (half["b1"].strips[-1], 3.0),
     }
-    return cell, terminals, db.DBox(-0.31, -3.44, 17.10, 10.35)
+    return cell, terminals, db.DBox(well_a1[0], -3.44, well_a2[1], bridge[3])
 
 
 def draw_lead(ly, name, tail_b_x, tail_a_x):
