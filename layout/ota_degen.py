@@ -15,7 +15,7 @@ WIRE = 0.3
 
 
 def snap(value):
-    return round(value / 0.005) * 0.005
+    return round(round(value / 0.005) * 0.005, 3)
 
 
 def hwire(cell, metal, x1, x2, y, width=WIRE):
@@ -41,8 +41,8 @@ def boxes(cell, layer, shift):
 
 
 class Mos:
-    def __init__(self, cell, kind, w, l, x, y, ng=1):
-        device = kit.pcell(cell.layout(), kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+    def __init__(self, cell, kind, width, length, x, y, ng=1):
+        device = kit.pcell(cell.layout(), kind, w=f"{width:g}u", l=f"{length:g}u", ng=ng)
         kit.place(cell, device, x, y)
         shift = db.DVector(x, y)
         self.active = kit.extent(device).moved(shift)
@@ -72,7 +72,7 @@ class Mos:
 
 
 def cascode(cell, kind, bottom, top, x):
-    """Self-cascode pair: the lower device at (x, 0), the upper one above it sharing the middle strip column."""
+    # upper device stacked on the lower one, its source strip in line with the lower drain strip
     low = Mos(cell, kind, bottom[0], bottom[1], x, 0)
     high = Mos(cell, kind, top[0], top[1], snap(low.strips[-1] - 0.15), low.active.top + 0.6)
     middle = low.strips[-1]
@@ -96,17 +96,16 @@ def gate_link(cell, x, low, high):
 def ring(cell, left, bottom, right, top, tap="ptap1"):
     ly = cell.layout()
     height = snap(top - bottom - 2)
-    for x, y, w, l in ((left, bottom, right - left, 1), (left, top - 1, right - left, 1),
-                       (left, bottom + 1, 1, height), (right - 1, bottom + 1, 1, height)):
-        kit.place(cell, kit.pcell(ly, tap, w=f"{snap(w):g}u", l=f"{snap(l):g}u"), x, y)
+    for x, y, across, along in ((left, bottom, right - left, 1), (left, top - 1, right - left, 1),
+                                (left, bottom + 1, 1, height), (right - 1, bottom + 1, 1, height)):
+        kit.place(cell, kit.pcell(ly, tap, w=f"{snap(across):g}u", l=f"{snap(along):g}u"), x, y)
     for x1, y1, x2, y2 in ((left, bottom, right, bottom + 1), (left, top - 1, right, top),
                            (left, bottom, left + 1, top), (right - 1, bottom, right, top)):
         kit.box(cell, kit.METAL[1], x1 + 0.08, y1 + 0.08, x2 - 0.08, y2 - 0.08)
 
 
-def draw_resistors(ly, name, order, length, first_join="top"):
-    """Straight rppd segments in `order`, each resistor's segments joined in series, alternating
-    top and bottom joins; returns the cell and each resistor's (start, end) head centres."""
+def draw_resistors(ly, name, order, length):
+    # series joins alternate top and bottom, starting on top; ends are (start, end) head centres
     cell = ly.create_cell(name)
     segment = kit.pcell(ly, "rppd", must=kit.POLYRES, w="1u", l=f"{length:g}u", b=0)
     xs = [snap(i * PITCH) for i in range(len(order))]
@@ -131,11 +130,11 @@ def draw_resistors(ly, name, order, length, first_join="top"):
                 kit.box(cell, kit.METAL[1], xs[i] + 0.35, head["bottom"], xs[i] + 0.65, head["top"])
             ends["dummy"] = [(xs[i] + 0.5, head["bottom"]) for i in positions]
             continue
-        side = first_join
+        side = "top"
         for a, b in zip(positions, positions[1:]):
             joins[side].append((a, b))
             side = other[side]
-        ends[resistor] = ((xs[positions[0]] + 0.5, head[other[first_join]]), (xs[positions[-1]] + 0.5, head[side]))
+        ends[resistor] = ((xs[positions[0]] + 0.5, head["bottom"]), (xs[positions[-1]] + 0.5, head[side]))
 
     # joins of neighbours on Metal1, nested ones on Metal2 tracks, the inner track nearest
     depth = {}
@@ -160,7 +159,7 @@ def draw_resistors(ly, name, order, length, first_join="top"):
 
 
 def draw_nmos(ly, name, bottom):
-    """Bottoms in one row (dummy n3 n1 n2 n4 dummy), each top above its bottom, in a ptap ring."""
+    # bottoms in one row (dummy n3 n1 n2 n4 dummy), each top above its bottom, ptap ring around
     cell = ly.create_cell(name)
     width = 0.68 + bottom[1]
     pitch = snap(width + 1.9)
@@ -216,7 +215,7 @@ def draw_nmos(ly, name, bottom):
 
 
 def draw_pmos(ly, name, bottom):
-    """Two self-cascode columns (p5, p6) in one n-well on vdd, tie on the left."""
+    # p5 and p6 columns in one well on vdd, tie on the left
     cell = ly.create_cell(name)
     width = 0.68 + bottom[1]
     pitch = snap(width + 1.9)
@@ -266,19 +265,16 @@ def end_dummies(cell, first, last):
 
 
 def draw_pair(ly, name):
-    # A B B A halves of 24u ng=4 with end dummies; the A wells are joined by a bridge over B
+    # A B B A halves of 24u ng=4, each in a well of its own with a tie and end dummies
     cell = ly.create_cell(name)
-    span, finger = 2.82, 0.63
-    reach = finger + 0.31
-    a1 = reach - 0.31
-    b1 = snap(a1 + span + reach + 1.8 + reach)
-    b2 = snap(b1 + span - 0.3)
-    a2 = snap(b2 + span + reach + 1.8 + reach)
-    half = {tag: Mos(cell, "pmos", 24, 0.25, x, 0, ng=4) for tag, x in (("a1", a1), ("b1", b1), ("b2", b2), ("a2", a2))}
+    span, reach, gap = 2.82, 0.94, 1.8
+    tags = ("a1", "b1", "b2", "a2")
+    xs = {tag: snap(reach - 0.31 + i * (span + 2 * reach + gap)) for i, tag in enumerate(tags)}
+    half = {tag: Mos(cell, "pmos", 24, 0.25, x, 0, ng=4) for tag, x in xs.items()}
     bars = {tag: device.gate_contacts(cell, "bottom") for tag, device in half.items()}
-    hwire(cell, 1, half["b1"].gate_x(-1), half["b2"].gate_x(0), bars["b1"])
-    for group in (("a1", "a1"), ("b1", "b2"), ("a2", "a2")):
-        end_dummies(cell, half[group[0]], half[group[1]])
+    for device in half.values():
+        end_dummies(cell, device, device)
+    gaps = [snap(xs[tag] + span + reach + gap / 2) for tag in tags[:3]]
 
     # sources and drains on Metal2 bars
     source_y, drain_y, tail_y, da_y = 1.2, 4.8, 2.4, 3.6
@@ -297,43 +293,35 @@ def draw_pair(ly, name):
     vwire(cell, 2, right.strips[-2], drain_y, da_y)
     hwire(cell, 2, left.strips[1], right.strips[-2], da_y)
 
-    # wells: B well with its tie below, A wells joined by a bridge carrying their tie
-    well_a1 = (a1 - reach, a1 + span + reach)
-    well_b = (b1 - reach, b2 + span + reach)
-    well_a2 = (a2 - reach, a2 + span + reach)
-    bridge = (well_a1[0], 6.31 + 1.8, well_a2[1], 6.31 + 1.8 + 2.24)
-    kit.box(cell, kit.NWELL, well_b[0], -3.44, well_b[1], 6.31)
-    kit.box(cell, kit.NWELL, well_a1[0], -0.31, well_a1[1], bridge[3])
-    kit.box(cell, kit.NWELL, well_a2[0], -0.31, well_a2[1], bridge[3])
-    kit.box(cell, kit.NWELL, *bridge)
-    # ties stay 1 um inside every well edge that faces the other net (NBL.d)
-    b_tie = snap(well_b[1] - well_b[0] - 2.0)
-    kit.place(cell, kit.pcell(ly, "ntap1", w=f"{b_tie:g}u", l="1u"), well_b[0] + 1.0, -3.2)
-    a_tie = snap(bridge[2] - bridge[0] - 1.62)
-    kit.place(cell, kit.pcell(ly, "ntap1", w=f"{a_tie:g}u", l="1u"), bridge[0] + 0.81, bridge[1] + 1.0)
-    a_tie_y = bridge[1] + 1.5
+    # wells, each tie 1 um inside its well so that no nBuLay faces another well (NBL.d)
+    tie_y = -2.7
+    for tag, device in half.items():
+        x = xs[tag]
+        kit.box(cell, kit.NWELL, x - reach, -3.44, x + span + reach, 6.31)
+        kit.place(cell, kit.pcell(ly, "ntap1", w=f"{snap(span + 2 * reach - 2):g}u", l="1u"), x - reach + 1, tie_y - 0.5)
+        kit.via_stack(cell, 1, 3, device.strips[2], tie_y)
+        kit.via(cell, 2, device.strips[2], source_y)
+        vwire(cell, 3, device.strips[2], tie_y, source_y)
 
-    # gates: inp on a Metal2 line under the pair, inn straight down to its pad
+    # gates: inp on a Metal2 line under the pair, inn on the B bar
     inp_y = -1.3
     for tag in ("a1", "a2"):
         x = half[tag].gate_x(1)
         kit.via(cell, 1, x, bars[tag])
         vwire(cell, 2, x, bars[tag], inp_y)
     hwire(cell, 2, left.gate_x(1), right.gate_x(1), inp_y)
-    inp = (snap((well_a1[1] + well_b[0]) / 2), inp_y)
+    inp = (gaps[2], inp_y)
     kit.via(cell, 2, *inp)
     pad(cell, *inp)
-    inn = (half["b1"].gate_x(2), bars["b1"])
+    inn = (gaps[0], bars["b1"])
+    hwire(cell, 1, inn[0], half["b2"].gate_x(-1), bars["b1"])
     kit.via_stack(cell, 1, 3, *inn)
     pad(cell, *inn)
 
-    # tails on Metal3
-    tail_b = half["b2"].strips[2]
-    kit.via_stack(cell, 1, 3, tail_b, -2.7)
-    kit.via(cell, 2, tail_b, source_y)
-    tail_a = snap((well_b[1] + well_a2[0]) / 2)
+    # tails: tail_b runs on from the B1 tie line, tail_a has a line of its own between the B wells
+    tail_b = half["b1"].strips[2]
+    tail_a = gaps[1]
     kit.via(cell, 2, tail_a, tail_y)
-    kit.via_stack(cell, 1, 3, tail_a, a_tie_y)
 
     # drains leave to the left on Metal3
     kit.via(cell, 2, left.strips[1], da_y)
@@ -341,34 +329,31 @@ def draw_pair(ly, name):
 
     terminals = {
         "inp": inp, "inn": inn,
-        "tail_a": (tail_a, tail_y, a_tie_y), "tail_b": (tail_b, -2.7, source_y),
+        "tail_a": (tail_a, tail_y), "tail_b": (tail_b, source_y),
         "da": (left.strips[1], da_y), "db": (half["b1"].strips[1], drain_y),
-        "well_a": (well_a1[0] + 1.0, a_tie_y - 0.8), "well_b": (half["b1"].strips[-1], 3.0),
+        "well_a": (left.strips[2], 3.0), "well_b": (half["b1"].strips[2], 3.0),
     }
-    return cell, terminals, db.DBox(well_a1[0], -3.44, well_a2[1], bridge[3])
+    return cell, terminals, db.DBox(xs["a1"] - reach, -3.44, xs["a2"] + span + reach, 6.6)
 
 
-def draw_lead(ly, name, tail_b_x, tail_a_x):
-    """Lead MIM with a Metal5 tab for the bottom plate at tail_b_x and a top plate island at tail_a_x."""
+def draw_lead(ly, name, island_x):
+    # cmim with a Metal5 tab under its bottom plate and a Metal5 island for the top plate on its right
     cell = ly.create_cell(name)
-    x0 = snap(tail_a_x - 0.5 - 0.8 - 4.75)
+    x0 = snap(island_x - 0.5 - 0.8 - 4.75)
     y0 = 1.6
     kit.place(cell, kit.pcell(ly, "cmim", must=kit.MIM, w="4.15u", l="4.15u"), x0, y0)
-    kit.box(cell, kit.METAL[5], tail_b_x - 0.5, y0 - 1.6, tail_b_x + 0.5, y0 - 0.6)
-    bottom = (tail_b_x, y0 - 1.1)
+    tab_x = snap(x0 + 2.075)
+    kit.box(cell, kit.METAL[5], tab_x - 0.5, y0 - 1.6, tab_x + 0.5, y0 - 0.6)
+    bottom = (tab_x, y0 - 1.1)
     kit.via_stack(cell, 3, 5, *bottom)
 
     yc = y0 + 2.075
-    top = (tail_a_x, yc)
-    kit.box(cell, kit.METAL[5], tail_a_x - 0.5, yc - 0.5, tail_a_x + 0.5, yc + 0.5)
-    kit.box(cell, TOPVIA1, tail_a_x - 0.21, yc - 0.21, tail_a_x + 0.21, yc + 0.21)
-    kit.box(cell, kit.METAL[6], x0 + 2.0, yc - 0.82, tail_a_x + 0.82, yc + 0.82)
+    top = (island_x, yc)
+    kit.box(cell, kit.METAL[5], island_x - 0.5, yc - 0.5, island_x + 0.5, yc + 0.5)
+    kit.box(cell, TOPVIA1, island_x - 0.21, yc - 0.21, island_x + 0.21, yc + 0.21)
+    kit.box(cell, kit.METAL[6], x0 + 2.0, yc - 0.82, island_x + 0.82, yc + 0.82)
     kit.via_stack(cell, 3, 5, *top)
-    return cell, {"tail_a": top, "tail_b": bottom}, db.DBox(x0 - 0.6, y0 - 1.6, tail_a_x + 0.82, y0 + 4.75)
-
-
-def place_block(top, block, x, y):
-    kit.place(top, block, x, y)
+    return cell, {"tail_a": top, "tail_b": bottom}, db.DBox(x0 - 0.6, y0 - 1.6, island_x + 0.82, y0 + 4.75)
 
 
 def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
@@ -381,7 +366,7 @@ def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
     high_order = ["dummy"] + sum((pair56 if i % 2 == 0 else pair56[::-1] for i in range(7)), []) + ["dummy"]
     low, low_ends, low_xs, low_levels = draw_resistors(ly, name + "_r1to4", low_order, DEGEN_SEGMENT)
     high, high_ends, high_xs, high_levels = draw_resistors(ly, name + "_r5r6", high_order, DEGEN_SEGMENT)
-    rs, rs_ends, rs_xs, _ = draw_resistors(ly, name + "_rs", ["rs"] * 24, RS_SEGMENT)
+    rs, rs_ends, rs_xs, _ = draw_resistors(ly, name + "_rs", ["dummy"] + ["rs"] * 24 + ["dummy"], RS_SEGMENT)
 
     nmos, nmos_t, nmos_box = draw_nmos(ly, name + "_nmos", nmos_bottom)
     pmos, pmos_t, pmos_box = draw_pmos(ly, name + "_pmos", pmos_bottom)
@@ -411,7 +396,7 @@ def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
 
     for block, x, y in ((low, low_x, low_y), (high, high_x, high_y), (rs, rs_x, rs_y),
                         (nmos, nmos_x, nmos_y), (pair, pair_x, pair_y)):
-        place_block(top, block, x, y)
+        kit.place(top, block, x, y)
     kit.place(top, pmos, pmos_x, pmos_y, mirror=True)
 
     def at(origin, point, mirror=False):
@@ -495,15 +480,19 @@ def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
     vwire(top, 3, tx, ty, height - rail / 2)
     kit.via_stack(top, 1, 3, tx, height - rail / 2)
 
-    # r5 r6 dummies to vss along the top channel and the left edge
+    # top row dummies to vss along the top channel and the left edge
     dummy_track = snap(high_y + DEGEN_SEGMENT + 0.28 + TRACK * 2)
-    for point in high_ends["dummy"]:
-        x, _ = at(high_origin, point)
-        y = high_y + DEGEN_SEGMENT + 0.28
-        kit.via(top, 1, x, y)
-        vwire(top, 2, x, y, dummy_track)
+    rs_origin = (rs_x, rs_y)
+    dummy_x = []
+    for origin, ends, length in ((high_origin, high_ends, DEGEN_SEGMENT), (rs_origin, rs_ends, RS_SEGMENT)):
+        for point in ends["dummy"]:
+            x, _ = at(origin, point)
+            y = origin[1] + length + 0.28
+            kit.via(top, 1, x, y)
+            vwire(top, 2, x, y, dummy_track)
+            dummy_x.append(x)
     edge_x = 0.45
-    hwire(top, 2, edge_x, at(high_origin, high_ends["dummy"][-1])[0], dummy_track)
+    hwire(top, 2, edge_x, max(dummy_x), dummy_track)
     kit.via(top, 2, edge_x, dummy_track)
     vwire(top, 3, edge_x, dummy_track, rail / 2)
     kit.via_stack(top, 1, 3, edge_x, rail / 2)
@@ -511,7 +500,6 @@ def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
     pad(top, *vss_pad)
 
     # rs ends to the tails
-    rs_origin = (rs_x, rs_y)
     tail_a_x = snap(pair_x + pair_t["tail_a"][0])
     tail_b_x = snap(pair_x + pair_t["tail_b"][0])
     rs_track = {"tail_a": snap(rs_y - 0.28 - TRACK * 2), "tail_b": snap(rs_y - 0.28 - TRACK * 3)}
@@ -522,16 +510,21 @@ def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
         hwire(top, 2, x, tail_x, rs_track[net])
         kit.via(top, 2, tail_x, rs_track[net])
 
-    # lead capacitor under the pair, on the bottom edge
-    lead, lead_t, lead_box = draw_lead(ly, name + "_lead", tail_b_x, tail_a_x)
-    place_block(top, lead, 0, rail + 0.6)
+    # lead capacitor in the bottom right corner, tails jogging right to it
+    island_x = snap(width - 0.5 - 0.82)
+    lead, lead_t, lead_box = draw_lead(ly, name + "_lead", island_x)
+    kit.place(top, lead, 0, rail + 0.6)
+    assert tail_b_x < tail_a_x and lead_t["tail_b"][0] < island_x
+    assert lead_box.left > low_x + low_xs[-1] + 1.5
     tails = {}
+    jog = {"tail_b": snap(rail + 0.6 + lead_box.top + 1.0), "tail_a": snap(rail + 0.6 + lead_box.top + 1.0 + TRACK)}
     for net in ("tail_a", "tail_b"):
         x = snap(pair_x + pair_t[net][0])
-        lead_y = snap(rail + 0.6 + lead_t[net][1])
-        pad_y = snap(pair_y + pair_box.bottom - 1.5)
-        vwire(top, 3, x, lead_y, rs_track[net])
-        tails[net] = (x, pad_y)
+        lead_x, lead_y = lead_t[net][0], snap(rail + 0.6 + lead_t[net][1])
+        vwire(top, 3, x, jog[net], rs_track[net])
+        hwire(top, 3, x, lead_x, jog[net])
+        vwire(top, 3, lead_x, jog[net], lead_y)
+        tails[net] = (x, snap(pair_y + pair_box.bottom - 1.5))
         pad(top, *tails[net])
 
     vdd_pad = (snap(width / 2), snap(height - rail / 2))
@@ -560,7 +553,7 @@ def write_cell(draw_function, name):
         top.shapes(ly.layer(63, 0)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
     kit.write(ly, f"build/layout/{name}.gds")
     box = top.dbbox()
-    print(name, "%.2f x %.2f um" % (box.width(), box.height()))
+    print(name, box, "%.2f x %.2f um" % (box.width(), box.height()))
 
 
 if __name__ == "__main__":
