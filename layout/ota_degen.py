@@ -356,10 +356,28 @@ def draw_lead(ly, name, island_x):
     return cell, {"tail_a": top, "tail_b": bottom}, db.DBox(x0 - 0.6, y0 - 1.6, island_x + 0.82, y0 + 4.75)
 
 
+def clear(nets):
+    # no vertical of one net may run through the horizontal of another
+    for i, (start, end, level) in enumerate(nets):
+        low, high = sorted((start[0], end[0]))
+        for j, (other_start, other_end, other_level) in enumerate(nets):
+            for x, y in (other_start, other_end) if i != j else ():
+                if low - 0.5 < x < high + 0.5 and min(y, other_level) - 0.5 < level < max(y, other_level) + 0.5:
+                    return False
+    return True
+
+
+def staircase(cell, nets):
+    for (x1, y1), (x2, y2), level in nets:
+        vwire(cell, 2, x1, y1, level)
+        hwire(cell, 2, x1, x2, level)
+        vwire(cell, 2, x2, level, y2)
+
+
 def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
     top = ly.create_cell(name)
 
-    # resistor arrays: r1 to r4 interleaved (rows of r3 r1 r2 r4, mirrored every other group)
+    # resistor arrays: r1 to r4 in groups of r3 r1 r2 r4, every other group mirrored
     group = ["r3", "r1", "r2", "r4"]
     low_order = ["dummy"] + sum((group if i % 2 == 0 else group[::-1] for i in range(7)), []) + ["dummy"]
     pair56 = ["r5", "r6"]
@@ -372,32 +390,37 @@ def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
     pmos, pmos_t, pmos_box = draw_pmos(ly, name + "_pmos", pmos_bottom)
     pair, pair_t, pair_box = draw_pair(ly, name + "_pair")
 
-    # rows from the bottom: vss rail, r1 to r4 with the lead, transistors, r5 r6 with rs, vdd rail
+    # rows from the bottom: vss rail, r1 to r4 and the lead, transistors, rs and r5 r6, vdd rail
     rail = 1.0
     low_x, low_y = 1.0, snap(rail + 0.45 + 0.28 + TRACK * low_levels["bottom"] + 0.3)
     low_top = low_y + DEGEN_SEGMENT + 0.28 + TRACK * low_levels["top"]
     stair = [snap(low_top + TRACK * (k + 1)) for k in range(4)]
     band = stair[-1] + 0.6
 
-    nmos_x = snap(1.5 + pmos_box.width() + 1.5 - nmos_box.left)
+    # nmos on the left, the pair beside it, the pmos above the pair's right half
+    nmos_x = snap(1.5 - nmos_box.left)
     nmos_y = snap(band - nmos_box.bottom)
     pair_x = snap(nmos_x + nmos_box.right + 1.5 - pair_box.left)
     pair_y = snap(nmos_y + 2.0)
-    middle_top = max(nmos_y + nmos_box.top, pair_y + pair_box.top)
+    high_x = snap(low_x + rs_xs[-1] + 1 + 1.5)
+    r5_x = high_x + high_ends["r5"][0][0]
+    pmos_x = snap(max(pair_x + pair_t["tail_a"][0] + 1.5 - pmos_box.left, r5_x - pmos_t["sources"]["pe"][0]))
+    pmos_y = snap(pair_y + pair_box.top + 1.6 + pmos_box.top)
+    middle_top = max(nmos_y + nmos_box.top, pmos_y - pmos_box.bottom)
 
-    high_x = 1.0
-    high_y = snap(middle_top + 1.5 + 0.28 + TRACK * 2 + 0.3)
-    pmos_x = snap(1.5 - pmos_box.left)
-    pmos_y = snap(high_y - 0.28 - TRACK * 3 - 0.6 + pmos_box.bottom)
-    rs_x = snap(high_x + high_xs[-1] + 1 + 1.5)
-    rs_y = high_y
-    width = snap(max(rs_x + rs_xs[-1] + 1, pair_x + pair_box.right, low_x + low_xs[-1] + 1) + 1.0)
+    # channel under the top row: r5 r6 bottom track, pe and pf, then the two tails
+    high_y = snap(middle_top + 0.6 + 0.28 + TRACK * (high_levels["bottom"] + 4))
+    channel = [snap(high_y - 0.28 - TRACK * (high_levels["bottom"] + k + 1)) for k in range(4)]
+    width = snap(max(high_x + high_xs[-1] + 1, pair_x + pair_box.right, pmos_x + pmos_box.right,
+                     low_x + low_xs[-1] + 1) + 1.0)
     height = snap(high_y + DEGEN_SEGMENT + 0.28 + TRACK * 2 + 1.0 + rail)
 
-    for block, x, y in ((low, low_x, low_y), (high, high_x, high_y), (rs, rs_x, rs_y),
+    for block, x, y in ((low, low_x, low_y), (high, high_x, high_y), (rs, low_x, high_y),
                         (nmos, nmos_x, nmos_y), (pair, pair_x, pair_y)):
         kit.place(top, block, x, y)
     kit.place(top, pmos, pmos_x, pmos_y, mirror=True)
+    low_origin, high_origin, rs_origin = (low_x, low_y), (high_x, high_y), (low_x, high_y)
+    nmos_origin, pair_origin, pmos_origin = (nmos_x, nmos_y), (pair_x, pair_y), (pmos_x, pmos_y)
 
     def at(origin, point, mirror=False):
         return (snap(origin[0] + point[0]), snap(origin[1] + (-point[1] if mirror else point[1])))
@@ -407,23 +430,18 @@ def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
     kit.box(top, kit.METAL[1], 0, height - rail, width, height)
 
     # r1 to r4: vss ends and dummies down to the rail
-    low_origin = (low_x, low_y)
-    for tag in ("r3", "r1", "r2", "r4"):
-        x, y = at(low_origin, low_ends[tag][0])
-        vwire(top, 1, x, y, rail / 2)
-    for point in low_ends["dummy"]:
+    for point in [low_ends[tag][0] for tag in group] + low_ends["dummy"]:
         x, y = at(low_origin, point)
         vwire(top, 1, x, y, rail / 2)
 
-    # sa to sd from the nmos sources to the top ends of r1 to r4, the leftmost lowest
-    nmos_origin = (nmos_x, nmos_y)
+    # sa to sd from the nmos sources down to the top ends of r1 to r4
+    nets = []
     for k, (tag, net) in enumerate((("r3", "sc"), ("r1", "sa"), ("r2", "sb"), ("r4", "sd"))):
         rx, ry = at(low_origin, low_ends[tag][1])
-        nx, ny = at(nmos_origin, nmos_t["sources"][net])
         kit.via(top, 1, rx, ry)
-        vwire(top, 2, rx, ry, stair[k])
-        hwire(top, 2, rx, nx, stair[k])
-        vwire(top, 2, nx, stair[k], ny)
+        nets.append((at(nmos_origin, nmos_t["sources"][net]), (rx, ry), stair[k]))
+    assert clear(nets)
+    staircase(top, nets)
 
     # nmos ring to the vss rail
     vx, vy = at(nmos_origin, nmos_t["vss"])
@@ -431,7 +449,6 @@ def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
     kit.via_stack(top, 1, 3, vx, rail / 2)
 
     # da and db from the pair into the nmos gate links
-    pair_origin = (pair_x, pair_y)
     for net in ("da", "db"):
         px, py = at(pair_origin, pair_t[net])
         lx = snap(nmos_x + nmos_t[net][0])
@@ -439,40 +456,46 @@ def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
         hwire(top, 3, lx, px, py)
         kit.via(top, 2, lx, py)
 
-    # out and dp from the nmos drains to the pmos, at heights inside both
-    pmos_origin = (pmos_x, pmos_y)
+    # out and dp from the nmos drains to the pmos: Metal3 out of the nmos, Metal2 under the
+    # tails, out back on Metal3 across the pmos dp link
     px_out, *p_out = pmos_t["out"]
     px_dp, *p_dp = pmos_t["dp"]
     out_y = snap(pmos_y - (p_out[0] + p_out[1]) / 2)
-    dp_y = out_y - 1.0
+    dp_y = snap(out_y - 1.0)
     assert pmos_y - p_out[1] < out_y < pmos_y - p_out[0]
     assert pmos_y - p_dp[1] < dp_y < pmos_y - p_dp[0]
-    for net, y, pmos_px in (("out", out_y, px_out), ("dp", dp_y, px_dp)):
+    assert out_y - 1.0 > pair_y + pair_box.top
+    hop = snap(nmos_x + nmos_box.right + 0.75)
+    into_pmos = snap(pmos_x + pmos_box.left - 0.6)
+    for net, y in (("out", out_y), ("dp", dp_y)):
         nx = snap(nmos_x + nmos_t[net][0])
         assert nmos_y + nmos_t[net][1] < y < nmos_y + nmos_t[net][2], net
-        px = snap(pmos_x + pmos_px)
         kit.via_stack(top, 1, 3, nx, y)
-        if net == "out":
-            kit.via_stack(top, 1, 3, px, y)
-        else:
-            kit.via(top, 2, px, y)
-        hwire(top, 3, px, nx, y)
-    out_pad = (snap((px_out + pmos_x + nmos_x + nmos_box.left) / 2 + 0.5), out_y)
+        hwire(top, 3, nx, hop, y)
+        kit.via(top, 2, hop, y)
+    hwire(top, 2, hop, into_pmos, out_y)
+    kit.via(top, 2, into_pmos, out_y)
+    out_x = snap(pmos_x + px_out)
+    hwire(top, 3, into_pmos, out_x, out_y)
+    kit.via_stack(top, 1, 3, out_x, out_y)
+    hwire(top, 2, hop, snap(pmos_x + px_dp), dp_y)
+    out_pad = (hop, out_y)
     pad(top, *out_pad)
 
-    # pe and pf up to r5 and r6, the leftmost lowest
-    high_origin = (high_x, high_y)
-    bottom_track = high_y - 0.28 - TRACK * high_levels["bottom"]
-    for k, (tag, net) in enumerate((("r5", "pe"), ("r6", "pf"))):
+    # pe and pf up to r5 and r6
+    nets = []
+    for tag, net in (("r5", "pe"), ("r6", "pf")):
         rx, ry = at(high_origin, high_ends[tag][0])
-        qx, qy = at(pmos_origin, pmos_t["sources"][net], mirror=True)
-        y = snap(bottom_track - TRACK * (2 - k))
         kit.via(top, 1, rx, ry)
-        vwire(top, 2, rx, ry, y)
-        hwire(top, 2, rx, qx, y)
-        vwire(top, 2, qx, y, qy)
+        nets.append([at(pmos_origin, pmos_t["sources"][net], mirror=True), (rx, ry), None])
+    for levels in ((channel[0], channel[1]), (channel[1], channel[0])):
+        nets[0][2], nets[1][2] = levels
+        if clear(nets):
+            break
+    assert clear(nets)
+    staircase(top, nets)
 
-    # r5 and r6 to the vdd rail, the pmos tie up the same way
+    # r5 and r6 to the vdd rail, the pmos tie up on Metal3
     for tag in ("r5", "r6"):
         x, y = at(high_origin, high_ends[tag][1])
         vwire(top, 1, x, y, height - rail / 2)
@@ -482,7 +505,6 @@ def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
 
     # top row dummies to vss along the top channel and the left edge
     dummy_track = snap(high_y + DEGEN_SEGMENT + 0.28 + TRACK * 2)
-    rs_origin = (rs_x, rs_y)
     dummy_x = []
     for origin, ends, length in ((high_origin, high_ends, DEGEN_SEGMENT), (rs_origin, rs_ends, RS_SEGMENT)):
         for point in ends["dummy"]:
@@ -499,32 +521,33 @@ def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
     vss_pad = (edge_x, snap(rail + 1.0))
     pad(top, *vss_pad)
 
-    # rs ends to the tails
-    tail_a_x = snap(pair_x + pair_t["tail_a"][0])
-    tail_b_x = snap(pair_x + pair_t["tail_b"][0])
-    rs_track = {"tail_a": snap(rs_y - 0.28 - TRACK * 2), "tail_b": snap(rs_y - 0.28 - TRACK * 3)}
-    for net, point, tail_x in (("tail_a", rs_ends["rs"][0], tail_a_x), ("tail_b", rs_ends["rs"][1], tail_b_x)):
+    # rs ends to the tails, under pe and pf
+    tail_x = {net: snap(pair_x + pair_t[net][0]) for net in ("tail_a", "tail_b")}
+    for net, point, level in (("tail_a", rs_ends["rs"][0], channel[2]), ("tail_b", rs_ends["rs"][1], channel[3])):
         x, y = at(rs_origin, point)
-        vwire(top, 1, x, y, rs_track[net])
-        kit.via(top, 1, x, rs_track[net])
-        hwire(top, 2, x, tail_x, rs_track[net])
-        kit.via(top, 2, tail_x, rs_track[net])
+        vwire(top, 1, x, y, level)
+        kit.via(top, 1, x, level)
+        hwire(top, 2, x, tail_x[net], level)
+        kit.via(top, 2, tail_x[net], level)
+        for other in nets:
+            assert not min(x, tail_x[net]) - 0.7 < other[1][0] < max(x, tail_x[net]) + 0.7 or other[2] > level
+            assert not min(x, tail_x[net]) - 0.7 < other[0][0] < max(x, tail_x[net]) + 0.7
 
     # lead capacitor in the bottom right corner, tails jogging right to it
     island_x = snap(width - 0.5 - 0.82)
     lead, lead_t, lead_box = draw_lead(ly, name + "_lead", island_x)
     kit.place(top, lead, 0, rail + 0.6)
-    assert tail_b_x < tail_a_x and lead_t["tail_b"][0] < island_x
+    assert tail_x["tail_b"] < tail_x["tail_a"] < lead_t["tail_b"][0] < island_x
     assert lead_box.left > low_x + low_xs[-1] + 1.5
+    top_of_lead = rail + 0.6 + lead_box.top
+    jog = {"tail_b": snap(top_of_lead + 1.0), "tail_a": snap(top_of_lead + 1.0 + TRACK)}
     tails = {}
-    jog = {"tail_b": snap(rail + 0.6 + lead_box.top + 1.0), "tail_a": snap(rail + 0.6 + lead_box.top + 1.0 + TRACK)}
-    for net in ("tail_a", "tail_b"):
-        x = snap(pair_x + pair_t[net][0])
+    for net, level in (("tail_a", channel[2]), ("tail_b", channel[3])):
         lead_x, lead_y = lead_t[net][0], snap(rail + 0.6 + lead_t[net][1])
-        vwire(top, 3, x, jog[net], rs_track[net])
-        hwire(top, 3, x, lead_x, jog[net])
+        vwire(top, 3, tail_x[net], jog[net], level)
+        hwire(top, 3, tail_x[net], lead_x, jog[net])
         vwire(top, 3, lead_x, jog[net], lead_y)
-        tails[net] = (x, snap(pair_y + pair_box.bottom - 1.5))
+        tails[net] = (tail_x[net], snap(pair_y + pair_box.bottom - 1.5))
         pad(top, *tails[net])
 
     vdd_pad = (snap(width / 2), snap(height - rail / 2))
