@@ -255,10 +255,10 @@ def draw_pmos(ly, name, bottom):
     return cell, terminals, db.DBox(-2.5, exit_y - 0.15, right, p5t.bar + 0.6)
 
 
-def end_dummies(cell, first, last):
-    # a finger at each end of a group, sharing the group's outer source strip; gate, source,
-    # drain and well all sit on the well's source net
-    for x in (first.active.left - 0.63, last.active.right - 0.3):
+def end_dummies(cell, device):
+    # a finger at each end, sharing the outer source strip; gate, source, drain and well all
+    # sit on the well's source net, so LVS drops it
+    for x in (device.active.left - 0.63, device.active.right - 0.3):
         dummy = Mos(cell, "pmos", 6, 0.25, snap(x), 0)
         bar = dummy.gate_contacts(cell, "top")
         kit.box(cell, kit.METAL[1], dummy.strips[0] - 0.08, dummy.active.top - 0.1, dummy.strips[-1] + 0.08, bar + 0.15)
@@ -273,7 +273,7 @@ def draw_pair(ly, name):
     half = {tag: Mos(cell, "pmos", 24, 0.25, x, 0, ng=4) for tag, x in xs.items()}
     bars = {tag: device.gate_contacts(cell, "bottom") for tag, device in half.items()}
     for device in half.values():
-        end_dummies(cell, device, device)
+        end_dummies(cell, device)
     gaps = [snap(xs[tag] + span + reach + gap / 2) for tag in tags[:3]]
 
     # sources and drains on Metal2 bars
@@ -380,8 +380,8 @@ def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
     # resistor arrays: r1 to r4 in groups of r3 r1 r2 r4, every other group mirrored
     group = ["r3", "r1", "r2", "r4"]
     low_order = ["dummy"] + sum((group if i % 2 == 0 else group[::-1] for i in range(7)), []) + ["dummy"]
-    pair56 = ["r5", "r6"]
-    high_order = ["dummy"] + sum((pair56 if i % 2 == 0 else pair56[::-1] for i in range(7)), []) + ["dummy"]
+    couple = ["r5", "r6"]
+    high_order = ["dummy"] + sum((couple if i % 2 == 0 else couple[::-1] for i in range(7)), []) + ["dummy"]
     low, low_ends, low_xs, low_levels = draw_resistors(ly, name + "_r1to4", low_order, DEGEN_SEGMENT)
     high, high_ends, high_xs, high_levels = draw_resistors(ly, name + "_r5r6", high_order, DEGEN_SEGMENT)
     rs, rs_ends, rs_xs, _ = draw_resistors(ly, name + "_rs", ["dummy"] + ["rs"] * 24 + ["dummy"], RS_SEGMENT)
@@ -405,6 +405,7 @@ def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
     high_x = snap(low_x + rs_xs[-1] + 1 + 1.5)
     r5_x = high_x + high_ends["r5"][0][0]
     pmos_x = snap(max(pair_x + pair_t["tail_a"][0] + 1.5 - pmos_box.left, r5_x - pmos_t["sources"]["pe"][0]))
+    # 1.6 um over the dummy gate contacts keeps the vdd well 1.8 um from the tail wells (NW.b1)
     pmos_y = snap(pair_y + pair_box.top + 1.6 + pmos_box.top)
     middle_top = max(nmos_y + nmos_box.top, pmos_y - pmos_box.bottom)
 
