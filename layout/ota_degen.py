@@ -19,11 +19,13 @@ def snap(value):
 
 
 def hwire(cell, metal, x1, x2, y, width=WIRE):
-    kit.box(cell, kit.METAL[metal], min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+    half = width / 2
+    kit.box(cell, kit.METAL[metal], min(x1, x2) - half, y - half, max(x1, x2) + half, y + half)
 
 
 def vwire(cell, metal, x, y1, y2, width=WIRE):
-    kit.box(cell, kit.METAL[metal], x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+    half = width / 2
+    kit.box(cell, kit.METAL[metal], x - half, min(y1, y2) - half, x + half, max(y1, y2) + half)
 
 
 def pad(cell, x, y):
@@ -261,7 +263,8 @@ def end_dummies(cell, device):
     for x in (device.active.left - 0.63, device.active.right - 0.3):
         dummy = Mos(cell, "pmos", 6, 0.25, snap(x), 0)
         bar = dummy.gate_contacts(cell, "top")
-        kit.box(cell, kit.METAL[1], dummy.strips[0] - 0.08, dummy.active.top - 0.1, dummy.strips[-1] + 0.08, bar + 0.15)
+        kit.box(cell, kit.METAL[1], dummy.strips[0] - 0.08, dummy.active.top - 0.1,
+                dummy.strips[-1] + 0.08, bar + 0.15)
 
 
 def draw_pair(ly, name):
@@ -298,7 +301,8 @@ def draw_pair(ly, name):
     for tag, device in half.items():
         x = xs[tag]
         kit.box(cell, kit.NWELL, x - reach, -3.44, x + span + reach, 6.31)
-        kit.place(cell, kit.pcell(ly, "ntap1", w=f"{snap(span + 2 * reach - 2):g}u", l="1u"), x - reach + 1, tie_y - 0.5)
+        tie = kit.pcell(ly, "ntap1", w=f"{snap(span + 2 * reach - 2):g}u", l="1u")
+        kit.place(cell, tie, x - reach + 1, tie_y - 0.5)
         kit.via_stack(cell, 1, 3, device.strips[2], tie_y)
         kit.via(cell, 2, device.strips[2], source_y)
         vwire(cell, 3, device.strips[2], tie_y, source_y)
@@ -362,7 +366,8 @@ def clear(nets):
         low, high = sorted((start[0], end[0]))
         for j, (other_start, other_end, other_level) in enumerate(nets):
             for x, y in (other_start, other_end) if i != j else ():
-                if low - 0.5 < x < high + 0.5 and min(y, other_level) - 0.5 < level < max(y, other_level) + 0.5:
+                across = low - 0.5 < x < high + 0.5
+                if across and min(y, other_level) - 0.5 < level < max(y, other_level) + 0.5:
                     return False
     return True
 
@@ -524,7 +529,8 @@ def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
 
     # rs ends to the tails, under pe and pf
     tail_x = {net: snap(pair_x + pair_t[net][0]) for net in ("tail_a", "tail_b")}
-    for net, point, level in (("tail_a", rs_ends["rs"][0], channel[2]), ("tail_b", rs_ends["rs"][1], channel[3])):
+    rs_start, rs_end = rs_ends["rs"]
+    for net, point, level in (("tail_a", rs_start, channel[2]), ("tail_b", rs_end, channel[3])):
         x, y = at(rs_origin, point)
         vwire(top, 1, x, y, level)
         kit.via(top, 1, x, level)
