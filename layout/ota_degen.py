@@ -95,12 +95,13 @@ def gate_link(cell, x, low, high):
     vwire(cell, 2, x, low.bar, high.bar)
 
 
-def ring(cell, left, bottom, right, top, tap="ptap1"):
+def ring(cell, left, bottom, right, top):
+    # four ptap1 strips with abutting active and one Metal1 frame
     ly = cell.layout()
     height = snap(top - bottom - 2)
     for x, y, across, along in ((left, bottom, right - left, 1), (left, top - 1, right - left, 1),
                                 (left, bottom + 1, 1, height), (right - 1, bottom + 1, 1, height)):
-        kit.place(cell, kit.pcell(ly, tap, w=f"{snap(across):g}u", l=f"{snap(along):g}u"), x, y)
+        kit.place(cell, kit.pcell(ly, "ptap1", w=f"{snap(across):g}u", l=f"{snap(along):g}u"), x, y)
     for x1, y1, x2, y2 in ((left, bottom, right, bottom + 1), (left, top - 1, right, top),
                            (left, bottom, left + 1, top), (right - 1, bottom, right, top)):
         kit.box(cell, kit.METAL[1], x1 + 0.08, y1 + 0.08, x2 - 0.08, y2 - 0.08)
