@@ -371,14 +371,9 @@ def draw(ly):
         "vdd": (4, VDD_X, BUS_Y),
         "vss": (4, VSS_X, NMOS_Y),
     }
-    return top, ports, {"sp2": sp2_point}
+    return top, ports, {"sp2": [sp2_point]}
 
 
 if __name__ == "__main__":
     layout = kit.new_layout()
-    cell, ports, wells = draw(layout)
-    for name, (metal, x, y) in ports.items():
-        kit.label(cell, metal, name, x, y)
-    for name, (x, y) in wells.items():
-        cell.shapes(layout.layer(63, 0)).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
-    kit.write(layout, "build/layout/bias.gds")
+    kit.write_block(layout, *draw(layout), "build/layout/bias.gds")

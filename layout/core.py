@@ -13,7 +13,8 @@ from ota_limiter import Wires, grid  # noqa: E402
 
 TOPVIA1 = (125, 0)
 GAP = 6.0
-BUSES = ["vss", "sensor", "n2", "ref", "ref_lim", "vdd"]
+# ref runs between sensor and n2, because 14 fF between them lagged int_b and led int_a by 5 mrad
+BUSES = ["vss", "sensor", "ref", "n2", "ref_lim", "vdd"]
 
 
 def foreign(wires, cell, x, y, name, pads):
@@ -53,8 +54,8 @@ def draw(ly):
         foreign(wires, sub, x0, y0, name, pads)
         for port, (_, px, py) in sub_ports.items():
             drops.append((nets[port], grid(x0 + px), grid(y0 + py)))
-        for well, (wx, wy) in sub_wells.items():
-            wells[nets[well]] = (grid(x0 + wx), grid(y0 + wy))
+        for well, points in sub_wells.items():
+            wells[nets[well]] = [(grid(x0 + wx), grid(y0 + wy)) for wx, wy in points]
         x = x0 + box.right + GAP
         top_of_row = max(top_of_row, y0 + box.top)
 
@@ -123,9 +124,4 @@ def draw(ly):
 
 if __name__ == "__main__":
     ly = kit.new_layout()
-    cell, ports, wells = draw(ly)
-    for name, (metal, x, y) in ports.items():
-        kit.label(cell, metal, name, x, y)
-    for name, (x, y) in wells.items():
-        cell.shapes(ly.layer(63, 0)).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
-    kit.write(ly, "build/layout/core.gds")
+    kit.write_block(ly, *draw(ly), "build/layout/core.gds")

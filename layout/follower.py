@@ -199,7 +199,4 @@ def draw(ly):
 
 if __name__ == "__main__":
     ly = kit.new_layout()
-    cell, ports, wells = draw(ly)
-    for name, (metal, x, y) in ports.items():
-        kit.label(cell, metal, name, x, y)
-    kit.write(ly, "build/layout/follower.gds")
+    kit.write_block(ly, *draw(ly), "build/layout/follower.gds")

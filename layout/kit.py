@@ -10,7 +10,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
-MIM, POLYRES = (36, 0), (128, 0)
+MIM, POLYRES, TEXT = (36, 0), (128, 0), (63, 0)
 
 
 def new_layout():
@@ -70,3 +70,13 @@ def write(ly, path):
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     ly.write(path, options)
+
+
+def write_block(ly, cell, ports, wells, path):
+    """Label the ports on metal, name each source-tied well on TEXT for the well measure, and write."""
+    for name, (metal, x, y) in ports.items():
+        label(cell, metal, name, x, y)
+    for net, points in wells.items():
+        for x, y in points:
+            cell.shapes(ly.layer(*TEXT)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+    write(ly, path)

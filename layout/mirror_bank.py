@@ -114,7 +114,4 @@ def draw(ly):
 
 if __name__ == "__main__":
     layout = kit.new_layout()
-    cell, ports, wells = draw(layout)
-    for name, (metal, x, y) in ports.items():
-        kit.label(cell, metal, name, x, y)
-    kit.write(layout, "build/layout/mirror_bank.gds")
+    kit.write_block(layout, *draw(layout), "build/layout/mirror_bank.gds")

@@ -336,7 +336,8 @@ def draw_pair(ly, name):
         "inp": inp, "inn": inn,
         "tail_a": (tail_a, tail_y), "tail_b": (tail_b, source_y),
         "da": (left.strips[1], da_y), "db": (half["b1"].strips[1], drain_y),
-        "well_a": (left.strips[2], 3.0), "well_b": (half["b1"].strips[2], 3.0),
+        "well_a": [(half[tag].strips[2], 3.0) for tag in ("a1", "a2")],
+        "well_b": [(half[tag].strips[2], 3.0) for tag in ("b1", "b2")],
     }
     return cell, terminals, db.DBox(xs["a1"] - reach, -3.44, xs["a2"] + span + reach, 6.6)
 
@@ -571,20 +572,14 @@ def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
         "vdd": (3, *vdd_pad),
         "vss": (3, *vss_pad),
     }
-    wells = {"tail_a": at(pair_origin, pair_t["well_a"]), "tail_b": at(pair_origin, pair_t["well_b"])}
+    wells = {"tail_a": [at(pair_origin, point) for point in pair_t["well_a"]],
+             "tail_b": [at(pair_origin, point) for point in pair_t["well_b"]]}
     return top, ports, wells
 
 
 def write_cell(draw_function, name):
     ly = kit.new_layout()
-    top, ports, wells = draw_function(ly)
-    for port, (metal, x, y) in ports.items():
-        kit.label(top, metal, port, x, y)
-    for net, (x, y) in wells.items():
-        top.shapes(ly.layer(63, 0)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
-    kit.write(ly, f"build/layout/{name}.gds")
-    box = top.dbbox()
-    print(name, box, "%.2f x %.2f um" % (box.width(), box.height()))
+    kit.write_block(ly, *draw_function(ly), f"build/layout/{name}.gds")
 
 
 if __name__ == "__main__":

@@ -332,14 +332,9 @@ def draw(ly):
     ports["vss"] = wires.pad("vss", x, 15.2)
 
     wires.check()
-    return cell, ports, {"tail": (px + 5.0, 2.5)}
+    return cell, ports, {"tail": [(px + 5.0, 2.5)]}
 
 
 if __name__ == "__main__":
     ly = kit.new_layout()
-    cell, ports, wells = draw(ly)
-    for name, (metal, x, y) in ports.items():
-        kit.label(cell, metal, name, x, y)
-    for name, (x, y) in wells.items():
-        cell.shapes(ly.layer(63, 0)).insert(kit.db.DText(name, kit.db.DTrans(kit.db.DVector(x, y))))
-    kit.write(ly, "build/layout/ota_limiter.gds")
+    kit.write_block(ly, *draw(ly), "build/layout/ota_limiter.gds")
