@@ -11,7 +11,6 @@ import ota_degen  # noqa: E402
 import ota_limiter  # noqa: E402
 from ota_limiter import Wires, grid  # noqa: E402
 
-TOPVIA1 = (125, 0)
 GAP = 6.0
 # ref runs between sensor and n2, because 14 fF between them lagged int_b and led int_a by 5 mrad
 BUSES = ["vss", "sensor", "ref", "n2", "ref_lim", "vdd"]
@@ -86,9 +85,7 @@ def draw(ly):
     cx, cy = grid(x0 + box.right + GAP), grid(second_row + 6.0)
     kit.place(cell, cap, cx, cy)
     lead = cx + 10.0
-    wires.box("n2", 6, lead - 1.0, cy - 4.0, lead + 1.0, cy + 1.0)
-    wires.box("n2", 5, lead - 0.5, cy - 3.2, lead + 0.5, cy - 2.0)
-    kit.box(cell, TOPVIA1, lead - 0.21, cy - 2.81, lead + 0.21, cy - 2.39)
+    follower.top_plate_lead(wires, cell, "n2", lead, cy)
     wires.via("n2", 4, 5, lead, cy - 2.6)
     ground = cx + 30.0
     wires.box("vss", 5, ground - 0.5, cy - 3.2, ground + 0.5, cy)

@@ -73,6 +73,13 @@ def stack(ly, wires, kind, x0, rows, gate, gate_x, links):
     return result
 
 
+def top_plate_lead(wires, cell, net, x, y):
+    """TopMetal1 from a MIM's top plate at height y down to a Metal5 island under it at x."""
+    wires.box(net, 6, x - 1.0, y - 4.0, x + 1.0, y + 1.0)
+    wires.box(net, 5, x - 0.5, y - 3.2, x + 0.5, y - 2.0)
+    kit.box(cell, TOPVIA1, x - 0.21, y - 2.81, x + 0.21, y - 2.39)
+
+
 def draw(ly):
     cell = ly.create_cell("follower")
     wires = Wires(cell)
@@ -175,9 +182,7 @@ def draw(ly):
     for cx in (80.0, 144.0):
         kit.place(cell, cap, cx, mim_y)
         lead = cx + 21.0
-        wires.box("out", 6, lead - 1.0, mim_y - 4.0, lead + 1.0, mim_y + 1.0)
-        wires.box("out", 5, lead - 0.5, mim_y - 3.2, lead + 0.5, mim_y - 2.0)
-        kit.box(cell, TOPVIA1, lead - 0.21, mim_y - 2.81, lead + 0.21, mim_y - 2.39)
+        top_plate_lead(wires, cell, "out", lead, mim_y)
         wires.via("out", 3, 5, lead, mim_y - 2.6)
         jog(wires, "out", lead, mim_y - 2.6, track["out"], lower=(3, 2))
         drops["out"].append(lead)

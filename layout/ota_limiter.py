@@ -167,6 +167,20 @@ def resistor_array(ly, wires, x0, y0, order, terminals, length, pitch=0.85):
     return stubs
 
 
+def hook(wires, terminals, xs, xg, xd, gate_y, strip_y, track, sources, below):
+    """Gate, drain and source of one device up to Metal3, gate and drain on to their tracks."""
+    drain, gate, source = terminals
+    gate_contact(wires, gate, xg, 2, gate_y, -1)
+    wires.via(gate, 1, 3, xg, gate_y - 0.5)
+    wires.line(gate, 3, xg, gate_y - 0.5, xg, track[gate])
+    wires.via(drain, 1, 3, xd, strip_y)
+    wires.line(drain, 3, xd, strip_y, xd, track[drain])
+    wires.via(source, 1, 3, xs, strip_y)
+    sources[source] = xs
+    for net, x in ((gate, xg), (drain, xd)):
+        below[net].append(x)
+
+
 def draw(ly):
     cell = ly.create_cell("ota_limiter")
     wires = Wires(cell)
@@ -243,16 +257,7 @@ def draw(ly):
             for x in (xs, xd):
                 wires.line("vss", 1, x, ny + 1.0, x, 10.5, width=0.16)
             continue
-        drain, gate, source = terminals
-        gate_contact(wires, gate, xg, 2, ny, -1)
-        wires.via(gate, 1, 3, xg, ny - 0.5)
-        wires.line(gate, 3, xg, ny - 0.5, xg, track[gate])
-        wires.via(drain, 1, 3, xd, ny + 1.0)
-        wires.line(drain, 3, xd, ny + 1.0, xd, track[drain])
-        wires.via(source, 1, 3, xs, ny + 1.0)
-        sources[source] = xs
-        for net, x in ((gate, xg), (drain, xd)):
-            below[net].append(x)
+        hook(wires, terminals, xs, xg, xd, ny, ny + 1.0, track, sources, below)
 
     # pmos mirror in a vdd well: dummy, xp5, xp6, dummy
     pmos = kit.pcell(ly, "pmos", w="1u", l="2u", ng=1)
@@ -274,16 +279,7 @@ def draw(ly):
             wires.line("vdd", 1, xs, ny - 0.9, xd, ny - 0.9)
             wires.line("vdd", 1, xs if i == 0 else xd, ny - 0.9, xs if i == 0 else xd, ny + 0.5)
             continue
-        drain, gate, source = terminals
-        gate_contact(wires, gate, xg, 2, ny, -1)
-        wires.via(gate, 1, 3, xg, ny - 0.5)
-        wires.line(gate, 3, xg, ny - 0.5, xg, track[gate])
-        wires.via(drain, 1, 3, xd, ny + 0.5)
-        wires.line(drain, 3, xd, ny + 0.5, xd, track[drain])
-        wires.via(source, 1, 3, xs, ny + 0.5)
-        sources[source] = xs
-        for net, x in ((gate, xg), (drain, xd)):
-            below[net].append(x)
+        hook(wires, terminals, xs, xg, xd, ny, ny + 0.5, track, sources, below)
     for net, xs in below.items():
         for x in xs:
             wires.via(net, 2, 3, x, track[net])

@@ -2,9 +2,10 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
+
+from .gds import LayoutError, read_layout
 
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
@@ -18,22 +19,8 @@ WIDE_LINES += [(name, 10.0, 10.0, 0.6) for name in ("Metal1", "Metal2", "Metal3"
 WIDE_LINES += [("TopMetal2", 5.0, 50.0, 5.0)]
 
 
-class RulesError(Exception):
+class RulesError(LayoutError):
     pass
-
-
-def read_layout(path, top):
-    if not Path(path).is_file():
-        raise RulesError(f"{path}: no such layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RulesError(f"{path}: {error}") from error
-    cell = layout.cell(top)
-    if cell is None:
-        raise RulesError(f"{path}: no cell {top}")
-    return layout, cell
 
 
 def region(layout, cell, layer):
@@ -94,7 +81,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         results = check(args.layout, args.top)
-    except RulesError as error:
+    except LayoutError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 2
     failed = 0

@@ -13,28 +13,16 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .gds import LayoutError, read_layout
+
 CJ = 70.13e-18   # F/um2
 CJSW = 471.3e-18  # F/um
 NWELL = (31, 0)
 TEXT = (63, 0)
 
 
-class WellError(Exception):
+class WellError(LayoutError):
     pass
-
-
-def read_layout(path, top):
-    if not Path(path).is_file():
-        raise WellError(f"{path}: no such layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise WellError(f"{path}: {error}") from error
-    cell = layout.cell(top)
-    if cell is None:
-        raise WellError(f"{path}: no cell {top}")
-    return layout, cell
 
 
 def measure_wells(layout, cell):
@@ -100,7 +88,7 @@ def main(argv=None):
         if not Path(args.netlist).is_file():
             raise WellError(f"{args.netlist}: no such netlist")
         text = add_wells(Path(args.netlist).read_text(), wells, args.ground)
-    except WellError as error:
+    except LayoutError as error:
         print(f"wells: {error}", file=sys.stderr)
         return 1
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
