@@ -30,13 +30,13 @@ bank:
 test:
 	$(PYTHON) -m pytest -q tests
 
-chain: cosim
+chain: cosim layout wells
 	signoff sim $(CONFIG) chain --corner $(CORNER)
 
-sim: cosim
+sim: cosim layout wells
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: cosim
+signoff: cosim layout wells
 	signoff run $(CONFIG)
 
 clean:
@@ -51,7 +51,7 @@ JOBS ?= 2
 # `make -k -j4 crossings` runs four crossings at once and the rest after a failed one
 crossings: $(addprefix crossing-benches-,$(CROSSINGS))
 
-crossing-benches-%:
+crossing-benches-%: layout wells
 	@failed=0; \
 	signoff sim $(CROSSING_CONFIG) conductance trip bias --corner $* --samples 0 \
 	    -j $(JOBS) --out build/crossings/$*/dc || failed=1; \
@@ -73,7 +73,7 @@ CROSSING_SUPPLY_fs_hot := 1.08 85
 
 crossings-chain: $(addprefix crossing-chain-,$(CROSSINGS))
 
-crossing-chain-%: cosim
+crossing-chain-%: cosim layout wells
 	signoff sim $(CROSSING_CONFIG) chain --corner $* --at cx=2p,4p \
 	    --at vdd=$(word 1,$(CROSSING_SUPPLY_$*)) --at temp=$(word 2,$(CROSSING_SUPPLY_$*)) \
 	    --samples 0 -j $(JOBS) --out build/crossings/$*/chain
@@ -81,7 +81,7 @@ crossing-chain-%: cosim
 # the chain at slow_cold with 4 pF over the first 16 mismatch samples, and once without mismatch
 # for the chain's own rows; the supply and temperature are pinned so that the supply current
 # row adds no run at 1.2 V and 27 C
-chain-mismatch: cosim
+chain-mismatch: cosim layout wells
 	signoff sim $(CROSSING_CONFIG) chain --corner slow_cold --at cx=4p --at vdd=1.08 --at temp=-40 \
 	    --samples 16 -j $(JOBS) --out build/chain-mismatch
 
