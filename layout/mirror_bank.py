@@ -6,22 +6,34 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import kit  # noqa: E402
 from gen_mirror_bank import COLUMNS, OUTPUTS, ROWS, placement  # noqa: E402
 
-# unit pitch and the rows inside one pitch, relative to a unit's Activ corner
+# rows inside one unit pitch, relative to a unit's Activ corner: the tie row below the unit,
+# the pbias strip over the channel, the gate contacts above it, then the output tracks
 PITCH_X = 8.98
-PITCH_Y = 11.65
-GATE_Y = -0.37
-TRACK_PITCH = 0.45
-TRACK_Y = [0.53 + 2 * TRACK_PITCH * k for k in range(len(OUTPUTS))]
-SHIELD_Y = [0.08 + 2 * TRACK_PITCH * k for k in range(len(OUTPUTS) + 1)]
-DRAIN_TOP = TRACK_Y[-1] + 0.15
-TIE_Y = DRAIN_TOP + 0.22
-TIE_HEIGHT = 1.0
+DRAIN_X = 8.53
+PBIAS_Y = 0.75
+GATE_Y = 1.87
+TRACK_Y0 = 2.45
+TRACK_PITCH = 0.8
 TRACK_HALF = 0.12
-
-# trunks outside the vdd spines, pbias first, then the outputs
+TIE_HEIGHT = 1.0
+TIE_GAP = 0.74
+TIE_CLEAR = 0.25
 SPINE_WIDTH = 0.9
-TRUNK_PITCH = 1.0
+
+# Neighbouring tracks alternate between Metal4 and Metal2, because two segments side by side
+# on one metal couple about twenty times more than on metals two apart.
+SEGMENT_METALS = (4, 2)
+PAIR_TRACKS = 2
+
+# Metal5 trunks, left to right, as (net, x from the left edge of unit column 0); the two
+# tails of one pair are never neighbours
+TRUNK_METAL = 5
+TRUNKS = [
+    ("t_fol", 6.5), ("ta_a", 29.3), ("ta_b", 32.9), ("tb_d", 36.5), ("t_ref", 40.1), ("t_lim", 43.7),
+    ("ta_d", 47.3), ("pbias", 50.9), ("tb_a", 54.5), ("tb_b", 58.1), ("t_cmp", 61.7), ("t_fcmp", 78.5),
+]
 TRUNK_HALF = 0.15
+PAIRS = [("ta_a", "tb_a"), ("ta_b", "tb_b"), ("ta_d", "tb_d")]
 
 
 def cut(cell, lower, x, y):
@@ -29,85 +41,147 @@ def cut(cell, lower, x, y):
     kit.box(cell, kit.VIA[lower], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
+def stack(cell, lower, upper, x, y):
+    # cuts from metal `lower` up to metal `upper`, with pads on the metals in between
+    for metal in range(lower, upper):
+        cut(cell, metal, x, y)
+        if metal > lower:
+            kit.box(cell, kit.METAL[metal], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def partner(net):
+    for first, second in PAIRS:
+        if net in (first, second):
+            return second if net == first else first
+    return None
+
+
+def assign_tracks(segments):
+    """Track index per net in one unit row, lowest free track first.
+
+    Segments that overlap in x take different tracks. Wherever the two tails of one pair come
+    within 8 um of each other in x, they are also kept more than PAIR_TRACKS tracks apart and
+    off the same metal, because their coupling acts across the degeneration resistor.
+    """
+    tracks = {}
+    for net, low, high in sorted(segments, key=lambda s: (s[1], s[2])):
+        k = 0
+        while True:
+            clash = False
+            for other, (index, other_low, other_high) in tracks.items():
+                if index == k and other_low < high + 1.0 and low < other_high + 1.0:
+                    clash = True
+                if other == partner(net) and other_low < high + 8.0 and low < other_high + 8.0 and (
+                    abs(index - k) <= PAIR_TRACKS or (index - k) % len(SEGMENT_METALS) == 0
+                ):
+                    clash = True
+            if not clash:
+                break
+            k += 1
+        tracks[net] = (k, low, high)
+    return tracks
+
+
 def draw(ly):
     top = ly.create_cell("mirror_bank")
     unit = kit.pcell(ly, "pmos", w="1.5u", l="8u", ng=1)
     grid = placement()
-    nets = ["pbias"] + [name for name, _ in OUTPUTS]
     m1, m2, m3 = kit.METAL[1], kit.METAL[2], kit.METAL[3]
+    trunk = kit.METAL[TRUNK_METAL]
+    trunk_x = {net: PITCH_X + x for net, x in TRUNKS}
+    assert sorted(trunk_x) == sorted(["pbias"] + [name for name, _ in OUTPUTS])
+
+    # one segment per output and row, from its drains to its trunk
+    rows = {}
+    for row in range(ROWS):
+        drains = {}
+        for column in range(COLUMNS):
+            owner = grid[(row, column)]
+            if owner != "dummy":
+                drains.setdefault(owner, []).append((column + 1) * PITCH_X + DRAIN_X)
+        segments = [(net, min(xs + [trunk_x[net]]), max(xs + [trunk_x[net]])) for net, xs in drains.items()]
+        rows[row] = assign_tracks(segments)
+    track_count = 1 + max(index for tracks in rows.values() for index, _, _ in tracks.values())
+    track_y = [TRACK_Y0 + TRACK_PITCH * k for k in range(track_count)]
+    tie_bottom = -TIE_GAP - TIE_HEIGHT
+    pitch_y = round(track_y[-1] + 0.15 + TIE_CLEAR - tie_bottom, 3)
 
     # array with its dummy ring; generator row 0 is the top row
     def origin(row, column):
-        return (column + 1) * PITCH_X, (ROWS - row) * PITCH_Y
+        return (column + 1) * PITCH_X, (ROWS + 1 - row) * pitch_y
 
-    left = 0.0
-    right = (COLUMNS + 1) * PITCH_X + 8.68
-    active_rows = range(ROWS)
     for row in range(-1, ROWS + 1):
         for column in range(-1, COLUMNS + 1):
             x, y = origin(row, column)
             owner = grid.get((row, column), "dummy")
             kit.place(top, unit, x, y)
 
-            # gate contacts below the channel
-            kit.box(top, kit.GATPOLY, x + 0.34, y - 0.52, x + 8.34, y - 0.18)
-            for step in range(9):
+            # gate contacts above the channel, joined to the pbias strip by a Metal3 jog
+            kit.box(top, kit.GATPOLY, x + 4.04, y + 1.68, x + 5.54, y + GATE_Y + 0.15)
+            for step in (4, 5):
                 kit.contact(top, x + 0.74 + 0.9 * step, y + GATE_Y, poly=True)
-            pad_left = x + 0.07 if owner == "dummy" else x + 0.59
-            kit.box(top, m1, pad_left, y + GATE_Y - 0.15, x + 8.09, y + GATE_Y + 0.15)
 
-            # source up to the tie row, drain up to its track or, on a dummy, to the tie row
-            source_bottom = y + GATE_Y - 0.15 if owner == "dummy" else y
-            kit.box(top, m1, x + 0.07, source_bottom, x + 0.23, y + TIE_Y + 0.1)
-            drain_top = y + TIE_Y + 0.1 if owner == "dummy" else y + DRAIN_TOP
-            kit.box(top, m1, x + 8.40, y, x + 8.66, drain_top)
-            if owner != "dummy":
-                cut(top, 1, x + 4.34, y + GATE_Y)
-                cut(top, 1, x + 8.53, y + TRACK_Y[nets.index(owner) - 1])
+            # source down to the tie row; a dummy's drain and gate go there too
+            kit.box(top, m1, x + 0.07, y - TIE_GAP, x + 0.23, y + 1.5)
+            if owner == "dummy":
+                kit.box(top, m1, x + 4.04, y + GATE_Y - 0.15, x + 8.66, y + GATE_Y + 0.15)
+                kit.box(top, m1, x + 8.40, y - TIE_GAP, x + 8.66, y + GATE_Y + 0.15)
+                continue
+            kit.box(top, m1, x + 4.04, y + GATE_Y - 0.15, x + 5.54, y + GATE_Y + 0.15)
+            cut(top, 1, x + 4.79, y + GATE_Y)
+            kit.box(top, m2, x + 4.59, y + GATE_Y - 0.2, x + 4.99, y + GATE_Y + 0.2)
+            cut(top, 2, x + 4.79, y + GATE_Y)
+            kit.box(top, m3, x + 4.64, y + PBIAS_Y - 0.15, x + 4.94, y + GATE_Y + 0.2)
 
-    # ntap rows above every unit row and below the bottom one
+            # drain up to its own track
+            index = rows[row][owner][0]
+            drain_y = y + track_y[index]
+            kit.box(top, m1, x + 8.40, y, x + 8.66, drain_y + 0.15)
+            stack(top, 1, SEGMENT_METALS[index % len(SEGMENT_METALS)], x + DRAIN_X, drain_y)
+
+    # pbias: one Metal3 strip per row over the channels, joined by the trunk
+    pbias_x = trunk_x["pbias"]
+    for row in range(ROWS):
+        columns = [column for column in range(COLUMNS) if grid[(row, column)] != "dummy"]
+        x, y = origin(row, columns[0])
+        right = origin(row, columns[-1])[0] + 4.94
+        kit.box(top, m3, x + 4.64, y + PBIAS_Y - 0.15, right, y + PBIAS_Y + 0.15)
+        stack(top, 3, TRUNK_METAL, pbias_x, y + PBIAS_Y)
+
+    # output segments with their trunk stacks
+    for row, tracks in rows.items():
+        row_y = origin(row, 0)[1]
+        for net, (index, low, high) in tracks.items():
+            y = row_y + track_y[index]
+            metal = SEGMENT_METALS[index % len(SEGMENT_METALS)]
+            kit.box(top, kit.METAL[metal], low - 0.15, y - TRACK_HALF, high + 0.15, y + TRACK_HALF)
+            stack(top, metal, TRUNK_METAL, trunk_x[net], y)
+
+    # ntap rows below every unit row and above the top one
+    left = 0.0
+    right = (COLUMNS + 1) * PITCH_X + 8.68
     spine_left = left - 0.3 - SPINE_WIDTH
     spine_right = right + 0.3 + SPINE_WIDTH
     tie_length = round(spine_right - spine_left, 3)
     tie = kit.pcell(ly, "ntap1", w=f"{tie_length}u", l=f"{TIE_HEIGHT}u")
-    tie_rows = [origin(ROWS, 0)[1] + TIE_Y - PITCH_Y]
-    tie_rows += [origin(row, 0)[1] + TIE_Y for row in range(ROWS, -2, -1)]
-    for tie_y in tie_rows:
-        kit.place(top, tie, spine_left, tie_y)
-        kit.box(top, m1, spine_left, tie_y, spine_right, tie_y + TIE_HEIGHT)
+    tie_rows = [origin(row, 0)[1] + tie_bottom for row in range(ROWS, -3, -1)]
+    for y in tie_rows:
+        kit.place(top, tie, spine_left, y)
+        kit.box(top, m1, spine_left, y, spine_right, y + TIE_HEIGHT)
     bottom, ceiling = tie_rows[0], tie_rows[-1] + TIE_HEIGHT
     kit.box(top, m1, spine_left, bottom, left - 0.3, ceiling)
     kit.box(top, m1, right + 0.3, bottom, spine_right, ceiling)
     kit.box(top, kit.NWELL, spine_left - 0.5, bottom - 0.5, spine_right + 0.5, ceiling + 0.5)
 
-    # trunks on both sides, joined by one Metal2 track per net and active row
-    trunk_x = {}
-    for index, net in enumerate(nets):
-        offset = 0.8 + TRUNK_PITCH * index
-        trunk_x[net] = (spine_left - offset, spine_right + offset)
-    track_rows = [origin(row, 0)[1] for row in active_rows]
-    trunk_bottom = min(track_rows) + GATE_Y - 0.5
-    trunk_top = max(track_rows) + TRACK_Y[-1] + 0.5
+    # trunks from their lowest row up to the top edge, where the ports sit
     ports = {}
-    for net in nets:
-        for trunk in trunk_x[net]:
-            kit.box(top, m3, trunk - TRUNK_HALF, trunk_bottom, trunk + TRUNK_HALF, trunk_top)
-        ports[net] = (3, trunk_x[net][0], trunk_top - 0.2)
-        west, east = trunk_x[net]
-        for row_y in track_rows:
-            track = row_y + (GATE_Y if net == "pbias" else TRACK_Y[nets.index(net) - 1])
-            kit.box(top, m2, west - 0.15, track - TRACK_HALF, east + 0.15, track + TRACK_HALF)
-            cut(top, 2, west, track)
-            cut(top, 2, east, track)
-
-    # vdd tracks between the output tracks, tied down to the spines
-    spine_centres = (spine_left + SPINE_WIDTH / 2, spine_right - SPINE_WIDTH / 2)
-    for row_y in track_rows:
-        for shield in SHIELD_Y:
-            y = row_y + shield
-            kit.box(top, m2, spine_centres[0] - 0.15, y - TRACK_HALF, spine_centres[1] + 0.15, y + TRACK_HALF)
-            for x in spine_centres:
-                cut(top, 1, x, y)
+    for net, x in trunk_x.items():
+        if net == "pbias":
+            low_y = origin(ROWS - 1, 0)[1] + PBIAS_Y
+        else:
+            low_y = min(origin(row, 0)[1] + track_y[tracks[net][0]] for row, tracks in rows.items() if net in tracks)
+        kit.box(top, trunk, x - TRUNK_HALF, low_y - 0.2, x + TRUNK_HALF, ceiling)
+        ports[net] = (TRUNK_METAL, x, ceiling - 0.2)
     ports["vdd"] = (1, spine_left + SPINE_WIDTH / 2, (bottom + ceiling) / 2)
     return top, ports, {}
 
