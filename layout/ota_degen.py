@@ -1,0 +1,591 @@
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
+
+SALBLOCK, EXTBLOCK, TOPVIA1 = (28, 0), (111, 0), (125, 0)
+PITCH = 1.42
+RS_SEGMENT = 27.55
+DEGEN_SEGMENT = 27.7
+TRACK = 0.7
+WIRE = 0.3
+
+
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+def hwire(cell, metal, x1, x2, y, width=WIRE):
+    half = width / 2
+    kit.box(cell, kit.METAL[metal], min(x1, x2) - half, y - half, max(x1, x2) + half, y + half)
+
+
+def vwire(cell, metal, x, y1, y2, width=WIRE):
+    half = width / 2
+    kit.box(cell, kit.METAL[metal], x - half, min(y1, y2) - half, x + half, max(y1, y2) + half)
+
+
+def pad(cell, x, y):
+    kit.box(cell, kit.METAL[3], x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+
+
+def boxes(cell, layer, shift):
+    # the PCells draw some shapes twice
+    found = {}
+    for shape in cell.shapes(cell.layout().layer(*layer)).each():
+        if shape.is_box():
+            box = shape.dbox.moved(shift)
+            found[(box.left, box.bottom, box.right, box.top)] = box
+    return sorted(found.values(), key=lambda box: box.left)
+
+
+class Mos:
+    def __init__(self, cell, kind, width, length, x, y, ng=1):
+        device = kit.pcell(cell.layout(), kind, w=f"{width:g}u", l=f"{length:g}u", ng=ng)
+        kit.place(cell, device, x, y)
+        shift = db.DVector(x, y)
+        self.active = kit.extent(device).moved(shift)
+        self.strips = [box.center().x for box in boxes(device, kit.METAL[1], shift)]
+        self.gates = boxes(device, kit.GATPOLY, shift)
+
+    def gate_contacts(self, cell, side):
+        if side == "top":
+            edge = self.active.top
+            y, low, high = edge + 0.41, edge, edge + 0.6
+        else:
+            edge = self.active.bottom
+            y, low, high = edge - 0.41, edge - 0.6, edge
+        for gate in self.gates:
+            x = gate.center().x
+            kit.box(cell, kit.GATPOLY, gate.left, low, gate.right, high)
+            if gate.width() < 0.3:
+                # widen short gates only clear of the active edge (Gat.d)
+                near, far = (edge + 0.15, high) if side == "top" else (low, edge - 0.15)
+                kit.box(cell, kit.GATPOLY, x - 0.15, near, x + 0.15, far)
+            kit.box(cell, kit.CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        hwire(cell, 1, self.gates[0].center().x, self.gates[-1].center().x, y)
+        return y
+
+    def gate_x(self, index=0):
+        return self.gates[index].center().x
+
+
+def cascode(cell, kind, bottom, top, x):
+    # upper device stacked on the lower one, its source strip in line with the lower drain strip
+    low = Mos(cell, kind, bottom[0], bottom[1], x, 0)
+    high = Mos(cell, kind, top[0], top[1], snap(low.strips[-1] - 0.15), low.active.top + 0.6)
+    middle = low.strips[-1]
+    kit.box(cell, kit.METAL[1], middle - 0.08, low.active.top, middle + 0.08, high.active.bottom)
+    low.bar = low.gate_contacts(cell, "bottom")
+    high.bar = high.gate_contacts(cell, "top")
+    return low, high
+
+
+def diode(cell, device):
+    x = device.strips[-1]
+    kit.box(cell, kit.METAL[1], x - 0.08, device.active.top - 0.1, x + 0.08, device.bar)
+
+
+def gate_link(cell, x, low, high):
+    kit.via(cell, 1, x, low.bar)
+    kit.via(cell, 1, x, high.bar)
+    vwire(cell, 2, x, low.bar, high.bar)
+
+
+def ring(cell, left, bottom, right, top):
+    # four ptap1 strips with abutting active and one Metal1 frame
+    ly = cell.layout()
+    height = snap(top - bottom - 2)
+    for x, y, across, along in ((left, bottom, right - left, 1), (left, top - 1, right - left, 1),
+                                (left, bottom + 1, 1, height), (right - 1, bottom + 1, 1, height)):
+        kit.place(cell, kit.pcell(ly, "ptap1", w=f"{snap(across):g}u", l=f"{snap(along):g}u"), x, y)
+    for x1, y1, x2, y2 in ((left, bottom, right, bottom + 1), (left, top - 1, right, top),
+                           (left, bottom, left + 1, top), (right - 1, bottom, right, top)):
+        kit.box(cell, kit.METAL[1], x1 + 0.08, y1 + 0.08, x2 - 0.08, y2 - 0.08)
+
+
+def draw_resistors(ly, name, order, length):
+    # series joins alternate top and bottom, starting on top; ends are (start, end) head centres
+    cell = ly.create_cell(name)
+    segment = kit.pcell(ly, "rppd", must=kit.POLYRES, w="1u", l=f"{length:g}u", b=0)
+    xs = [snap(i * PITCH) for i in range(len(order))]
+    for x in xs:
+        kit.place(cell, segment, x, 0)
+
+    # merged implant and blocks, since single segments at this pitch fail Sal.b and pSD.b
+    right = xs[-1] + 1
+    kit.box(cell, SALBLOCK, -0.2, 0, right + 0.2, length)
+    kit.box(cell, EXTBLOCK, -0.2, 0, right + 0.2, length)
+    kit.box(cell, EXTBLOCK, -0.18, -0.61, right + 0.18, length + 0.61)
+    kit.box(cell, kit.PSD, -0.18, -0.61, right + 0.18, length + 0.61)
+
+    head = {"bottom": -0.28, "top": length + 0.28}
+    other = {"top": "bottom", "bottom": "top"}
+    joins = {"top": [], "bottom": []}
+    ends = {}
+    for resistor in dict.fromkeys(order):
+        positions = [i for i, r in enumerate(order) if r == resistor]
+        if resistor == "dummy":
+            for i in positions:
+                kit.box(cell, kit.METAL[1], xs[i] + 0.35, head["bottom"], xs[i] + 0.65, head["top"])
+            ends["dummy"] = [(xs[i] + 0.5, head["bottom"]) for i in positions]
+            continue
+        side = "top"
+        for a, b in zip(positions, positions[1:]):
+            joins[side].append((a, b))
+            side = other[side]
+        ends[resistor] = ((xs[positions[0]] + 0.5, head["bottom"]), (xs[positions[-1]] + 0.5, head[side]))
+
+    # joins of neighbours on Metal1, nested ones on Metal2 tracks, the inner track nearest
+    depth = {}
+    for side, pairs in joins.items():
+        sign = 1 if side == "top" else -1
+        y = head[side]
+        for a, b in sorted(pairs, key=lambda pair: pair[1] - pair[0]):
+            if b == a + 1:
+                kit.box(cell, kit.METAL[1], xs[a] + 0.02, y - 0.15, xs[b] + 0.98, y + 0.15)
+                continue
+            inner = [depth[(side, c, d)] for c, d in pairs if a < c < d < b and d != c + 1]
+            assert all(not (a < c < b < d or c < a < d < b) for c, d in pairs), (name, a, b)
+            level = 1 + max(inner, default=0)
+            depth[(side, a, b)] = level
+            track = y + sign * TRACK * level
+            for i in (a, b):
+                kit.via(cell, 1, xs[i] + 0.5, y)
+                vwire(cell, 2, xs[i] + 0.5, y, track)
+            hwire(cell, 2, xs[a] + 0.5, xs[b] + 0.5, track)
+    levels = {side: max([v for (s, *_), v in depth.items() if s == side], default=0) for side in joins}
+    return cell, ends, xs, levels
+
+
+def draw_nmos(ly, name, bottom):
+    # bottoms in one row (dummy n3 n1 n2 n4 dummy), each top above its bottom, ptap ring around
+    cell = ly.create_cell(name)
+    width = 0.68 + bottom[1]
+    pitch = snap(width + 1.9)
+    columns = {}
+    for i, tag in enumerate(("n3", "n1", "n2", "n4")):
+        columns[tag] = cascode(cell, "nmos", bottom, (12, 0.4), (i + 1) * pitch)
+    (n3b, n3t), (n1b, n1t), (n2b, n2t), (n4b, n4t) = (columns[t] for t in ("n3", "n1", "n2", "n4"))
+
+    # gates and diodes
+    hwire(cell, 1, n3b.gate_x(), n1b.gate_x(), n3b.bar)
+    hwire(cell, 1, n2b.gate_x(), n4b.gate_x(), n2b.bar)
+    hwire(cell, 1, n3t.gate_x(), n1t.strips[-1], n3t.bar)
+    hwire(cell, 1, n2t.gate_x(), n4t.gate_x(), n2t.bar)
+    diode(cell, n1t)
+    diode(cell, n2t)
+    link_a, link_b = 2 * pitch - 0.6, 4 * pitch - 0.6
+    gate_link(cell, link_a, n3b, n3t)
+    gate_link(cell, link_b, n2b, n4t)
+
+    # ring
+    top_edge = n3t.bar + 1.2
+    ring_bottom, ring_top = -2.6, snap(top_edge + 1)
+    left, right = -2.0, snap(5 * pitch + width + 2)
+
+    # dummies tied to the ring
+    for x in (0, 5 * pitch):
+        dummy = Mos(cell, "nmos", bottom[0], bottom[1], x, 0)
+        dummy.gate_contacts(cell, "bottom")
+        kit.box(cell, kit.METAL[1], x + 0.07, ring_bottom + 0.9, x + width - 0.07, 0.1)
+    ring(cell, left, ring_bottom, right, ring_top)
+
+    # sources down out of the ring
+    exits = {}
+    exit_y = ring_bottom - 0.6
+    for tag, net in (("n3", "sc"), ("n1", "sa"), ("n2", "sb"), ("n4", "sd")):
+        low = columns[tag][0]
+        x = low.strips[0]
+        kit.via(cell, 1, x, low.active.center().y)
+        vwire(cell, 2, x, low.active.center().y, exit_y)
+        exits[net] = (x, exit_y)
+
+    vss = (left + 0.5, ring_bottom + 0.5)
+    kit.via_stack(cell, 1, 3, *vss)
+    terminals = {
+        "sources": exits,
+        "da": (link_a, n3b.bar, n3t.bar),
+        "db": (link_b, n2b.bar, n2t.bar),
+        "out": (n3t.strips[-1], n3t.active.bottom + 0.5, n3t.active.top - 0.5),
+        "dp": (n4t.strips[-1], n4t.active.bottom + 0.5, n4t.active.top - 0.5),
+        "vss": vss,
+    }
+    return cell, terminals, db.DBox(left, exit_y - 0.15, right, ring_top)
+
+
+def draw_pmos(ly, name, bottom):
+    # p5 and p6 columns in one well on vdd, tie on the left
+    cell = ly.create_cell(name)
+    width = 0.68 + bottom[1]
+    pitch = snap(width + 1.9)
+    p5b, p5t = cascode(cell, "pmos", bottom, (3, 1), 0)
+    p6b, p6t = cascode(cell, "pmos", bottom, (3, 1), pitch)
+    hwire(cell, 1, p5b.gate_x(), p6b.gate_x(), p5b.bar)
+    hwire(cell, 1, p5t.gate_x(), p6t.gate_x(), p5t.bar)
+    diode(cell, p5t)
+    link = pitch - 0.6
+    gate_link(cell, link, p5b, p5t)
+
+    exit_y = -1.6
+    exits = {}
+    for device, net in ((p5b, "pe"), (p6b, "pf")):
+        x = device.strips[0]
+        kit.via(cell, 1, x, device.active.center().y)
+        vwire(cell, 2, x, device.active.center().y, exit_y)
+        exits[net] = (x, exit_y)
+
+    # one pSD over both columns closes the notches between them (pSD.b)
+    kit.box(cell, kit.PSD, -0.18, -0.3, p6t.active.right + 0.18, p5t.active.top + 0.3)
+
+    # tie and well
+    tie_bottom, tie_top = -0.6, p5t.active.top
+    kit.place(cell, kit.pcell(ly, "ntap1", w="1u", l=f"{snap(tie_top - tie_bottom):g}u"), -2.0, tie_bottom)
+    vdd = (-1.5, tie_bottom + 0.3)
+    kit.via_stack(cell, 1, 3, *vdd)
+    right = p6t.active.right + 0.6
+    kit.box(cell, kit.NWELL, -2.5, -1.0, right, p5t.bar + 0.6)
+
+    terminals = {
+        "sources": exits,
+        "dp": (link, p5b.bar, p5t.bar),
+        "out": (p6t.strips[-1], p6t.active.bottom + 0.3, p6t.active.top - 0.3),
+        "vdd": vdd,
+    }
+    return cell, terminals, db.DBox(-2.5, exit_y - 0.15, right, p5t.bar + 0.6)
+
+
+def end_dummies(cell, device):
+    # a finger at each end, sharing the outer source strip; gate, source, drain and well all
+    # sit on the well's source net, so LVS drops it
+    for x in (device.active.left - 0.63, device.active.right - 0.3):
+        dummy = Mos(cell, "pmos", 6, 0.25, snap(x), 0)
+        bar = dummy.gate_contacts(cell, "top")
+        kit.box(cell, kit.METAL[1], dummy.strips[0] - 0.08, dummy.active.top - 0.1,
+                dummy.strips[-1] + 0.08, bar + 0.15)
+
+
+def draw_pair(ly, name):
+    # A B B A halves of 24u ng=4, each in a well of its own with a tie and end dummies
+    cell = ly.create_cell(name)
+    span, reach, gap = 2.82, 0.94, 1.8
+    tags = ("a1", "b1", "b2", "a2")
+    xs = {tag: snap(reach - 0.31 + i * (span + 2 * reach + gap)) for i, tag in enumerate(tags)}
+    half = {tag: Mos(cell, "pmos", 24, 0.25, x, 0, ng=4) for tag, x in xs.items()}
+    bars = {tag: device.gate_contacts(cell, "bottom") for tag, device in half.items()}
+    for device in half.values():
+        end_dummies(cell, device)
+    gaps = [snap(xs[tag] + span + reach + gap / 2) for tag in tags[:3]]
+
+    # sources and drains on Metal2 bars
+    source_y, drain_y, tail_y, da_y = 1.2, 4.8, 2.4, 3.6
+    for device in half.values():
+        for i, x in enumerate(device.strips):
+            kit.via(cell, 1, x, source_y if i % 2 == 0 else drain_y)
+    for group in (("a1",), ("b1", "b2"), ("a2",)):
+        first, last = half[group[0]], half[group[-1]]
+        hwire(cell, 2, first.strips[0], last.strips[-1], source_y)
+        hwire(cell, 2, first.strips[1], last.strips[-2], drain_y)
+    left, right = half["a1"], half["a2"]
+    vwire(cell, 2, left.strips[0], source_y, tail_y)
+    vwire(cell, 2, right.strips[-1], source_y, tail_y)
+    hwire(cell, 2, left.strips[0], right.strips[-1], tail_y)
+    vwire(cell, 2, left.strips[1], drain_y, da_y)
+    vwire(cell, 2, right.strips[-2], drain_y, da_y)
+    hwire(cell, 2, left.strips[1], right.strips[-2], da_y)
+
+    # wells, each tie 1 um inside its well so that no nBuLay faces another well (NBL.d)
+    tie_y = -2.7
+    for tag, device in half.items():
+        x = xs[tag]
+        kit.box(cell, kit.NWELL, x - reach, -3.44, x + span + reach, 6.31)
+        tie = kit.pcell(ly, "ntap1", w=f"{snap(span + 2 * reach - 2):g}u", l="1u")
+        kit.place(cell, tie, x - reach + 1, tie_y - 0.5)
+        kit.via_stack(cell, 1, 3, device.strips[2], tie_y)
+        kit.via(cell, 2, device.strips[2], source_y)
+        vwire(cell, 3, device.strips[2], tie_y, source_y)
+
+    # gates: inp on a Metal2 line under the pair, inn on the B bar
+    inp_y = -1.3
+    for tag in ("a1", "a2"):
+        x = half[tag].gate_x(1)
+        kit.via(cell, 1, x, bars[tag])
+        vwire(cell, 2, x, bars[tag], inp_y)
+    hwire(cell, 2, left.gate_x(1), right.gate_x(1), inp_y)
+    inp = (gaps[2], inp_y)
+    kit.via(cell, 2, *inp)
+    pad(cell, *inp)
+    inn = (gaps[0], bars["b1"])
+    hwire(cell, 1, inn[0], half["b2"].gate_x(-1), bars["b1"])
+    kit.via_stack(cell, 1, 3, *inn)
+    pad(cell, *inn)
+
+    # tails: tail_b runs on from the B1 tie line, tail_a has a line of its own between the B wells
+    tail_b = half["b1"].strips[2]
+    tail_a = gaps[1]
+    kit.via(cell, 2, tail_a, tail_y)
+
+    # drains leave to the left on Metal3
+    kit.via(cell, 2, left.strips[1], da_y)
+    kit.via(cell, 2, half["b1"].strips[1], drain_y)
+
+    terminals = {
+        "inp": inp, "inn": inn,
+        "tail_a": (tail_a, tail_y), "tail_b": (tail_b, source_y),
+        "da": (left.strips[1], da_y), "db": (half["b1"].strips[1], drain_y),
+        "well_a": (left.strips[2], 3.0), "well_b": (half["b1"].strips[2], 3.0),
+    }
+    return cell, terminals, db.DBox(xs["a1"] - reach, -3.44, xs["a2"] + span + reach, 6.6)
+
+
+def draw_lead(ly, name, island_x):
+    # cmim with a Metal5 tab under its bottom plate and a Metal5 island for the top plate on its right
+    cell = ly.create_cell(name)
+    x0 = snap(island_x - 0.5 - 0.8 - 4.75)
+    y0 = 1.6
+    kit.place(cell, kit.pcell(ly, "cmim", must=kit.MIM, w="4.15u", l="4.15u"), x0, y0)
+    tab_x = snap(x0 + 2.075)
+    kit.box(cell, kit.METAL[5], tab_x - 0.5, y0 - 1.6, tab_x + 0.5, y0 - 0.6)
+    bottom = (tab_x, y0 - 1.1)
+    kit.via_stack(cell, 3, 5, *bottom)
+
+    yc = y0 + 2.075
+    top = (island_x, yc)
+    kit.box(cell, kit.METAL[5], island_x - 0.5, yc - 0.5, island_x + 0.5, yc + 0.5)
+    kit.box(cell, TOPVIA1, island_x - 0.21, yc - 0.21, island_x + 0.21, yc + 0.21)
+    kit.box(cell, kit.METAL[6], x0 + 2.0, yc - 0.82, island_x + 0.82, yc + 0.82)
+    kit.via_stack(cell, 3, 5, *top)
+    return cell, {"tail_a": top, "tail_b": bottom}, db.DBox(x0 - 0.6, y0 - 1.6, island_x + 0.82, y0 + 4.75)
+
+
+def clear(nets):
+    # no vertical of one net may run through the horizontal of another
+    for i, (start, end, level) in enumerate(nets):
+        low, high = sorted((start[0], end[0]))
+        for j, (other_start, other_end, other_level) in enumerate(nets):
+            for x, y in (other_start, other_end) if i != j else ():
+                across = low - 0.5 < x < high + 0.5
+                if across and min(y, other_level) - 0.5 < level < max(y, other_level) + 0.5:
+                    return False
+    return True
+
+
+def staircase(cell, nets):
+    for (x1, y1), (x2, y2), level in nets:
+        vwire(cell, 2, x1, y1, level)
+        hwire(cell, 2, x1, x2, level)
+        vwire(cell, 2, x2, level, y2)
+
+
+def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
+    top = ly.create_cell(name)
+
+    # resistor arrays: r1 to r4 in groups of r3 r1 r2 r4, every other group mirrored
+    group = ["r3", "r1", "r2", "r4"]
+    low_order = ["dummy"] + sum((group if i % 2 == 0 else group[::-1] for i in range(7)), []) + ["dummy"]
+    couple = ["r5", "r6"]
+    high_order = ["dummy"] + sum((couple if i % 2 == 0 else couple[::-1] for i in range(7)), []) + ["dummy"]
+    low, low_ends, low_xs, low_levels = draw_resistors(ly, name + "_r1to4", low_order, DEGEN_SEGMENT)
+    high, high_ends, high_xs, high_levels = draw_resistors(ly, name + "_r5r6", high_order, DEGEN_SEGMENT)
+    rs, rs_ends, rs_xs, _ = draw_resistors(ly, name + "_rs", ["dummy"] + ["rs"] * 24 + ["dummy"], RS_SEGMENT)
+
+    nmos, nmos_t, nmos_box = draw_nmos(ly, name + "_nmos", nmos_bottom)
+    pmos, pmos_t, pmos_box = draw_pmos(ly, name + "_pmos", pmos_bottom)
+    pair, pair_t, pair_box = draw_pair(ly, name + "_pair")
+
+    # rows from the bottom: vss rail, r1 to r4 and the lead, transistors, rs and r5 r6, vdd rail
+    rail = 1.0
+    low_x, low_y = 1.0, snap(rail + 0.45 + 0.28 + TRACK * low_levels["bottom"] + 0.3)
+    low_top = low_y + DEGEN_SEGMENT + 0.28 + TRACK * low_levels["top"]
+    stair = [snap(low_top + TRACK * (k + 1)) for k in range(4)]
+    band = stair[-1] + 0.6
+
+    # nmos on the left, the pair beside it, the pmos above the pair's right half
+    nmos_x = snap(1.5 - nmos_box.left)
+    nmos_y = snap(band - nmos_box.bottom)
+    pair_x = snap(nmos_x + nmos_box.right + 1.5 - pair_box.left)
+    pair_y = snap(nmos_y + 2.0)
+    high_x = snap(low_x + rs_xs[-1] + 1 + 1.5)
+    r5_x = high_x + high_ends["r5"][0][0]
+    pmos_x = snap(max(pair_x + pair_t["tail_a"][0] + 1.5 - pmos_box.left, r5_x - pmos_t["sources"]["pe"][0]))
+    # 1.6 um over the dummy gate contacts keeps the vdd well 1.8 um from the tail wells (NW.b1)
+    pmos_y = snap(pair_y + pair_box.top + 1.6 + pmos_box.top)
+    middle_top = max(nmos_y + nmos_box.top, pmos_y - pmos_box.bottom)
+
+    # channel under the top row: r5 r6 bottom track, pe and pf, then the two tails
+    high_y = snap(middle_top + 0.6 + 0.28 + TRACK * (high_levels["bottom"] + 4))
+    channel = [snap(high_y - 0.28 - TRACK * (high_levels["bottom"] + k + 1)) for k in range(4)]
+    width = snap(max(high_x + high_xs[-1] + 1, pair_x + pair_box.right, pmos_x + pmos_box.right,
+                     low_x + low_xs[-1] + 1) + 1.0)
+    height = snap(high_y + DEGEN_SEGMENT + 0.28 + TRACK * 2 + 1.0 + rail)
+
+    for block, x, y in ((low, low_x, low_y), (high, high_x, high_y), (rs, low_x, high_y),
+                        (nmos, nmos_x, nmos_y), (pair, pair_x, pair_y)):
+        kit.place(top, block, x, y)
+    kit.place(top, pmos, pmos_x, pmos_y, mirror=True)
+    low_origin, high_origin, rs_origin = (low_x, low_y), (high_x, high_y), (low_x, high_y)
+    nmos_origin, pair_origin, pmos_origin = (nmos_x, nmos_y), (pair_x, pair_y), (pmos_x, pmos_y)
+
+    def at(origin, point, mirror=False):
+        return (snap(origin[0] + point[0]), snap(origin[1] + (-point[1] if mirror else point[1])))
+
+    # rails
+    kit.box(top, kit.METAL[1], 0, 0, width, rail)
+    kit.box(top, kit.METAL[1], 0, height - rail, width, height)
+
+    # r1 to r4: vss ends and dummies down to the rail
+    for point in [low_ends[tag][0] for tag in group] + low_ends["dummy"]:
+        x, y = at(low_origin, point)
+        vwire(top, 1, x, y, rail / 2)
+
+    # sa to sd from the nmos sources down to the top ends of r1 to r4
+    nets = []
+    for k, (tag, net) in enumerate((("r3", "sc"), ("r1", "sa"), ("r2", "sb"), ("r4", "sd"))):
+        rx, ry = at(low_origin, low_ends[tag][1])
+        kit.via(top, 1, rx, ry)
+        nets.append((at(nmos_origin, nmos_t["sources"][net]), (rx, ry), stair[k]))
+    assert clear(nets)
+    staircase(top, nets)
+
+    # nmos ring to the vss rail
+    vx, vy = at(nmos_origin, nmos_t["vss"])
+    vwire(top, 3, vx, vy, rail / 2)
+    kit.via_stack(top, 1, 3, vx, rail / 2)
+
+    # da and db from the pair into the nmos gate links
+    for net in ("da", "db"):
+        px, py = at(pair_origin, pair_t[net])
+        lx = snap(nmos_x + nmos_t[net][0])
+        assert nmos_y + nmos_t[net][1] < py < nmos_y + nmos_t[net][2], net
+        hwire(top, 3, lx, px, py)
+        kit.via(top, 2, lx, py)
+
+    # out and dp from the nmos drains to the pmos: Metal3 out of the nmos, Metal2 under the
+    # tails, out back on Metal3 across the pmos dp link
+    px_out, *p_out = pmos_t["out"]
+    px_dp, *p_dp = pmos_t["dp"]
+    out_y = snap(pmos_y - (p_out[0] + p_out[1]) / 2)
+    dp_y = snap(out_y - 1.0)
+    assert pmos_y - p_out[1] < out_y < pmos_y - p_out[0]
+    assert pmos_y - p_dp[1] < dp_y < pmos_y - p_dp[0]
+    assert out_y - 1.0 > pair_y + pair_box.top
+    hop = snap(nmos_x + nmos_box.right + 0.75)
+    into_pmos = snap(pmos_x + pmos_box.left - 0.6)
+    for net, y in (("out", out_y), ("dp", dp_y)):
+        nx = snap(nmos_x + nmos_t[net][0])
+        assert nmos_y + nmos_t[net][1] < y < nmos_y + nmos_t[net][2], net
+        kit.via_stack(top, 1, 3, nx, y)
+        hwire(top, 3, nx, hop, y)
+        kit.via(top, 2, hop, y)
+    hwire(top, 2, hop, into_pmos, out_y)
+    kit.via(top, 2, into_pmos, out_y)
+    out_x = snap(pmos_x + px_out)
+    hwire(top, 3, into_pmos, out_x, out_y)
+    kit.via_stack(top, 1, 3, out_x, out_y)
+    hwire(top, 2, hop, snap(pmos_x + px_dp), dp_y)
+    out_pad = (hop, out_y)
+    pad(top, *out_pad)
+
+    # pe and pf up to r5 and r6
+    nets = []
+    for tag, net in (("r5", "pe"), ("r6", "pf")):
+        rx, ry = at(high_origin, high_ends[tag][0])
+        kit.via(top, 1, rx, ry)
+        nets.append([at(pmos_origin, pmos_t["sources"][net], mirror=True), (rx, ry), None])
+    for levels in ((channel[0], channel[1]), (channel[1], channel[0])):
+        nets[0][2], nets[1][2] = levels
+        if clear(nets):
+            break
+    assert clear(nets)
+    staircase(top, nets)
+
+    # r5 and r6 to the vdd rail, the pmos tie up on Metal3
+    for tag in ("r5", "r6"):
+        x, y = at(high_origin, high_ends[tag][1])
+        vwire(top, 1, x, y, height - rail / 2)
+    tx, ty = at(pmos_origin, pmos_t["vdd"], mirror=True)
+    vwire(top, 3, tx, ty, height - rail / 2)
+    kit.via_stack(top, 1, 3, tx, height - rail / 2)
+
+    # top row dummies to vss along the top channel and the left edge
+    dummy_track = snap(high_y + DEGEN_SEGMENT + 0.28 + TRACK * 2)
+    dummy_x = []
+    for origin, ends, length in ((high_origin, high_ends, DEGEN_SEGMENT), (rs_origin, rs_ends, RS_SEGMENT)):
+        for point in ends["dummy"]:
+            x, _ = at(origin, point)
+            y = origin[1] + length + 0.28
+            kit.via(top, 1, x, y)
+            vwire(top, 2, x, y, dummy_track)
+            dummy_x.append(x)
+    edge_x = 0.45
+    hwire(top, 2, edge_x, max(dummy_x), dummy_track)
+    kit.via(top, 2, edge_x, dummy_track)
+    vwire(top, 3, edge_x, dummy_track, rail / 2)
+    kit.via_stack(top, 1, 3, edge_x, rail / 2)
+    vss_pad = (edge_x, snap(rail + 1.0))
+    pad(top, *vss_pad)
+
+    # rs ends to the tails, under pe and pf
+    tail_x = {net: snap(pair_x + pair_t[net][0]) for net in ("tail_a", "tail_b")}
+    rs_start, rs_end = rs_ends["rs"]
+    for net, point, level in (("tail_a", rs_start, channel[2]), ("tail_b", rs_end, channel[3])):
+        x, y = at(rs_origin, point)
+        vwire(top, 1, x, y, level)
+        kit.via(top, 1, x, level)
+        hwire(top, 2, x, tail_x[net], level)
+        kit.via(top, 2, tail_x[net], level)
+        for other in nets:
+            assert not min(x, tail_x[net]) - 0.7 < other[1][0] < max(x, tail_x[net]) + 0.7 or other[2] > level
+            assert not min(x, tail_x[net]) - 0.7 < other[0][0] < max(x, tail_x[net]) + 0.7
+
+    # lead capacitor in the bottom right corner, tails jogging right to it
+    island_x = snap(width - 0.5 - 0.82)
+    lead, lead_t, lead_box = draw_lead(ly, name + "_lead", island_x)
+    kit.place(top, lead, 0, rail + 0.6)
+    assert tail_x["tail_b"] < tail_x["tail_a"] < lead_t["tail_b"][0] < island_x
+    assert lead_box.left > low_x + low_xs[-1] + 1.5
+    top_of_lead = rail + 0.6 + lead_box.top
+    jog = {"tail_b": snap(top_of_lead + 1.0), "tail_a": snap(top_of_lead + 1.0 + TRACK)}
+    tails = {}
+    for net, level in (("tail_a", channel[2]), ("tail_b", channel[3])):
+        lead_x, lead_y = lead_t[net][0], snap(rail + 0.6 + lead_t[net][1])
+        vwire(top, 3, tail_x[net], jog[net], level)
+        hwire(top, 3, tail_x[net], lead_x, jog[net])
+        vwire(top, 3, lead_x, jog[net], lead_y)
+        tails[net] = (tail_x[net], snap(pair_y + pair_box.bottom - 1.5))
+        pad(top, *tails[net])
+
+    vdd_pad = (snap(width / 2), snap(height - rail / 2))
+    kit.via_stack(top, 1, 3, *vdd_pad)
+    pad(top, *vdd_pad)
+
+    ports = {
+        "inp": (3, *at(pair_origin, pair_t["inp"])),
+        "inn": (3, *at(pair_origin, pair_t["inn"])),
+        "out": (3, *out_pad),
+        "tail_a": (3, *tails["tail_a"]),
+        "tail_b": (3, *tails["tail_b"]),
+        "vdd": (3, *vdd_pad),
+        "vss": (3, *vss_pad),
+    }
+    wells = {"tail_a": at(pair_origin, pair_t["well_a"]), "tail_b": at(pair_origin, pair_t["well_b"])}
+    return top, ports, wells
+
+
+def write_cell(draw_function, name):
+    ly = kit.new_layout()
+    top, ports, wells = draw_function(ly)
+    for port, (metal, x, y) in ports.items():
+        kit.label(top, metal, port, x, y)
+    for net, (x, y) in wells.items():
+        top.shapes(ly.layer(63, 0)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+    kit.write(ly, f"build/layout/{name}.gds")
+    box = top.dbbox()
+    print(name, box, "%.2f x %.2f um" % (box.width(), box.height()))
+
+
+if __name__ == "__main__":
+    write_cell(draw, "ota_degen")
