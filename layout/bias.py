@@ -7,13 +7,12 @@ M1, M2, M3, M4 = (kit.METAL[n] for n in (1, 2, 3, 4))
 # floorplan, bottom to top: resistors, nmos ring, diodes with the pull-up, beta-multiplier pmos
 RES_PITCH = 1.36
 RES_LENGTH = 27.55
-JOG_Y = 31.6
 NMOS_X, NMOS_Y = 12.0, 34.5
 DIODE_X, CHAIN_Y = 20.0, 46.0
 DIODE_Y = CHAIN_Y + 2.6
 PMOS_X, PMOS_Y = 8.0, DIODE_Y + 7.0
 VDD_X, VSS_X, BUS_Y = -4.0, 137.0, 84.5
-PBIAS_X, SENSE_X = 60.0, 107.5
+PBIAS_X, SENSE_X = 41.5, 107.5
 
 # 3 by 3 pmos array, xp1 in the centre
 UNIT_W = 35.34
@@ -28,7 +27,14 @@ NMOS_ROW = [
     ("n3b", "pbias", "n3b"), ("n3bs", "n3b", "sn3b"), ("n3as", "n3a", "sn3a"), ("n2s", "n2", "sn2"),
     ("n1s", "n1", "sn1"), ("dummy", "vss", "vss"),
 ]
-NMOS_TRACKS = ["gp", "gn", "pbias", "n1", "n2", "n3a", "n3b", "sn1", "sn2", "sn3a", "sn3b", "sense"]
+# Metal2 runs above the nmos channels, one level per net and only as long as its pins are apart;
+# gp, gn and pbias keep off this band
+NMOS_LEVELS = {
+    "sn1": 4.9, "sense": 4.9, "sn2": 5.35, "sn3a": 5.8, "sn3b": 6.25, "n1": 6.7, "n2": 7.15, "n3a": 7.6,
+}
+PBIAS_LEVEL = 8.2
+GP_RIGHT_LEVEL = 5.8
+GP_LEFT_X = 24.0
 
 # degeneration resistors interleaved; the four leftover segments sit in the middle
 DEGENERATION = {"A": "sn1", "B": "sn2", "C": "sn3a", "D": "sn3b"}
@@ -66,6 +72,13 @@ def gate_contacts(cell, x, y, width, pad_left, pad_right):
     kit.box(cell, M1, pad_left, y - 0.52, pad_right, y - 0.22)
 
 
+def short_gate(cell, x, y, centre):
+    # two contacts on a short poly bar, which keeps the gate's poly over the field small
+    kit.box(cell, kit.GATPOLY, centre - 0.75, y - 0.52, centre + 0.75, y - 0.18)
+    for offset in (-0.45, 0.45):
+        kit.contact(cell, centre + offset, y - 0.37, poly=True)
+
+
 def resistors(top, ly):
     segment = kit.pcell(ly, "rppd", must=kit.POLYRES, w="1u", l=f"{RES_LENGTH}u", b=0)
     bottom_head, top_head = -0.28, RES_LENGTH + 0.28
@@ -88,18 +101,20 @@ def resistors(top, ly):
             vline(top, M2, centre[index], -0.43, RES_LENGTH + 0.43, 0.2)
             down_to(index, bus_y)
 
-    # rb as a serpentine joined on the heads
+    # rb as a serpentine joined on the heads, sp2 at the top end so that it rises straight to the array
     rb = [index for index, name in enumerate(RES_ORDER) if name == "rb"]
     for k in range(len(rb) - 1):
         left, right = RES_PITCH * rb[k], RES_PITCH * rb[k + 1]
         if k % 2 == 0:
-            kit.box(top, M1, left + 0.02, -0.43, right + 0.98, -0.13)
-        else:
             kit.box(top, M1, left + 0.02, RES_LENGTH + 0.13, right + 0.98, RES_LENGTH + 0.43)
-    ends = {"vdd": (centre[rb[0]], top_head), "sp2": (centre[rb[-1]], bottom_head)}
-    for x, y in ends.values():
-        stack(top, x, y, 1, 3)
-        vline(top, M3, x, y - 0.2, JOG_Y + 0.25, 0.2)
+        else:
+            kit.box(top, M1, left + 0.02, -0.43, right + 0.98, -0.13)
+    ends = {"vdd": (centre[rb[0]], bottom_head), "sp2": (centre[rb[-1]], top_head)}
+    x, y = ends["vdd"]
+    stack(top, x, y, 1, 4)
+    hline(top, M4, VDD_X - 0.25, x + 0.25, y, 0.25)
+    x, y = ends["sp2"]
+    stack(top, x, y, 1, 3)
 
     # degeneration jumpers on one Metal2 track per resistor and end
     sn = {}
@@ -132,60 +147,100 @@ def nmos_row(top, ly, sn):
     startup = kit.pcell(ly, "nmos", w="16u", l="8u", ng=2)
     xs1 = kit.pcell(ly, "nmos", w="0.5u", l="5u", ng=1)
     x0, y0 = NMOS_X, NMOS_Y
-    track = {net: y0 + 0.3 + 0.45 * k for k, net in enumerate(NMOS_TRACKS)}
+    level = {net: y0 + offset for net, offset in NMOS_LEVELS.items()}
     gate_y = y0 - 0.37
-    ring_y = y0 + 8.4
+    ring_y = y0 + 8.8
     stack_x = x0 + NMOS_PITCH * len(NMOS_ROW) + 1.0
     xs1_x = stack_x + 17.06 + 1.5
-    track_left, track_right = PMOS_X - 2.3, xs1_x + 6.8
+    pins = {}
 
     def strip(x, net, bottom=0.0):
-        top_y = ring_y + 0.1 if net == "vss" else track[net] + 0.15
+        top_y = ring_y + 0.1 if net == "vss" else level[net] + 0.15
         kit.box(top, M1, x - 0.13, y0 + bottom, x + 0.13, top_y)
         if net != "vss":
-            cut(top, 1, x, track[net])
+            cut(top, 1, x, level[net])
+            pins.setdefault(net, []).append(x)
 
     # matched stacks with a dummy at each end
+    gate_vias = []
     for index, (name, left, right) in enumerate(NMOS_ROW):
         x = x0 + NMOS_PITCH * index
         kit.place(top, unit, x, y0)
+        short_gate(top, x, y0, x + 4.34)
         if name == "dummy":
-            gate_contacts(top, x, y0, 8.68, x + 0.07, x + 8.09)
+            kit.box(top, M1, x + 0.07, y0 - 0.52, x + 8.09, y0 - 0.22)
             strip(x + 0.15, "vss", -0.52)
+            strip(x + 8.53, "vss")
+            continue
+        kit.box(top, M1, x + (0.07 if left == "gn" else 0.59), y0 - 0.52, x + 8.09, y0 - 0.22)
+        gate_vias.append(x + 4.34)
+        if left == "gn":
+            # xn2 is diode connected: its drain strip runs down into its own gate pad
+            kit.box(top, M1, x + 0.02, y0 - 0.52, x + 0.28, y0 + 4.0)
+        elif left == "gp":
+            # down below the channel and over to the gp riser, clear of the sn risers
+            kit.box(top, M1, x + 0.02, y0 - 1.2, x + 0.28, y0 + 4.0)
+            cut(top, 1, x + 0.15, y0 - 1.0)
+            hline(top, M2, x - 0.05, GP_LEFT_X + 0.2, y0 - 1.0, 0.2)
+            stack(top, GP_LEFT_X, y0 - 1.0, 2, 4)
+        elif left == "pbias":
+            kit.box(top, M1, x + 0.02, y0, x + 0.28, y0 + PBIAS_LEVEL + 0.2)
+            stack(top, x + 0.15, y0 + PBIAS_LEVEL, 1, 4)
+        elif left == "n3b":
+            # n3b joins the neighbouring strips of xn3b and xn3bs in Metal1 just above the channel
+            kit.box(top, M1, x - 0.8, y0 + 4.2, x + 0.28, y0 + 4.5)
+            kit.box(top, M1, x + 0.02, y0, x + 0.28, y0 + 4.5)
         else:
-            gate_contacts(top, x, y0, 8.68, x + 0.59, x + 8.09)
-            cut(top, 1, x + 4.34, gate_y)
             strip(x + 0.15, left)
-        strip(x + 8.53, right)
+        if right == "n3b":
+            kit.box(top, M1, x + 8.40, y0, x + 8.66, y0 + 4.5)
+        else:
+            strip(x + 8.53, right)
 
     # start-up: xs2 over xs2s as one two-finger device, then xs1
     kit.place(top, startup, stack_x, y0)
     for finger in (0, 8.38):
-        gate_contacts(top, stack_x + finger, y0, 8.68, stack_x + finger + 0.59, stack_x + finger + 8.09)
-        cut(top, 1, stack_x + finger + 4.34, gate_y)
+        short_gate(top, stack_x + finger, y0, stack_x + finger + 4.34)
+        kit.box(top, M1, stack_x + finger + 0.59, y0 - 0.52, stack_x + finger + 8.09, y0 - 0.22)
+        gate_vias.append(stack_x + finger + 4.34)
     strip(stack_x + 0.15, "sense")
     strip(stack_x + 16.91, "vss")
     kit.place(top, xs1, xs1_x, y0)
-    gate_contacts(top, xs1_x, y0, 5.68, xs1_x + 0.59, xs1_x + 5.09)
-    strip(xs1_x + 0.15, "gp")
+    short_gate(top, xs1_x, y0, xs1_x + 2.84)
+    kit.box(top, M1, xs1_x + 0.59, y0 - 0.52, xs1_x + 5.09, y0 - 0.22)
+    kit.box(top, M1, xs1_x + 0.02, y0, xs1_x + 0.28, y0 + GP_RIGHT_LEVEL + 0.2)
+    cut(top, 1, xs1_x + 0.15, y0 + GP_RIGHT_LEVEL)
+    kit.box(top, M2, xs1_x - 0.05, y0 + GP_RIGHT_LEVEL - 0.2, xs1_x + 0.35, y0 + GP_RIGHT_LEVEL + 0.2)
+    cut(top, 2, xs1_x + 0.15, y0 + GP_RIGHT_LEVEL)
     strip(xs1_x + 5.53, "vss")
     cut(top, 1, xs1_x + 2.84, gate_y)
     hline(top, M2, xs1_x + 2.6, xs1_x + 6.65, gate_y, 0.12)
     cut(top, 2, xs1_x + 6.5, gate_y)
-    cut(top, 2, xs1_x + 6.5, track["sense"])
-    vline(top, M3, xs1_x + 6.5, gate_y - 0.15, track["sense"] + 0.15, 0.2)
+    cut(top, 2, xs1_x + 6.5, level["sense"])
+    vline(top, M3, xs1_x + 6.5, gate_y - 0.15, level["sense"] + 0.15, 0.2)
+    pins["sense"] += [xs1_x + 6.5, SENSE_X]
 
-    # tracks
-    hline(top, M2, x0 - 4.0, stack_x + 17.0, gate_y, 0.12)
-    for net, y in track.items():
-        hline(top, M2, track_left, track_right, y, 0.12)
+    # gn along the gate contacts
+    for x in gate_vias:
+        cut(top, 1, x, gate_y)
+    hline(top, M2, gate_vias[0] - 0.15, gate_vias[-1] + 0.15, gate_y, 0.12)
+
+    # one short run per net, sn from its resistor pad
     for net, (x, y) in sn.items():
-        cut(top, 2, x, track[net])
-        vline(top, M3, x, y - 0.2, track[net] + 0.15, 0.2)
+        cut(top, 2, x, level[net])
+        vline(top, M3, x, y - 0.2, level[net] + 0.2, 0.2)
+        pins[net].append(x)
+    for net, xs in pins.items():
+        hline(top, M2, min(xs) - 0.15, max(xs) + 0.15, level[net], 0.12)
 
-    # ptap ring
+    # pbias from xn3a to xn3b
+    drains = [x0 + NMOS_PITCH * index + 0.15
+              for index, (_, left, _) in enumerate(NMOS_ROW) if left == "pbias"]
+    hline(top, M4, min(drains) - 0.25, max(drains) + 0.25, y0 + PBIAS_LEVEL, 0.25)
+
+    # ptap ring, 1 um clear of the gate pads
     left, right = x0 - 1.5, xs1_x + 8.5
-    bottom = y0 - 1.74
+    bottom = y0 - 2.74
     length = round(right - left, 3)
     height = round(ring_y - (bottom + 1.0) - 0.8, 3)
     strip_h = kit.pcell(ly, "ptap1", w=f"{length}u", l="1u")
@@ -198,7 +253,7 @@ def nmos_row(top, ly, sn):
         kit.box(top, M1, x, bottom + 1.0, x + 1.0, ring_y)
     kit.box(top, M1, right, ring_y, VSS_X + 0.25, ring_y + 1.0)
     stack(top, VSS_X, ring_y + 0.5, 1, 4)
-    return track, gate_y
+    return level, gate_y, xs1_x + 0.15
 
 
 def diodes_and_pullup(top, ly):
@@ -237,51 +292,51 @@ def diodes_and_pullup(top, ly):
     hline(top, M2, sense_x - 0.15, SENSE_X + 0.2, cy + 0.25, 0.12)
     stack(top, SENSE_X, cy + 0.25, 2, 4)
 
-    # eight diodes between two dummies
-    pbias_y = DIODE_Y - 0.37
+    # eight diodes between two dummies; pbias runs over their channels, where it sees its own gates
+    pbias_y = DIODE_Y + 0.75
+    active = []
     for index in range(10):
         x = x0 + 1.0 + 8.98 * index
         kit.place(top, unit, x, DIODE_Y)
-        dummy = index in (0, 9)
-        gate_contacts(top, x, DIODE_Y, 8.68, x + 0.07 if dummy else x + 0.59, x + 8.09 if dummy else x + 8.66)
-        kit.box(top, M1, x + 0.07, DIODE_Y - 0.52 if dummy else DIODE_Y, x + 0.23, ties[1] + 0.1)
-        if dummy:
+        kit.box(top, M1, x + 0.07, DIODE_Y - 0.52 if index in (0, 9) else DIODE_Y, x + 0.23, ties[1] + 0.1)
+        if index in (0, 9):
+            gate_contacts(top, x, DIODE_Y, 8.68, x + 0.07, x + 8.09)
             kit.box(top, M1, x + 8.40, DIODE_Y, x + 8.66, ties[1] + 0.1)
-        else:
-            kit.box(top, M1, x + 8.40, DIODE_Y - 0.52, x + 8.66, DIODE_Y + 1.5)
-            cut(top, 1, x + 4.34, pbias_y)
-    hline(top, M2, x0 + 1.0, x0 + 90.5, pbias_y, 0.12)
+            continue
+        short_gate(top, x, DIODE_Y, x + 6.89)
+        kit.box(top, M1, x + 6.29, DIODE_Y - 0.52, x + 8.66, DIODE_Y - 0.22)
+        kit.box(top, M1, x + 8.40, DIODE_Y - 0.52, x + 8.66, DIODE_Y + 1.5)
+        cut(top, 1, x + 8.53, pbias_y)
+        active.append(x + 8.53)
+    hline(top, M2, active[0] - 0.15, active[-1] + 0.15, pbias_y, 0.12)
     stack(top, PBIAS_X, pbias_y, 2, 4)
     return pbias_y, CHAIN_Y + 0.25
 
 
-def pmos_array(top, ly):
+def pmos_array(top, ly, gp_x, gate_y):
     unit = kit.pcell(ly, "pmos", w="40u", l="4u", ng=8)
     tie = kit.pcell(ly, "ntap1", w=f"{UNIT_W}u", l="1u")
     gaps = [PMOS_X + UNIT_W + PMOS_PITCH_X * g for g in range(2)]
     gn_x = [g + 1.0 for g in gaps]
     sp2_x = [g + 2.8 for g in gaps]
-    gp_x = [PMOS_X - 2.0, PMOS_X + 3 * UNIT_W + 2 * GAP + 2.0]
     centre_x = PMOS_X + PMOS_PITCH_X + UNIT_W / 2
 
     for row in range(3):
         uy = PMOS_Y + PMOS_PITCH_Y * row
-        hline(top, M2, gp_x[0] - 0.15, gp_x[1] + 0.15, uy - 0.7, 0.12)
-        for x in gp_x:
-            cut(top, 2, x, uy - 0.7)
+        hline(top, M2, PMOS_X + 2.19, gp_x + 0.15, uy - 0.37, 0.12)
+        cut(top, 2, gp_x, uy - 0.37)
         for column in range(3):
             ux = PMOS_X + PMOS_PITCH_X * column
             centre = row == 1 and column == 1
             kit.place(top, unit, ux, uy)
 
-            # gate bar
+            # one contact per finger on a small poly pad, joined in Metal1 and Metal2
             for finger in range(8):
-                left = ux + 0.34 + FINGER * finger
-                kit.box(top, kit.GATPOLY, left, uy - 0.5, left + 4.0, uy - 0.18)
-                kit.contact(top, left + 2.0, uy - 0.7, poly=True)
-                cut(top, 1, left + 2.0, uy - 0.7)
-            kit.box(top, kit.GATPOLY, ux + 0.34, uy - 0.9, ux + 35.0, uy - 0.5)
-            kit.box(top, M1, ux + 0.2, uy - 0.85, ux + 35.14, uy - 0.55)
+                middle = ux + 0.34 + FINGER * finger + 2.0
+                kit.box(top, kit.GATPOLY, middle - 0.3, uy - 0.52, middle + 0.3, uy - 0.18)
+                kit.contact(top, middle, uy - 0.37, poly=True)
+                cut(top, 1, middle, uy - 0.37)
+            kit.box(top, M1, ux + 2.19, uy - 0.52, ux + 33.15, uy - 0.22)
 
             # sources up to the tie, drains to their Metal2 piece
             kit.place(top, tie, ux, uy + 5.4)
@@ -295,8 +350,8 @@ def pmos_array(top, ly):
                     cut(top, 1, x, uy + 2.5)
                 if strip < 8:
                     cut(top, 1, x + FINGER / 2, uy + 5.9)
-            reach_left = ux if centre or column == 0 else gn_x[column - 1] - 0.25
-            reach_right = ux + UNIT_W if centre or column == 2 else gn_x[column] + 0.25
+            reach_left = ux + 4.38 if centre or column == 0 else gn_x[column - 1] - 0.25
+            reach_right = ux + 30.96 if centre or column == 2 else gn_x[column] + 0.25
             hline(top, M2, reach_left, reach_right, uy + 2.5, 0.15)
             reach_left = ux if centre or column == 0 else sp2_x[column - 1] - 0.25
             reach_right = ux + UNIT_W if centre or column == 2 else sp2_x[column] + 0.25
@@ -308,23 +363,23 @@ def pmos_array(top, ly):
                         cut(top, 2, gn_x[g], uy + 2.5)
                         cut(top, 2, sp2_x[g], uy + 5.9)
 
-    # xp1: drain to the gate track, source up to the vdd bus
+    # xp1: drain to the gate line, source up to the vdd bus
     cy = PMOS_Y + PMOS_PITCH_Y
-    for y in (cy - 0.7, cy + 2.5):
+    for y in (cy - 0.37, cy + 2.5):
         cut(top, 2, centre_x, y)
-    vline(top, M3, centre_x, cy - 0.9, cy + 2.7, 0.2)
+    vline(top, M3, centre_x, cy - 0.57, cy + 2.7, 0.2)
     cut(top, 2, centre_x, cy + 5.9)
     vline(top, M3, centre_x, cy + 5.7, BUS_Y + 0.25, 0.2)
     cut(top, 3, centre_x, BUS_Y)
 
-    # trunks
+    # trunks; the left gn trunk alone goes down to the nmos gates, and the gp trunk down to xs1
     row_top = PMOS_Y + 2 * PMOS_PITCH_Y
-    vline(top, M3, gp_x[0], NMOS_Y + 0.1, row_top - 0.5, 0.2)
-    vline(top, M3, gp_x[1], PMOS_Y - 0.9, row_top - 0.5, 0.2)
-    for x in gn_x:
-        vline(top, M3, x, NMOS_Y - 0.6, row_top + 2.7, 0.2)
-    vline(top, M3, sp2_x[0], JOG_Y - 0.25, row_top + 6.1, 0.2)
-    vline(top, M3, sp2_x[1], PMOS_Y + 5.7, row_top + 6.1, 0.2)
+    vline(top, M3, gp_x, NMOS_Y + GP_RIGHT_LEVEL - 0.2, row_top - 0.17, 0.2)
+    cut(top, 2, gn_x[0], gate_y)
+    vline(top, M3, gn_x[0], gate_y - 0.2, row_top + 2.7, 0.2)
+    vline(top, M3, gn_x[1], PMOS_Y + 2.3, row_top + 2.7, 0.2)
+    for x in sp2_x:
+        vline(top, M3, x, PMOS_Y + 5.7, row_top + 6.1, 0.2)
 
     # wells: xp1 alone on vdd in a hole of the sp2 well, 1 um clear of its active on every side
     dbu = ly.dbu
@@ -333,41 +388,37 @@ def pmos_array(top, ly):
     sp2 = db.Region(outer.to_itype(dbu)) - db.Region(inner.enlarged(1.8, 1.8).to_itype(dbu))
     top.shapes(ly.layer(*kit.NWELL)).insert(sp2)
     top.shapes(ly.layer(*kit.NWELL)).insert(inner)
-    return gn_x, sp2_x, gp_x, (PMOS_X + UNIT_W / 2, PMOS_Y + 2.5)
+    return (PMOS_X + UNIT_W / 2, PMOS_Y + 2.5)
 
 
 def draw(ly):
     top = ly.create_cell("bias")
     ends, sn, bus_y = resistors(top, ly)
-    track, gate_y = nmos_row(top, ly, sn)
+    level, gate_y, gp_x = nmos_row(top, ly, sn)
     pbias_y, sense_y = diodes_and_pullup(top, ly)
-    gn_x, sp2_x, gp_x, sp2_point = pmos_array(top, ly)
+    sp2_point = pmos_array(top, ly, gp_x, gate_y)
 
-    # gn and gp trunks onto the nmos tracks
-    for x in gn_x:
-        cut(top, 2, x, track["gn"])
-        cut(top, 2, x, gate_y)
-    cut(top, 2, gp_x[0], track["gp"])
+    # rb's sp2 end straight up into the bottom left unit's source line
+    x, y = ends["sp2"]
+    vline(top, M3, x, y - 0.2, PMOS_Y + 6.1, 0.2)
+    cut(top, 2, x, PMOS_Y + 5.9)
+
+    # gp from xn1 up to the bottom gate line
+    vline(top, M4, GP_LEFT_X, NMOS_Y - 1.25, PMOS_Y - 0.12, 0.25)
+    stack(top, GP_LEFT_X, PMOS_Y - 0.37, 2, 4)
 
     # pbias and sense between the nmos row and the diode row
-    stack(top, PBIAS_X, track["pbias"], 2, 4)
-    vline(top, M4, PBIAS_X, track["pbias"] - 0.25, pbias_y + 0.25, 0.25)
-    stack(top, SENSE_X, track["sense"], 2, 4)
-    vline(top, M4, SENSE_X, track["sense"] - 0.25, sense_y + 0.25, 0.25)
-
-    # rb ends: vdd to the left rail, sp2 to the array's sp2 trunk
-    for x in (ends["vdd"][0], ends["sp2"][0], sp2_x[0]):
-        cut(top, 3, x, JOG_Y)
-    hline(top, M4, VDD_X - 0.25, ends["vdd"][0] + 0.25, JOG_Y, 0.25)
-    hline(top, M4, ends["sp2"][0] - 0.25, sp2_x[0] + 0.25, JOG_Y, 0.25)
+    vline(top, M4, PBIAS_X, NMOS_Y + PBIAS_LEVEL - 0.25, pbias_y + 0.25, 0.25)
+    stack(top, SENSE_X, level["sense"], 2, 4)
+    vline(top, M4, SENSE_X, level["sense"] - 0.25, sense_y + 0.25, 0.25)
 
     # rails
-    vline(top, M4, VDD_X, JOG_Y - 0.25, BUS_Y + 0.25, 0.25)
+    vline(top, M4, VDD_X, ends["vdd"][1] - 0.25, BUS_Y + 0.25, 0.25)
     hline(top, M4, VDD_X - 0.25, PMOS_X + PMOS_PITCH_X + UNIT_W / 2 + 0.25, BUS_Y, 0.25)
     vline(top, M4, VSS_X, bus_y - 0.25, CHAIN_Y - 0.45, 0.25)
 
     ports = {
-        "pbias": (4, PBIAS_X, (track["pbias"] + pbias_y) / 2),
+        "pbias": (4, PBIAS_X, (NMOS_Y + PBIAS_LEVEL + pbias_y) / 2),
         "vdd": (4, VDD_X, BUS_Y),
         "vss": (4, VSS_X, NMOS_Y),
     }

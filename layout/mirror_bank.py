@@ -179,7 +179,8 @@ def draw(ly):
         if net == "pbias":
             low_y = origin(ROWS - 1, 0)[1] + PBIAS_Y
         else:
-            low_y = min(origin(row, 0)[1] + track_y[tracks[net][0]] for row, tracks in rows.items() if net in tracks)
+            low_y = min(origin(row, 0)[1] + track_y[tracks[net][0]]
+                        for row, tracks in rows.items() if net in tracks)
         kit.box(top, trunk, x - TRUNK_HALF, low_y - 0.2, x + TRUNK_HALF, ceiling)
         ports[net] = (TRUNK_METAL, x, ceiling - 0.2)
     ports["vdd"] = (1, spine_left + SPINE_WIDTH / 2, (bottom + ceiling) / 2)
