@@ -6,7 +6,7 @@ RTL := rtl/sabcap_counter.sv
 WRAPPER := bench/counter_cosim.sv
 
 .PHONY: all cosim lint bank test chain sim signoff check clean crossings crossings-chain chain-mismatch \
-	layout wells rules
+	layout netlists rules
 
 all: cosim
 
@@ -30,13 +30,13 @@ bank:
 test:
 	$(PYTHON) -m pytest -q tests
 
-chain: cosim layout wells
+chain: cosim layout netlists
 	signoff sim $(CONFIG) chain --corner $(CORNER)
 
-sim: cosim layout wells
+sim: cosim layout netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: cosim layout wells
+signoff: cosim layout netlists
 	signoff run $(CONFIG)
 
 clean:
@@ -51,7 +51,7 @@ JOBS ?= 2
 # `make -k -j4 crossings` runs four crossings at once and the rest after a failed one
 crossings: $(addprefix crossing-benches-,$(CROSSINGS))
 
-crossing-benches-%: layout wells
+crossing-benches-%: layout netlists
 	@failed=0; \
 	signoff sim $(CROSSING_CONFIG) conductance trip bias --corner $* --samples 0 \
 	    -j $(JOBS) --out build/crossings/$*/dc || failed=1; \
@@ -73,7 +73,7 @@ CROSSING_SUPPLY_fs_hot := 1.08 85
 
 crossings-chain: $(addprefix crossing-chain-,$(CROSSINGS))
 
-crossing-chain-%: cosim layout wells
+crossing-chain-%: cosim layout netlists
 	signoff sim $(CROSSING_CONFIG) chain --corner $* --at cx=2p,4p \
 	    --at vdd=$(word 1,$(CROSSING_SUPPLY_$*)) --at temp=$(word 2,$(CROSSING_SUPPLY_$*)) \
 	    --samples 0 -j $(JOBS) --out build/crossings/$*/chain
@@ -81,7 +81,7 @@ crossing-chain-%: cosim layout wells
 # the chain at slow_cold with 4 pF over the first 16 mismatch samples, and once without mismatch
 # for the chain's own rows; the supply and temperature are pinned so that the supply current
 # row adds no run at 1.2 V and 27 C
-chain-mismatch: cosim layout wells
+chain-mismatch: cosim layout netlists
 	signoff sim $(CROSSING_CONFIG) chain --corner slow_cold --at cx=4p --at vdd=1.08 --at temp=-40 \
 	    --samples 16 -j $(JOBS) --out build/chain-mismatch
 
@@ -96,12 +96,13 @@ build/layout/ota_damp.gds: layout/ota_degen.py
 build/layout/mirror_bank.gds: scripts/gen_mirror_bank.py
 build/layout/core.gds: layout/ota_degen.py layout/ota_damp.py layout/ota_limiter.py layout/follower.py
 
-# Magic's extraction with the drawn n-wells added, which Magic leaves out
-wells: build/wells/core.spice build/wells/bias.spice
+# Magic's extraction with the drawn source-tied n-wells added, which it leaves out, and its
+# floating nodes tied so that transients keep their pace
+netlists: build/netlists/core.spice build/netlists/bias.spice build/netlists/mirror_bank.spice
 
-build/wells/%.spice: build/layout/%.gds circuit/%.spice measure/wells.py
-	signoff extract -D wells= signoff/$*.toml $*
-	$(PYTHON) -m measure.wells build/layout/$*.gds $* build/extracted/$*.spice $@
+build/netlists/%.spice: build/layout/%.gds circuit/%.spice measure/extracted.py
+	signoff extract -D netlist= signoff/$*.toml $*
+	$(PYTHON) -m measure.extracted build/extracted/$*.spice $@ $(if $(filter-out mirror_bank,$*),--layout build/layout/$*.gds --top $*)
 
 # the project's own measure of the substrate-tie distance and the wide-line space
 rules: build/layout/core.gds build/layout/bias.gds build/layout/mirror_bank.gds
@@ -111,7 +112,7 @@ rules: build/layout/core.gds build/layout/bias.gds build/layout/mirror_bank.gds
 
 # the test command: measurement tests, the layouts and their rules, then every sign-off configuration
 CONFIGS := sabcap core bias mirror_bank
-check: cosim test layout wells rules
+check: cosim test layout netlists rules
 	@failed=0; for config in $(CONFIGS); do \
 	    signoff run signoff/$$config.toml || failed=1; \
 	done; exit $$failed

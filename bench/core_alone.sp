@@ -2,10 +2,6 @@ sabcap core alone: damping conductance against int_a's transconductance, ideal t
 
 vdd vdd 0 {vdd}
 
-* the extracted resistor bodies are nodes with no dc path; a shunt to ground on every node
-* lets the operating point converge directly, at 1e-5 of the output conductances
-.option rshunt=1e12
-
 * tails as the bank feeds them, 0.25 uA a unit, and ref near its level at 27 C
 ita_a vdd ta_a 2u
 itb_a vdd tb_a 2u

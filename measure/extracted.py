@@ -1,9 +1,14 @@
-"""Add the n-well capacitance of each labelled well of a drawn block to its extracted netlist.
+"""The netlist of a drawn block for simulation: Magic's extraction with its drawn n-wells added.
 
 Magic extracts no well-to-substrate capacitance, so the layout scripts put a text on TEXT (63/0)
 inside every n-well that is tied to a source, naming its net. Each such well gets
 C = CJ * area + CJSW * perimeter, the zero-bias junction capacitance of the kit's n-well to
 substrate diode (ddnwpsub, doutcaparea_mod), which is the upper end of its range over bias.
+
+Nodes with no DC path (resistor bodies, a substrate with no tie) come tied to ground through
+1e15 ohm, which made a chain transient ten times slower than through 1e11 or 1e12 ohm. They are
+tied through 1e11 ohm, a thousand times the impedance of a body's 3 fF at f0, and an untied
+substrate, which is the chip's ground, goes to ground.
 """
 
 import argparse
@@ -19,6 +24,7 @@ CJ = 70.13e-18   # F/um2
 CJSW = 471.3e-18  # F/um
 NWELL = (31, 0)
 TEXT = (63, 0)
+FLOATING_TIE = 1e11
 
 
 class WellError(LayoutError):
@@ -74,22 +80,41 @@ def add_wells(netlist_text, wells, ground):
     return netlist_text[:end.start()] + "\n".join(lines) + "\n" + netlist_text[end.start():]
 
 
+def tie_floating(netlist_text):
+    """The netlist with its floating-node ties at FLOATING_TIE and an untied substrate grounded."""
+    lines = []
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("Rfloat") and len(fields) == 4 and fields[2] == "0":
+            if fields[1] == "untied_substrate":
+                continue
+            line = f"{fields[0]} {fields[1]} 0 {FLOATING_TIE:g}"
+        elif "untied_substrate" in fields:
+            line = " ".join("0" if field == "untied_substrate" else field for field in fields)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("layout")
-    parser.add_argument("top")
-    parser.add_argument("netlist")
+    parser.add_argument("netlist", help="Magic's extraction")
     parser.add_argument("output")
+    parser.add_argument("--layout", help="GDS whose well texts name the wells to add")
+    parser.add_argument("--top", help="the block's cell in the GDS")
     parser.add_argument("--ground", default="vss")
     args = parser.parse_args(argv)
     try:
-        layout, cell = read_layout(args.layout, args.top)
-        wells = measure_wells(layout, cell)
         if not Path(args.netlist).is_file():
             raise WellError(f"{args.netlist}: no such netlist")
-        text = add_wells(Path(args.netlist).read_text(), wells, args.ground)
+        text = tie_floating(Path(args.netlist).read_text())
+        wells = {}
+        if args.layout:
+            wells = measure_wells(*read_layout(args.layout, args.top))
+            text = add_wells(text, wells, args.ground)
+        elif args.top:
+            raise WellError("--top needs --layout")
     except LayoutError as error:
-        print(f"wells: {error}", file=sys.stderr)
+        print(f"extracted: {error}", file=sys.stderr)
         return 1
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)

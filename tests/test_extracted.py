@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from measure import wells
+from measure import extracted as wells
 
 NETLIST = """* test
 .subckt block tail vdd vss
@@ -28,7 +28,7 @@ def run(tmp_path, boxes, texts, netlist=NETLIST):
     source = tmp_path / "block.spice"
     source.write_text(netlist)
     output = tmp_path / "out.spice"
-    code = wells.main([str(gds), "block", str(source), str(output)])
+    code = wells.main([str(source), str(output), "--layout", str(gds), "--top", "block"])
     return code, output
 
 
@@ -90,10 +90,11 @@ def test_garbled_netlist_fails(tmp_path):
 def test_missing_layout_or_cell_fails(tmp_path):
     source = tmp_path / "block.spice"
     source.write_text(NETLIST)
-    assert wells.main([str(tmp_path / "none.gds"), "block", str(source), str(tmp_path / "o")]) == 1
+    out = str(tmp_path / "o")
+    assert wells.main([str(source), out, "--layout", str(tmp_path / "none.gds"), "--top", "block"]) == 1
     gds = layout_with(tmp_path, [(0, 0, 10, 10)], [("tail", 5, 5)])
-    assert wells.main([str(gds), "other", str(source), str(tmp_path / "o")]) == 1
-    assert wells.main([str(gds), "block", str(tmp_path / "none.spice"), str(tmp_path / "o")]) == 1
+    assert wells.main([str(source), out, "--layout", str(gds), "--top", "other"]) == 1
+    assert wells.main([str(tmp_path / "none.spice"), out, "--layout", str(gds), "--top", "block"]) == 1
 
 
 def test_texts_inside_placed_cells_are_ignored(tmp_path):
@@ -108,3 +109,33 @@ def test_texts_inside_placed_cells_are_ignored(tmp_path):
     path = tmp_path / "block.gds"
     layout.write(str(path))
     assert wells.measure_wells(*wells.read_layout(path, "block")) == {"tail": pytest.approx((100.0, 40.0))}
+
+
+FLOATING = """.subckt block a b vss
+X0 a body vss rppd l=10u w=1u b=0
+Cw0 body vss 3e-15
+Cw1 a untied_substrate 2e-15
+Rfloat0 body 0 1e15
+Rfloat1 untied_substrate 0 1e15
+.ends block
+"""
+
+
+def test_floating_nodes_tied_through_100_gohm_and_substrate_grounded(tmp_path):
+    source = tmp_path / "block.spice"
+    source.write_text(FLOATING)
+    output = tmp_path / "out.spice"
+    assert wells.main([str(source), str(output)]) == 0
+    lines = output.read_text().splitlines()
+    assert "Rfloat0 body 0 1e+11" in lines
+    assert "Cw1 a 0 2e-15" in lines
+    assert not any("untied_substrate" in line for line in lines)
+    assert "Cw0 body vss 3e-15" in lines
+
+
+def test_netlist_without_layout_keeps_its_devices(tmp_path):
+    source = tmp_path / "block.spice"
+    source.write_text(NETLIST)
+    output = tmp_path / "out.spice"
+    assert wells.main([str(source), str(output)]) == 0
+    assert output.read_text() == NETLIST
