@@ -9,6 +9,9 @@ Nodes with no DC path (resistor bodies, a substrate with no tie) come tied to gr
 1e15 ohm, which made a chain transient ten times slower than through 1e11 or 1e12 ohm. They are
 tied through 1e11 ohm, a thousand times the impedance of a body's 3 fF at f0, and an untied
 substrate, which is the chip's ground, goes to ground.
+
+Series rppd segments are joined into one device each and shorted dummies dropped, because the
+op of one mismatch sample failed with the segments (sample 58 of the dynamic bench at slow_cold).
 """
 
 import argparse
@@ -19,6 +22,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .gds import LayoutError, read_layout
+from .netlist import NetlistError, simplify
 
 CJ = 70.13e-18   # F/um2
 CJSW = 471.3e-18  # F/um
@@ -106,14 +110,14 @@ def main(argv=None):
     try:
         if not Path(args.netlist).is_file():
             raise WellError(f"{args.netlist}: no such netlist")
-        text = tie_floating(Path(args.netlist).read_text())
+        text = simplify(tie_floating(Path(args.netlist).read_text()))
         wells = {}
         if args.layout:
             wells = measure_wells(*read_layout(args.layout, args.top))
             text = add_wells(text, wells, args.ground)
         elif args.top:
             raise WellError("--top needs --layout")
-    except LayoutError as error:
+    except (LayoutError, NetlistError) as error:
         print(f"extracted: {error}", file=sys.stderr)
         return 1
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,139 @@
+"""Shorten an extracted netlist for simulation: drop shorted dummies, join series resistor segments."""
+
+import re
+from collections import defaultdict
+
+# the two contact ends that a joint between rppd segments adds, as rppd length: 2 rzspec / rsh
+# from the kit's model (35 ohm um and 260 ohm per square), the same for every width
+JOINT_LENGTH = 2 * 35e-6 / 260
+
+
+class NetlistError(Exception):
+    pass
+
+
+def split_subckt(text):
+    """(head lines, ports, body lines, tail lines) of the one subcircuit in `text`."""
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines) if re.match(r"\.subckt\s", line, re.I)]
+    ends = [i for i, line in enumerate(lines) if re.match(r"\.ends\b", line, re.I)]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise NetlistError("the netlist must hold exactly one .subckt with its .ends")
+    if any(line.startswith("+") for line in lines):
+        raise NetlistError("continuation lines are not read")
+    start, end = starts[0], ends[0]
+    return lines[:start + 1], lines[start].split()[2:], lines[start + 1:end], lines[end:]
+
+
+def parameters(fields):
+    return dict(field.split("=", 1) for field in fields if "=" in field)
+
+
+def value(text):
+    """A SPICE number with an SI suffix, such as 27.55u."""
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if not match:
+        raise NetlistError(f"not a number: {text}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    suffix = match.group(2).lower()
+    if suffix not in scale:
+        raise NetlistError(f"unknown suffix in {text}")
+    return float(match.group(1)) * scale[suffix]
+
+
+def simplify(text, resistor="rppd"):
+    """The netlist with dummies dropped and series `resistor` segments joined into one device each.
+
+    A dummy is a subcircuit instance whose terminals are all one net. Two segments are joined where
+    their shared node is no port and touches nothing but the two segments and capacitors; each
+    capacitor on that node is split in halves between the joined device's two ends, and the
+    joined device is longer by JOINT_LENGTH for each joint, which keeps the joints' contact
+    resistance.
+    """
+    head, ports, body, tail = split_subckt(text)
+    devices, capacitors, others = [], [], []
+    for line in body:
+        fields = line.split()
+        if not fields or line.startswith("*"):
+            others.append(line)
+        elif fields[0][0] in "xX":
+            nets = [field for field in fields[1:] if "=" not in field][:-1]
+            if len(set(nets)) == 1:
+                continue
+            devices.append(fields)
+        elif fields[0][0] in "cC":
+            capacitors.append(fields)
+        else:
+            others.append(line)
+
+    # nodes that only two segments of one width and bulk touch
+    touches = defaultdict(list)
+    for index, fields in enumerate(devices):
+        model_at = next(i for i, field in enumerate(fields) if "=" in field) - 1
+        for position, net in enumerate(fields[1:model_at], start=1):
+            touches[net].append((index, position))
+    for fields in others:
+        for net in fields.split()[1:] if isinstance(fields, str) else []:
+            touches[net].append((None, 0))
+
+    def segment(index):
+        fields = devices[index]
+        return fields[-1 - len(parameters(fields))] == resistor if len(fields) > 5 else False
+
+    joints = set()
+    for net, where in touches.items():
+        if net in ports or len(where) != 2 or any(index is None for index, _ in where):
+            continue
+        (first, first_position), (second, second_position) = where
+        if first == second or first_position > 2 or second_position > 2:
+            continue
+        if not (segment(first) and segment(second)):
+            continue
+        a, b = devices[first], devices[second]
+        if a[3] != b[3] or parameters(a).get("w") != parameters(b).get("w"):
+            continue
+        joints.add(net)
+
+    # walk each chain from an end that is no joint
+    used, joined, moved = set(), [], {}
+    for index, fields in enumerate(devices):
+        if index in used:
+            continue
+        if not segment(index) or not ({fields[1], fields[2]} & joints):
+            joined.append(fields)
+            used.add(index)
+            continue
+        if fields[1] in joints and fields[2] in joints:
+            continue
+        start = fields[2] if fields[1] in joints else fields[1]
+        node, current, length, inner = start, index, 0.0, []
+        while True:
+            used.add(current)
+            part = devices[current]
+            length += value(parameters(part)["l"])
+            node = part[2] if part[1] == node else part[1]
+            if node not in joints:
+                break
+            inner.append(node)
+            length += JOINT_LENGTH
+            current = next(i for i, _ in touches[node] if i != current)
+        merged = list(fields)
+        merged[1], merged[2] = start, node
+        merged = [f"l={length * 1e6:.6g}u" if field.startswith("l=") else field for field in merged]
+        joined.append(merged)
+        for joint in inner:
+            moved[joint] = (start, node)
+    if len(used) != len(devices):
+        raise NetlistError("a ring of resistor segments with no end")
+
+    lines = [" ".join(fields) for fields in joined] + [line for line in others if line.strip()]
+    for fields in capacitors:
+        if fields[1] not in moved and fields[2] not in moved:
+            lines.append(" ".join(fields))
+            continue
+        ends = [moved.get(net, (net, net)) for net in fields[1:3]]
+        half = value(fields[3]) / 2
+        for suffix, side in (("a", 0), ("b", 1)):
+            if ends[0][side] != ends[1][side]:
+                lines.append(f"{fields[0]}{suffix} {ends[0][side]} {ends[1][side]} {half:.5g}")
+    return "\n".join(head + lines + tail) + "\n"

@@ -1,0 +1,88 @@
+import pytest
+
+from measure import netlist
+
+CHAIN = """* extracted
+.subckt block a b g vss
+X1 a j1 vss rppd l=10u w=1u b=0
+X2 j1 j2 vss rppd l=10u w=1u b=0
+X3 j2 b vss rppd l=10u w=1u b=0
+X4 b g vss vss sg13_lv_nmos w=1u l=1u
+Cw1 j1 vss 2e-15
+Cw2 j2 g 4e-15
+Cw3 a vss 1e-15
+.ends block
+"""
+
+
+def devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def caps(text):
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("C"):
+            key = tuple(sorted(fields[1:3]))
+            found[key] = found.get(key, 0) + float(fields[3])
+    return found
+
+
+def test_three_segments_become_one_with_their_joint_contacts():
+    out = netlist.simplify(CHAIN)
+    resistors = [d for d in devices(out) if "rppd" in d]
+    assert len(resistors) == 1
+    assert {resistors[0][1], resistors[0][2]} == {"a", "b"}
+    length = float(resistors[0][5][2:-1]) * 1e-6
+    assert length == pytest.approx(30e-6 + 2 * netlist.JOINT_LENGTH, rel=1e-5)
+    assert netlist.JOINT_LENGTH == pytest.approx(0.269e-6, rel=1e-2)
+
+
+def test_joint_capacitance_splits_between_the_ends():
+    found = caps(netlist.simplify(CHAIN))
+    assert found[("a", "vss")] == pytest.approx(1e-15 + 1e-15)
+    assert found[("b", "vss")] == pytest.approx(1e-15)
+    assert found[("a", "g")] == pytest.approx(2e-15)
+    assert found[("b", "g")] == pytest.approx(2e-15)
+    assert sum(found.values()) == pytest.approx(7e-15)
+
+
+def test_segments_in_the_other_order_give_the_same_device():
+    lines = CHAIN.splitlines()
+    reordered = "\n".join(lines[:2] + [lines[4], lines[3], lines[2]] + lines[5:]) + "\n"
+    first = [d for d in devices(netlist.simplify(CHAIN)) if "rppd" in d][0]
+    second = [d for d in devices(netlist.simplify(reordered)) if "rppd" in d][0]
+    assert {first[1], first[2]} == {second[1], second[2]}
+    assert first[5] == second[5]
+
+
+def test_port_joint_and_transistor_node_stay():
+    text = CHAIN.replace(".subckt block a b g vss", ".subckt block a b g vss j1")
+    text = text.replace("X4 b g vss vss", "X4 j2 g vss vss")
+    resistors = [d for d in devices(netlist.simplify(text)) if "rppd" in d]
+    assert len(resistors) == 3
+
+
+def test_segments_of_other_widths_stay_apart():
+    text = CHAIN.replace("X2 j1 j2 vss rppd l=10u w=1u", "X2 j1 j2 vss rppd l=10u w=0.5u")
+    assert len([d for d in devices(netlist.simplify(text)) if "rppd" in d]) == 3
+
+
+def test_shorted_dummies_are_dropped():
+    text = CHAIN.replace("X4 b g vss vss", "X9 vss vss vss rppd l=10u w=1u b=0\nX4 b g vss vss")
+    text = text.replace("Cw1", "X8 vdd vdd vdd vdd sg13_lv_pmos w=1u l=1u\nCw1")
+    out = devices(netlist.simplify(text))
+    assert not any(d[0] in ("X8", "X9") for d in out)
+    assert any(d[0] == "X4" for d in out)
+
+
+@pytest.mark.parametrize("text", [
+    "X1 a b vss rppd l=1u w=1u b=0\n",
+    CHAIN + CHAIN,
+    CHAIN.replace("X3 j2 b vss", "X3 j2 b\n+ vss"),
+    CHAIN.replace("l=10u w=1u b=0\nX3", "l=ten w=1u b=0\nX3"),
+])
+def test_garbled_netlists_fail(text):
+    with pytest.raises(netlist.NetlistError):
+        netlist.simplify(text)
