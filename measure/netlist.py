@@ -7,6 +7,12 @@ from collections import defaultdict
 # from the kit's model (35 ohm um and 260 ohm per square), the same for every width
 JOINT_LENGTH = 2 * 35e-6 / 260
 
+# segments joined into one device; a long resistor keeps a ladder of sections, because the model
+# puts half of a device's body capacitance at each end, and one device for all of Rs gave three
+# times the lead of its distributed capacitance (8.7 mrad at fast_hot); four segments a section
+# leave Rs in six sections, 6% over the distributed value
+SECTION = 4
+
 
 class NetlistError(Exception):
     pass
@@ -45,10 +51,10 @@ def simplify(text, resistor="rppd"):
     """The netlist with dummies dropped and series `resistor` segments joined into one device each.
 
     A dummy is a subcircuit instance whose terminals are all one net. Two segments are joined where
-    their shared node is no port and touches nothing but the two segments and capacitors; each
-    capacitor on that node is split in halves between the joined device's two ends, and the
-    joined device is longer by JOINT_LENGTH for each joint, which keeps the joints' contact
-    resistance.
+    their shared node is no port and touches nothing but the two segments and capacitors, up to
+    SECTION segments a device; each capacitor on a joined node is split in halves between the
+    device's two ends, and the device is longer by JOINT_LENGTH for each joint, which keeps the
+    joints' contact resistance.
     """
     head, ports, body, tail = split_subckt(text)
     devices, capacitors, others = [], [], []
@@ -94,7 +100,7 @@ def simplify(text, resistor="rppd"):
             continue
         joints.add(net)
 
-    # walk each chain from an end that is no joint
+    # walk each chain from an end that is no joint, then join it in sections of SECTION segments
     used, joined, moved = set(), [], {}
     for index, fields in enumerate(devices):
         if index in used:
@@ -105,24 +111,27 @@ def simplify(text, resistor="rppd"):
             continue
         if fields[1] in joints and fields[2] in joints:
             continue
-        start = fields[2] if fields[1] in joints else fields[1]
-        node, current, length, inner = start, index, 0.0, []
+        nodes = [fields[2] if fields[1] in joints else fields[1]]
+        chain, current = [], index
         while True:
             used.add(current)
+            chain.append(current)
             part = devices[current]
-            length += value(parameters(part)["l"])
-            node = part[2] if part[1] == node else part[1]
-            if node not in joints:
+            nodes.append(part[2] if part[1] == nodes[-1] else part[1])
+            if nodes[-1] not in joints:
                 break
-            inner.append(node)
-            length += JOINT_LENGTH
-            current = next(i for i, _ in touches[node] if i != current)
-        merged = list(fields)
-        merged[1], merged[2] = start, node
-        merged = [f"l={length * 1e6:.6g}u" if field.startswith("l=") else field for field in merged]
-        joined.append(merged)
-        for joint in inner:
-            moved[joint] = (start, node)
+            current = next(i for i, _ in touches[nodes[-1]] if i != current)
+        for first in range(0, len(chain), SECTION):
+            section = chain[first:first + SECTION]
+            start, end = nodes[first], nodes[first + len(section)]
+            length = sum(value(parameters(devices[i])["l"]) for i in section)
+            length += JOINT_LENGTH * (len(section) - 1)
+            merged = list(devices[section[0]])
+            merged[1], merged[2] = start, end
+            merged = [f"l={length * 1e6:.6g}u" if field.startswith("l=") else field for field in merged]
+            joined.append(merged)
+            for joint in nodes[first + 1:first + len(section)]:
+                moved[joint] = (start, end)
     if len(used) != len(devices):
         raise NetlistError("a ring of resistor segments with no end")
 

@@ -86,3 +86,18 @@ def test_shorted_dummies_are_dropped():
 def test_garbled_netlists_fail(text):
     with pytest.raises(netlist.NetlistError):
         netlist.simplify(text)
+
+
+def test_long_chain_keeps_sections_of_four_segments():
+    lines = [".subckt block a b vss"]
+    for k in range(10):
+        left = "a" if k == 0 else f"j{k}"
+        right = "b" if k == 9 else f"j{k + 1}"
+        lines.append(f"X{k} {left} {right} vss rppd l=10u w=1u b=0")
+    lines.append(".ends block")
+    out = devices(netlist.simplify("\n".join(lines) + "\n"))
+    lengths = sorted(round(float(d[5][2:-1]), 3) for d in out)
+    joint = netlist.JOINT_LENGTH * 1e6
+    assert lengths == sorted(round(n * 10 + (n - 1) * joint, 3) for n in (4, 4, 2))
+    ends = {d[1] for d in out} | {d[2] for d in out}
+    assert ends == {"a", "b", "j4", "j8"}
