@@ -11,6 +11,6 @@ xdamp ref sensor sensor ta_d tb_d vdd vss ota_damp
 xlim sensor ref_lim sensor t_lim vdd vss ota_limiter
 xfol sensor ref_lim t_fol vdd vss follower
 
-xc2 n2 vss cap_cmim w=41u l=41u ; 2.5 pF, node 1 carries 0.7 pF of its own besides the sensor
+xc2 n2 vss cap_cmim w=40u l=40u ; 2.4 pF, n2 carries about 60 fF of drawn wiring besides, and node 1 0.8 pF besides the sensor
 
 .ends core

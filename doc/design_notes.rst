@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first cut or its revision, with its cause and the fix that went into the circuit. Figures come from ``signoff sim`` runs of the named bench at the named corner on the schematic.
+Each entry is a failure met while designing the first cut, its revision or its layout, with its cause and the fix that went into the circuit. Figures come from ``signoff sim`` runs of the named bench at the named corner, on the schematic up to the Layout section and on the extracted blocks in it.
 
 Oscillator core
 ---------------
@@ -186,7 +186,7 @@ Benches
 -------
 
 Stability operating point
-   The stability bench opens the oscillator loop at n2 and held n2 at ref with a 0 V source. That source sent int_b's output current into ref, whose 350 kohm makes a loop gain near 3.5 through int_b, so gmin stepping and source stepping stopped at a fold of the solution. ngspice then fell back to its transient operating point, which runs 10 us from zero and keeps its last values while the followers need about 100 us to slew, so ref_lim and cref were left 0.08 to 0.2 V below their inputs at slow_cold, slow_hot and fast_hot. n2 is now held at ref by a voltage-controlled source, which takes int_b's current without loading ref. The operating point then converges by gmin stepping at every corner, and both followers pass the bench's 5 mV check. The transient fallback is switched off in the stability, trip, conductance, dynamic and phase benches (``optran`` with a zero step, and ``strict_errorhandling``), so an operating point that does not converge ends the run with an error. The 64 samples of the conductance bench at both slow corners and of the dynamic bench at slow_cold and fast_hot all converged with it (2026-12-24). The runs of 2026-12-24 with cx = 2p give a damping loop margin of 91.8 deg at typ, 91.6 at slow_cold, 92.1 at slow_hot and 91.9 at fast_hot, and a follower margin of 84.5, 85.4, 85.2 and 83.4 deg.
+   The stability bench opens the oscillator loop at n2 and held n2 at ref with a 0 V source. That source sent int_b's output current into ref, whose 350 kohm makes a loop gain near 3.5 through int_b, so gmin stepping and source stepping stopped at a fold of the solution. ngspice then fell back to its transient operating point, which runs 10 us from zero and keeps its last values while the followers need about 100 us to slew, so ref_lim and cref were left 0.08 to 0.2 V below their inputs at slow_cold, slow_hot and fast_hot. n2 is now held at ref by a voltage-controlled source, which takes int_b's current without loading ref. The operating point then converges by gmin stepping at every corner, and both followers pass the bench's 5 mV check. The transient fallback is switched off for every simulation by the sign-off's start-up lines (``optran`` with a zero step, and ``strict_errorhandling`` in ``[spice] init``), so an operating point that does not converge ends the run with an error. The 64 samples of the conductance bench at both slow corners and of the dynamic bench at slow_cold and fast_hot all converged with it (2026-12-24). The runs of 2026-12-24 with cx = 2p give a damping loop margin of 91.8 deg at typ, 91.6 at slow_cold, 92.1 at slow_hot and 91.9 at fast_hot, and a follower margin of 84.5, 85.4, 85.2 and 83.4 deg.
 
 Trip sweeps past the trip point
    The trip bench sweeps the comparator input across each trip point, where the latch's old state ends and the new one lies far away. With ngspice's default of 100 iterations a sweep point there did not converge, gmin stepping from zero also failed in a narrow window just past the trip point, and the transient fallback then left cref off n2 in 22 of 64 samples at slow_cold. With 500 iterations (``itl2``) 2 samples still failed, and with the bench's own reltol of 1e-5 it was 3. The bench now allows 2000 iterations at the project's reltol of 1e-4, and the slow_cold run of 2026-12-24 gives a figure in all 64 samples with no transient fallback: at most 6.98 mV (sample 55) against the 12 mV limit, and 1.07 mV at least. The 42 samples that converged before give the same figures to the last digit. The long Newton runs at the trip points make the run about four times slower than before (about 30 minutes on two cores for the 64 samples). A transient ramp across the trip point was tried instead, but with the oscillator loop closed the core drifted by up to 1.1 mV before the comparator tripped, so that method was not kept.
@@ -199,3 +199,31 @@ Phase wrap
 
 Chain time-out
    The chain ran 800 us of whole-circuit transient (600 us since the start-up fix), and the sign-off runs its 16 corner and sensor cases beside the 192 mismatch runs of the other benches. Under that load the fast_hot run with 2 pF (the highest frequency, so the most time points) once passed the 10-minute limit set for the bench, while it had finished inside it in the two runs before. The bench's limit is now 30 minutes, the most that a run may take.
+
+Layout
+------
+
+Estimated capacitors refused by LVS
+   The schematics of the drawn blocks carried ideal capacitors for their wires and n-wells, which the sign-off's LVS refuses. They were taken out of ota_degen, ota_damp, ota_limiter, follower, core, bias and the bank's generator, so those blocks are simulated only from their extraction. The comparator, which is not drawn, keeps its estimates, now at the common 0.07 fF/um2 and 0.45 fF/um.
+
+No n-well capacitance from Magic
+   A PMOS tied to its own well extracted with 0.12 fF from source to vss, so Magic leaves out the well's junction. The layout scripts name each source-tied well on TEXT (63/0), and measure/extracted.py adds its capacitance from the drawn area and perimeter (33.7 fF for each OTA tail, 386.9 fF for sp2).
+
+rppd arrays at the documented spacing
+   Separate rppd segments 0.42 to 0.6 um apart gave Sal.b, EXTB.b, EXTB.c and pSD.b errors, because each PCell's SalBlock, EXTBlock and pSD edges then stand 0.02 um or so apart. The OTA scripts draw one merged box of each layer over an array, and the limiter and bias use a 0.35 or 0.36 um poly gap, where the layers merge.
+
+Bank outputs at 375 fF
+   The first bank ran every output across the whole array in every row, with a vdd shield track between outputs. Each output then carried about 375 fF and pbias 504 fF, against 7 to 21 fF estimated. On the tails of the degenerated pairs this put the integrator phase at +79.6 mrad at slow_cold with 2 pF (phase bench, with the core still a schematic), and the bias start-up rose from 2.4 to 11.1 us at slow_cold. Each output now has one short segment per unit row, on alternating Metal2 and Metal4 tracks, and one Metal5 trunk: 1.5 to 23.0 fF per output, at most 0.48 fF between the two tails of one pair, and 3.37 us of bias start-up at slow_cold.
+
+Sensor and n2 side by side
+   The core's channel first ran the sensor and n2 buses next to each other, 13.6 fF apart. That coupling gave int_b 4.8 mrad of lag and int_a as much lead at slow_cold with 2 pF. ref now runs between them, and the coupling is 1.8 fF.
+
+Resistor bodies with no DC path
+   Magic's extraction gives each rppd body a node of its own, which ``signoff extract`` ties to ground through 1e15 ohm. The core-alone bench then spent 4.5 minutes in gmin stepping at slow_cold, and the first 10 us of the chain at fast_hot with 2 pF took 96 s against 10 s with ties of 1e11 or 1e12 ohm (1e13 ohm took 97 s). With 1e11 ohm ties sample 58 of the dynamic bench at slow_cold then failed its operating point, which 1e13 ohm and joined segments both passed. measure/extracted.py ties those nodes through 1e11 ohm and joins series segments into devices of four.
+
+One device for a whole resistor
+   Joining all 24 segments of Rs into one device moved both integrator phases by about +8.7 mrad at fast_hot with 2 pF. The rppd model puts half of a device's body capacitance at each end, which for a resistor driven from both ends gives three times the current of its distributed capacitance. Four segments a device leave Rs as a ladder of six sections, within 0.15 mrad of the fully segmented netlist at every corner.
+
+Gate capacitance counted twice
+   Magic's extraction counts gate poly over an n-well, channel included, as wiring capacitance to the well: 2.15 fF for one bank unit and 19.3 fF for one 40/4 um bias unit. pbias carries 175 fF of it to vdd, and gp 191 fF to sp2. The models count the same gate once more, so the extracted figures are pessimistic there. Nothing was changed, and the bias start-up still meets its row with room.
+

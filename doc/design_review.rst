@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading it against the specification, the locked rows and the reference paper, and working each case by hand from the kit's model files. A second review of the plan followed with four more cases (S1 to S4). The first cut was then reviewed with its own benches (C1 to C9), and the revised plan once more (D1 to D7). Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. A row marked pending is on signoff/pending and is printed by every sign-off run.
+The plan was reviewed before any design work by reading it against the specification, the locked rows and the reference paper, and working each case by hand from the kit's model files. A second review of the plan followed with four more cases (S1 to S4). The first cut was then reviewed with its own benches (C1 to C9), the revised plan once more (D1 to D7), and the drawn blocks by their extracted netlists (L1 to L8). Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. A row marked pending is on signoff/pending and is printed by every sign-off run.
 
 First review
 ------------
@@ -111,13 +111,13 @@ Second review
    * - S2
      - The n-well of each source-tied PMOS pair loads both ends of Rs (about 0.23 mrad of lead per fF), and no four-terminal MOS model carries it.
      - serious
-     - Every source-tied n-well has an estimated well-to-substrate capacitance in the schematic, so the phase rows include it. Extracted netlists must carry it too.
-     - integrator phase rows on the schematic; on the extracted core (pending)
+     - The drawn wells are measured: each source-tied well is named on TEXT (63/0) by its layout script, and measure/extracted.py adds its junction capacitance from its drawn area and perimeter to Magic's extraction (33.7 fF for each OTA tail).
+     - integrator phase rows on the extracted core; tests/test_extracted.py
    * - S3
      - The extracted core is judged only by the DC e row, so extra mirror-gate wiring of 30 fF (12 mrad per integrator) could push THD at 2 pF over 2% unseen.
      - serious
-     - The integrator phase rows and one transient for amplitude and THD at fast_hot with 2 pF run on the extracted core.
-     - extracted core (pending, no layout yet)
+     - Every bench runs on the extracted core, bias and bank, so the integrator phase rows and the chain's amplitude and THD at fast_hot with 2 pF include the drawn wiring.
+     - integrator phase, amplitude and thd rows in the sign-off run
    * - S4
      - After a change of log2_periods, a valid count could belong to the old setting with nothing to show it.
      - minor
@@ -209,7 +209,7 @@ Review of the revised plan
    * - D3
      - With sigma(e) of 1.0 point the dynamic and DC ends met only at the typical worst of 64 samples, and the integrator phase was missing from the loss table.
      - serious
-     - sigma(e) is 0.84 points at slow_cold and 0.69 at slow_hot, the phase rows print the signed phase, and the lead capacitor across Rs is sized for a small net lag at every corner. Both e rows and both dynamic rows hold over their 64 samples.
+     - sigma(e) is 0.84 points at slow_cold and 0.69 at slow_hot on the schematic (0.95 and 0.69 on the extracted blocks), the phase rows print the signed phase, and the lead capacitor across Rs is sized for a small net lag at every corner. Both e rows and both dynamic rows held over their 64 samples on the schematic; on the extracted blocks they are pending (L7).
      - epsilon, dynamic_epsilon and the signed phase rows
    * - D4
      - A tie or boost released when the bank settles lets the follower trail ref by up to 37 mV, so e stays negative and the seed shrinks to the simulator's residue.
@@ -219,7 +219,7 @@ Review of the revised plan
    * - D5
      - A 5 mV error of ref_lim lowers e by 1.1 points at slow_cold, and the e benches did not check it.
      - minor
-     - The conductance and dynamic benches print no figure when ref_lim is more than 2 mV off the sensor node. The ref_lim follower's NMOS mirrors were doubled so that every slow_cold and slow_hot sample passes that check.
+     - The conductance and dynamic benches print no figure when ref_lim is more than 2 mV off the sensor node. The ref_lim follower's NMOS mirrors were doubled so that every slow_cold and slow_hot sample passes that check. On the extracted core, whose follower draws its mismatch finger by finger, sample 36 misses the check at both slow corners (2.16 and 2.27 mV), so the epsilon and dynamic rows are pending.
      - epsilon and dynamic_epsilon rows
    * - D6
      - The beta multiplier's mirror and pbias feed (16 um), the start-up devices (16 and 40 um) and the follower's long devices (30 um) lay outside the lv model's range.
@@ -231,3 +231,59 @@ Review of the revised plan
      - minor
      - A row of the project's own holds the dynamic e at 10.5% or less at fast_hot with 2 pF.
      - dynamic_epsilon_high row
+
+Review of the layout
+--------------------
+
+The drawn core, bias and bank were reviewed by their extracted netlists: the capacitance of each net, the phase and dynamic benches at the four corners, and the 64 mismatch samples of the e benches, all on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The first bank's shielded full-width output tracks carried 375 fF per output. On the tails of the degenerated pairs that is 80 mrad of integrator lead at slow_cold with 2 pF, and the bias start-up took 11.1 us at slow_cold.
+     - serious
+     - One short segment per unit row and one trunk per output, on alternating Metal2 and Metal4 tracks: at most 23.0 fF per output and 0.48 fF between the two tails of one pair.
+     - integrator phase rows, bias_start row
+   * - L2
+     - The sensor and n2 buses ran side by side in the core's channel (13.6 fF), which lags int_b and leads int_a by 4.8 mrad.
+     - serious
+     - ref runs between them (1.8 fF).
+     - integrator phase rows
+   * - L3
+     - The extraction ties each resistor body to ground through 1e15 ohm, which ran the chain ten times slower, and with lower ties one mismatch sample lost its operating point.
+     - serious
+     - measure/extracted.py ties those nodes through 1e11 ohm and joins series rppd segments into devices of four.
+     - every extracted run; tests/test_extracted.py and tests/test_netlist.py
+   * - L4
+     - Joined into one device, Rs carries half of its body capacitance at each end, three times the lead of the distributed line (8.7 mrad at fast_hot with 2 pF).
+     - serious
+     - Rs stays a ladder of six sections, within 0.15 mrad of the fully segmented netlist.
+     - tests/test_netlist.py; integrator phase rows
+   * - L5
+     - Rs (core) and Rb (bias) sit in different blocks, so they cannot be interleaved.
+     - minor
+     - Both are drawn from the same 27.55 um segment (24 and 11 of them), so the segment's contact and end resistance cancels in Rs/Rb.
+     - epsilon row on the extracted netlists
+   * - L6
+     - Magic counts gate poly over an n-well as wiring capacitance, on top of the model's gate capacitance (175 fF on pbias, 191 fF from gp to sp2).
+     - minor
+     - None. The figures are pessimistic there, and the bias start-up meets its row.
+     - bias_start and bias_alone_start rows
+   * - L7
+     - On the extracted netlists sigma(e) is 0.95 points at slow_cold against 0.84 on the schematic, and the dynamic e at slow_cold with 4 pF falls under 3.5% in 8 of 64 samples.
+     - serious
+     - Not closed. A larger lead capacitor (4.6 um) lowers the dynamic e by 0.6 points, and re-centring the DC e leaves no room under 12% at slow_cold. Cutting sigma(e) needs larger bank units and bias core, and a new layout.
+     - dynamic_epsilon row (pending)
+   * - L8
+     - int_b lags int_a by about 3.5 mrad on the extracted core, from its wiring to n2, and reaches 6.8 mrad at fast_hot and 5.7 mrad at slow_hot with 2 pF.
+     - minor
+     - Not closed. A 4.6 um lead capacitor brings every phase within 5 mrad but costs 0.6 points of dynamic e at slow_cold, where that row already misses.
+     - integrator_b_phase row (pending)
+

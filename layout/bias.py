@@ -42,18 +42,6 @@ HALF = "ABCDDCBA" * 5
 RES_ORDER = ["dummy"] + ["rb"] * 11 + ["dummy"] + list(HALF + "CABD" + HALF) + ["dummy"]
 
 
-def cut(cell, lower, x, y):
-    kit.box(cell, kit.VIA[lower], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def stack(cell, x, y, lower, upper):
-    # cuts only, with pads on the metals in between; the end metals are drawn by the caller
-    for metal in range(lower, upper):
-        cut(cell, metal, x, y)
-        if metal > lower:
-            kit.box(cell, kit.METAL[metal], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
 def hline(cell, layer, x1, x2, y, half):
     kit.box(cell, layer, min(x1, x2), y - half, max(x1, x2), y + half)
 
@@ -97,7 +85,7 @@ def resistors(top, ly):
     for index, name in enumerate(RES_ORDER):
         if name == "dummy":
             for y in (bottom_head, top_head):
-                cut(top, 1, centre[index], y)
+                kit.cut(top, 1, centre[index], y)
             vline(top, M2, centre[index], -0.43, RES_LENGTH + 0.43, 0.2)
             down_to(index, bus_y)
 
@@ -111,10 +99,10 @@ def resistors(top, ly):
             kit.box(top, M1, left + 0.02, -0.43, right + 0.98, -0.13)
     ends = {"vdd": (centre[rb[0]], bottom_head), "sp2": (centre[rb[-1]], top_head)}
     x, y = ends["vdd"]
-    stack(top, x, y, 1, 4)
+    kit.cut_stack(top, 1, 4, x, y)
     hline(top, M4, VDD_X - 0.25, x + 0.25, y, 0.25)
     x, y = ends["sp2"]
-    stack(top, x, y, 1, 3)
+    kit.cut_stack(top, 1, 3, x, y)
 
     # degeneration jumpers on one Metal2 track per resistor and end
     sn = {}
@@ -126,19 +114,19 @@ def resistors(top, ly):
             y = low if k % 2 == 0 else high
             for index in (a, b):
                 (down_to if y < 0 else up_to)(index, y)
-                cut(top, 1, centre[index], y)
+                kit.cut(top, 1, centre[index], y)
             hline(top, M2, centre[a] - 0.15, centre[b] + 0.15, y, 0.12)
         down_to(chain[-1], bus_y)
         first = chain[0]
         pad_y = RES_LENGTH + 3.15
         up_to(first, pad_y)
-        cut(top, 1, centre[first], pad_y)
-        stack(top, centre[first], pad_y, 2, 3)
+        kit.cut(top, 1, centre[first], pad_y)
+        kit.cut_stack(top, 2, 3, centre[first], pad_y)
         kit.box(top, M2, centre[first] - 0.2, pad_y - 0.2, centre[first] + 0.2, pad_y + 0.2)
         sn[DEGENERATION[letter]] = (centre[first], pad_y)
 
     hline(top, M1, -0.5, VSS_X + 0.25, bus_y, 0.25)
-    stack(top, VSS_X, bus_y, 1, 4)
+    kit.cut_stack(top, 1, 4, VSS_X, bus_y)
     return ends, sn, bus_y
 
 
@@ -158,7 +146,7 @@ def nmos_row(top, ly, sn):
         top_y = ring_y + 0.1 if net == "vss" else level[net] + 0.15
         kit.box(top, M1, x - 0.13, y0 + bottom, x + 0.13, top_y)
         if net != "vss":
-            cut(top, 1, x, level[net])
+            kit.cut(top, 1, x, level[net])
             pins.setdefault(net, []).append(x)
 
     # matched stacks with a dummy at each end
@@ -180,12 +168,12 @@ def nmos_row(top, ly, sn):
         elif left == "gp":
             # down below the channel and over to the gp riser, clear of the sn risers
             kit.box(top, M1, x + 0.02, y0 - 1.2, x + 0.28, y0 + 4.0)
-            cut(top, 1, x + 0.15, y0 - 1.0)
+            kit.cut(top, 1, x + 0.15, y0 - 1.0)
             hline(top, M2, x - 0.05, GP_LEFT_X + 0.2, y0 - 1.0, 0.2)
-            stack(top, GP_LEFT_X, y0 - 1.0, 2, 4)
+            kit.cut_stack(top, 2, 4, GP_LEFT_X, y0 - 1.0)
         elif left == "pbias":
             kit.box(top, M1, x + 0.02, y0, x + 0.28, y0 + PBIAS_LEVEL + 0.2)
-            stack(top, x + 0.15, y0 + PBIAS_LEVEL, 1, 4)
+            kit.cut_stack(top, 1, 4, x + 0.15, y0 + PBIAS_LEVEL)
         elif left == "n3b":
             # n3b joins the neighbouring strips of xn3b and xn3bs in Metal1 just above the channel
             kit.box(top, M1, x - 0.8, y0 + 4.2, x + 0.28, y0 + 4.5)
@@ -209,25 +197,25 @@ def nmos_row(top, ly, sn):
     short_gate(top, xs1_x, y0, xs1_x + 2.84)
     kit.box(top, M1, xs1_x + 0.59, y0 - 0.52, xs1_x + 5.09, y0 - 0.22)
     kit.box(top, M1, xs1_x + 0.02, y0, xs1_x + 0.28, y0 + GP_RIGHT_LEVEL + 0.2)
-    cut(top, 1, xs1_x + 0.15, y0 + GP_RIGHT_LEVEL)
+    kit.cut(top, 1, xs1_x + 0.15, y0 + GP_RIGHT_LEVEL)
     kit.box(top, M2, xs1_x - 0.05, y0 + GP_RIGHT_LEVEL - 0.2, xs1_x + 0.35, y0 + GP_RIGHT_LEVEL + 0.2)
-    cut(top, 2, xs1_x + 0.15, y0 + GP_RIGHT_LEVEL)
+    kit.cut(top, 2, xs1_x + 0.15, y0 + GP_RIGHT_LEVEL)
     strip(xs1_x + 5.53, "vss")
-    cut(top, 1, xs1_x + 2.84, gate_y)
+    kit.cut(top, 1, xs1_x + 2.84, gate_y)
     hline(top, M2, xs1_x + 2.6, xs1_x + 6.65, gate_y, 0.12)
-    cut(top, 2, xs1_x + 6.5, gate_y)
-    cut(top, 2, xs1_x + 6.5, level["sense"])
+    kit.cut(top, 2, xs1_x + 6.5, gate_y)
+    kit.cut(top, 2, xs1_x + 6.5, level["sense"])
     vline(top, M3, xs1_x + 6.5, gate_y - 0.15, level["sense"] + 0.15, 0.2)
     pins["sense"] += [xs1_x + 6.5, SENSE_X]
 
     # gn along the gate contacts
     for x in gate_vias:
-        cut(top, 1, x, gate_y)
+        kit.cut(top, 1, x, gate_y)
     hline(top, M2, gate_vias[0] - 0.15, gate_vias[-1] + 0.15, gate_y, 0.12)
 
     # one short run per net, sn from its resistor pad
     for net, (x, y) in sn.items():
-        cut(top, 2, x, level[net])
+        kit.cut(top, 2, x, level[net])
         vline(top, M3, x, y - 0.2, level[net] + 0.2, 0.2)
         pins[net].append(x)
     for net, xs in pins.items():
@@ -252,7 +240,7 @@ def nmos_row(top, ly, sn):
         kit.place(top, strip_v, x + 1.0, bottom + 1.4, rot=1)
         kit.box(top, M1, x, bottom + 1.0, x + 1.0, ring_y)
     kit.box(top, M1, right, ring_y, VSS_X + 0.25, ring_y + 1.0)
-    stack(top, VSS_X, ring_y + 0.5, 1, 4)
+    kit.cut_stack(top, 1, 4, VSS_X, ring_y + 0.5)
     return level, gate_y, xs1_x + 0.15
 
 
@@ -266,7 +254,7 @@ def diodes_and_pullup(top, ly):
     for y in ties:
         kit.place(top, tie, x0, y)
         kit.box(top, M1, VDD_X - 0.25, y, x0 + width, y + 1.0)
-        stack(top, VDD_X, y + 0.5, 1, 4)
+        kit.cut_stack(top, 1, 4, VDD_X, y + 0.5)
     kit.box(top, kit.NWELL, x0 - 1.0, CHAIN_Y - 0.31, x0 + width + 1.0, ties[1] + 2.0)
 
     # pull-up chain, vdd on the left finger and sense on the right one
@@ -280,17 +268,17 @@ def diodes_and_pullup(top, ly):
         kit.contact(top, cx + 1.0 + 2.0 * step, cy - 0.7)
     kit.box(top, M1, cx + 0.34, cy - 0.85, cx + 83.0, cy - 0.55)
     for step in range(9):
-        cut(top, 1, cx + 2.0 + 10.0 * step, cy - 0.7)
+        kit.cut(top, 1, cx + 2.0 + 10.0 * step, cy - 0.7)
     hline(top, M2, cx + 1.5, VSS_X + 0.25, cy - 0.7, 0.12)
-    stack(top, VSS_X, cy - 0.7, 2, 4)
+    kit.cut_stack(top, 2, 4, VSS_X, cy - 0.7)
     for strip in range(1, 8):
         kit.box(top, M1, cx + 0.02 + 10.38 * strip, cy, cx + 0.28 + 10.38 * strip, cy + 0.5)
     kit.box(top, M1, cx + 0.07, cy, cx + 0.23, ties[0] + 0.2)
     sense_x = cx + 83.19
     kit.box(top, M1, sense_x - 0.13, cy, sense_x + 0.13, cy + 0.5)
-    cut(top, 1, sense_x, cy + 0.25)
+    kit.cut(top, 1, sense_x, cy + 0.25)
     hline(top, M2, sense_x - 0.15, SENSE_X + 0.2, cy + 0.25, 0.12)
-    stack(top, SENSE_X, cy + 0.25, 2, 4)
+    kit.cut_stack(top, 2, 4, SENSE_X, cy + 0.25)
 
     # eight diodes between two dummies; pbias runs over their channels, where it sees its own gates
     pbias_y = DIODE_Y + 0.75
@@ -306,10 +294,10 @@ def diodes_and_pullup(top, ly):
         short_gate(top, x, DIODE_Y, x + 6.89)
         kit.box(top, M1, x + 6.29, DIODE_Y - 0.52, x + 8.66, DIODE_Y - 0.22)
         kit.box(top, M1, x + 8.40, DIODE_Y - 0.52, x + 8.66, DIODE_Y + 1.5)
-        cut(top, 1, x + 8.53, pbias_y)
+        kit.cut(top, 1, x + 8.53, pbias_y)
         active.append(x + 8.53)
     hline(top, M2, active[0] - 0.15, active[-1] + 0.15, pbias_y, 0.12)
-    stack(top, PBIAS_X, pbias_y, 2, 4)
+    kit.cut_stack(top, 2, 4, PBIAS_X, pbias_y)
     return pbias_y, CHAIN_Y + 0.25
 
 
@@ -324,7 +312,7 @@ def pmos_array(top, ly, gp_x, gate_y):
     for row in range(3):
         uy = PMOS_Y + PMOS_PITCH_Y * row
         hline(top, M2, PMOS_X + 2.19, gp_x + 0.15, uy - 0.37, 0.12)
-        cut(top, 2, gp_x, uy - 0.37)
+        kit.cut(top, 2, gp_x, uy - 0.37)
         for column in range(3):
             ux = PMOS_X + PMOS_PITCH_X * column
             centre = row == 1 and column == 1
@@ -335,7 +323,7 @@ def pmos_array(top, ly, gp_x, gate_y):
                 middle = ux + 0.34 + FINGER * finger + 2.0
                 kit.box(top, kit.GATPOLY, middle - 0.3, uy - 0.52, middle + 0.3, uy - 0.18)
                 kit.contact(top, middle, uy - 0.37, poly=True)
-                cut(top, 1, middle, uy - 0.37)
+                kit.cut(top, 1, middle, uy - 0.37)
             kit.box(top, M1, ux + 2.19, uy - 0.52, ux + 33.15, uy - 0.22)
 
             # sources up to the tie, drains to their Metal2 piece
@@ -347,9 +335,9 @@ def pmos_array(top, ly, gp_x, gate_y):
                     kit.box(top, M1, x - 0.08, uy, x + 0.08, uy + 5.6)
                 else:
                     kit.box(top, M1, x - 0.13, uy, x + 0.13, uy + 5.0)
-                    cut(top, 1, x, uy + 2.5)
+                    kit.cut(top, 1, x, uy + 2.5)
                 if strip < 8:
-                    cut(top, 1, x + FINGER / 2, uy + 5.9)
+                    kit.cut(top, 1, x + FINGER / 2, uy + 5.9)
             reach_left = ux + 4.38 if centre or column == 0 else gn_x[column - 1] - 0.25
             reach_right = ux + 30.96 if centre or column == 2 else gn_x[column] + 0.25
             hline(top, M2, reach_left, reach_right, uy + 2.5, 0.15)
@@ -360,22 +348,22 @@ def pmos_array(top, ly, gp_x, gate_y):
             if not centre:
                 for g in (column - 1, column):
                     if 0 <= g < 2:
-                        cut(top, 2, gn_x[g], uy + 2.5)
-                        cut(top, 2, sp2_x[g], uy + 5.9)
+                        kit.cut(top, 2, gn_x[g], uy + 2.5)
+                        kit.cut(top, 2, sp2_x[g], uy + 5.9)
 
     # xp1: drain to the gate line, source up to the vdd bus
     cy = PMOS_Y + PMOS_PITCH_Y
     for y in (cy - 0.37, cy + 2.5):
-        cut(top, 2, centre_x, y)
+        kit.cut(top, 2, centre_x, y)
     vline(top, M3, centre_x, cy - 0.57, cy + 2.7, 0.2)
-    cut(top, 2, centre_x, cy + 5.9)
+    kit.cut(top, 2, centre_x, cy + 5.9)
     vline(top, M3, centre_x, cy + 5.7, BUS_Y + 0.25, 0.2)
-    cut(top, 3, centre_x, BUS_Y)
+    kit.cut(top, 3, centre_x, BUS_Y)
 
     # trunks; the left gn trunk alone goes down to the nmos gates, and the gp trunk down to xs1
     row_top = PMOS_Y + 2 * PMOS_PITCH_Y
     vline(top, M3, gp_x, NMOS_Y + GP_RIGHT_LEVEL - 0.2, row_top - 0.17, 0.2)
-    cut(top, 2, gn_x[0], gate_y)
+    kit.cut(top, 2, gn_x[0], gate_y)
     vline(top, M3, gn_x[0], gate_y - 0.2, row_top + 2.7, 0.2)
     vline(top, M3, gn_x[1], PMOS_Y + 2.3, row_top + 2.7, 0.2)
     for x in sp2_x:
@@ -401,15 +389,15 @@ def draw(ly):
     # rb's sp2 end straight up into the bottom left unit's source line
     x, y = ends["sp2"]
     vline(top, M3, x, y - 0.2, PMOS_Y + 6.1, 0.2)
-    cut(top, 2, x, PMOS_Y + 5.9)
+    kit.cut(top, 2, x, PMOS_Y + 5.9)
 
     # gp from xn1 up to the bottom gate line
     vline(top, M4, GP_LEFT_X, NMOS_Y - 1.25, PMOS_Y - 0.12, 0.25)
-    stack(top, GP_LEFT_X, PMOS_Y - 0.37, 2, 4)
+    kit.cut_stack(top, 2, 4, GP_LEFT_X, PMOS_Y - 0.37)
 
     # pbias and sense between the nmos row and the diode row
     vline(top, M4, PBIAS_X, NMOS_Y + PBIAS_LEVEL - 0.25, pbias_y + 0.25, 0.25)
-    stack(top, SENSE_X, level["sense"], 2, 4)
+    kit.cut_stack(top, 2, 4, SENSE_X, level["sense"])
     vline(top, M4, SENSE_X, level["sense"] - 0.25, sense_y + 0.25, 0.25)
 
     # rails

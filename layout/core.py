@@ -81,7 +81,7 @@ def draw(ly):
     for port, (_, px, py) in sub_ports.items():
         drops.append((nets[port], grid(x0 + px), grid(y0 + py)))
 
-    cap = kit.pcell(ly, "cmim", must=kit.MIM, w="41u", l="41u")
+    cap = kit.pcell(ly, "cmim", must=kit.MIM, w="40u", l="40u")
     cx, cy = grid(x0 + box.right + GAP), grid(second_row + 6.0)
     kit.place(cell, cap, cx, cy)
     lead = cx + 10.0

@@ -52,6 +52,19 @@ def via(cell, lower, x, y):
         box(cell, METAL[metal], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
+def cut(cell, lower, x, y):
+    """A bare cut from metal `lower` to lower + 1; the wires around it are its landings."""
+    box(cell, VIA[lower], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def cut_stack(cell, lower, upper, x, y):
+    """Bare cuts from metal `lower` up to `upper`, with pads on the metals in between."""
+    for metal in range(lower, upper):
+        cut(cell, metal, x, y)
+        if metal > lower:
+            box(cell, METAL[metal], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
 def via_stack(cell, lower, upper, x, y):
     for metal in range(lower, upper):
         via(cell, metal, x, y)

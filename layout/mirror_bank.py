@@ -36,19 +36,6 @@ TRUNK_HALF = 0.15
 PAIRS = [("ta_a", "tb_a"), ("ta_b", "tb_b"), ("ta_d", "tb_d")]
 
 
-def cut(cell, lower, x, y):
-    # a bare via; the tracks and strips around it are its landings
-    kit.box(cell, kit.VIA[lower], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def stack(cell, lower, upper, x, y):
-    # cuts from metal `lower` up to metal `upper`, with pads on the metals in between
-    for metal in range(lower, upper):
-        cut(cell, metal, x, y)
-        if metal > lower:
-            kit.box(cell, kit.METAL[metal], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
 def partner(net):
     for first, second in PAIRS:
         if net in (first, second):
@@ -128,16 +115,16 @@ def draw(ly):
                 kit.box(top, m1, x + 8.40, y - TIE_GAP, x + 8.66, y + GATE_Y + 0.15)
                 continue
             kit.box(top, m1, x + 4.04, y + GATE_Y - 0.15, x + 5.54, y + GATE_Y + 0.15)
-            cut(top, 1, x + 4.79, y + GATE_Y)
+            kit.cut(top, 1, x + 4.79, y + GATE_Y)
             kit.box(top, m2, x + 4.59, y + GATE_Y - 0.2, x + 4.99, y + GATE_Y + 0.2)
-            cut(top, 2, x + 4.79, y + GATE_Y)
+            kit.cut(top, 2, x + 4.79, y + GATE_Y)
             kit.box(top, m3, x + 4.64, y + PBIAS_Y - 0.15, x + 4.94, y + GATE_Y + 0.2)
 
             # drain up to its own track
             index = rows[row][owner][0]
             drain_y = y + track_y[index]
             kit.box(top, m1, x + 8.40, y, x + 8.66, drain_y + 0.15)
-            stack(top, 1, SEGMENT_METALS[index % len(SEGMENT_METALS)], x + DRAIN_X, drain_y)
+            kit.cut_stack(top, 1, SEGMENT_METALS[index % len(SEGMENT_METALS)], x + DRAIN_X, drain_y)
 
     # pbias: one Metal3 strip per row over the channels, joined by the trunk
     pbias_x = trunk_x["pbias"]
@@ -146,7 +133,7 @@ def draw(ly):
         x, y = origin(row, columns[0])
         right = origin(row, columns[-1])[0] + 4.94
         kit.box(top, m3, x + 4.64, y + PBIAS_Y - 0.15, right, y + PBIAS_Y + 0.15)
-        stack(top, 3, TRUNK_METAL, pbias_x, y + PBIAS_Y)
+        kit.cut_stack(top, 3, TRUNK_METAL, pbias_x, y + PBIAS_Y)
 
     # output segments with their trunk stacks
     for row, tracks in rows.items():
@@ -155,7 +142,7 @@ def draw(ly):
             y = row_y + track_y[index]
             metal = SEGMENT_METALS[index % len(SEGMENT_METALS)]
             kit.box(top, kit.METAL[metal], low - 0.15, y - TRACK_HALF, high + 0.15, y + TRACK_HALF)
-            stack(top, metal, TRUNK_METAL, trunk_x[net], y)
+            kit.cut_stack(top, metal, TRUNK_METAL, trunk_x[net], y)
 
     # ntap rows below every unit row and above the top one
     left = 0.0

@@ -1,0 +1,74 @@
+Layout
+======
+
+The core, the bias and the mirror bank are drawn on SG13G2 by one klayout.db script each in layout/, which places the kit's PCells (nmos, pmos, rppd, cmim, ntap1, ptap1) and wires them with straight metal. The core's script places the cells of four more scripts: ota_degen (int_a and int_b), ota_damp, ota_limiter and follower. ``make layout`` writes every GDS into build/layout/, and no GDS is committed. Each script's ``draw`` returns its cell, its ports and a point in each n-well that is tied to a source, and ``kit.write_block`` labels the ports on metal and names those wells on TEXT (63/0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Arrangement
+   * - core
+     - 268.7 x 195.6
+     - int_a, damping and int_b in one row in the same orientation, then the limiter; a channel of Metal5 buses above them (vss, sensor, ref, n2, ref_lim, vdd); the follower and C2 above the channel
+   * - ota_degen, ota_damp
+     - 62.3 x 93.8, 62.3 x 95.9
+     - input pair as ABBA halves of 24 um, each half in its own n-well tied to its source, with end dummies; Rs of 24 rppd segments of 27.55 um in a serpentine with a dummy at each end; the mirror resistors in interleaved arrays of 7 segments of 27.7 um; the four NMOS self-cascode bottoms in one row in a ptap ring; the PMOS mirror in a vdd well; the lead capacitor in the bottom right corner
+   * - ota_limiter
+     - 46.8 x 95.2
+     - input pair interdigitated finger by finger (ABBA) in its tail well with a dummy finger at each end; NMOS row symmetric about its centre in a ptap ring; six 524 um resistors as interleaved segments of 65.5 um
+   * - follower
+     - 221.1 x 89.6
+     - input pair AABBBBAA with end dummies in a vdd well; matched NMOS stacks side by side in a ptap ring; the two 62 um cap_cmim loads to one side
+   * - bias
+     - 141.5 x 88.2
+     - the nine 40/4 um PMOS units in a 3 by 3 common centroid with xp1 in its own vdd well in a hole of the sp2 well; Rb of 11 segments of 27.55 um; the four degeneration resistors of 21 segments interleaved ABCDDCBA with dummies; the NMOS mirror stacks mirrored about the row centre
+   * - mirror_bank
+     - 101.9 x 79.3
+     - the generator's 7 by 9 common-centroid placement (scripts/gen_mirror_bank.py) inside a ring of dummy units, one vdd n-well; each output has one short segment per unit row and one Metal5 trunk, on alternating Metal2 and Metal4 tracks; pbias on Metal3 over the channels
+
+Rs (core) and Rb (bias) use the same 27.55 um segment, 24 and 11 of them, so that the contact and end resistance of each segment cancels in the ratio Rs/Rb that sets e. The two resistors are in different blocks and cannot be interleaved, so their ratio rests on the unit segment and the die-level gradient between the blocks.
+
+.. image:: layout_core.png
+.. image:: layout_bias.png
+.. image:: layout_mirror_bank.png
+
+The images are written by scripts/layout_png.py from the GDS of the same run.
+
+Checks
+------
+
+Each drawn block has a configuration of kind analog in signoff/ (core, bias, mirror_bank). ``signoff run`` on it runs the kit's KLayout DRC (both decks), Magic's extraction and netgen's LVS against circuit/, and one row on that block alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Row
+     - Bench
+   * - core
+     - core_damping_match, the damping side's conductance against int_a's transconductance at 10 Hz with ideal tails, within 8%
+     - bench/core_alone.sp
+   * - bias
+     - bias_alone_start, the start-up of the bias alone from a 10 us supply ramp, at most 10 us
+     - bench/bias_alone.sp
+   * - mirror_bank
+     - bank_unit_error, each output's current per unit against the mean unit current, at most 0.5%
+     - bench/bank.sp
+
+``make rules`` runs measure/rules.py on the three blocks. It measures two of the kit's rules on the flattened GDS: every part of an N+ active area outside an n-well lies within 20 um of a substrate tie (LU.b), and the space beside a wide line (0.22 um on Metal1 beside lines wider than 0.3 um, 0.24 um on Metal2 to Metal5 beside lines wider than 0.39 um, over a run above 1 um; 0.6 um where width and run pass 10 um; 5 um on TopMetal2 beside lines wider than 5 um over a run above 50 um). A missing or unreadable file, a missing cell or a cell with no active area is an error, never a pass.
+
+A planted layout fault (tests/faults/bank_trunk_x.patch) gives one bank trunk the x of another. The mirror bank's configuration lists it, and LVS must fail on it.
+
+Simulated netlists
+------------------
+
+Every sign-off simulation of a drawn block uses build/netlists/BLOCK.spice, which ``make netlists`` writes from Magic's extraction with measure/extracted.py:
+
+- Magic extracts no n-well capacitance. Each well named on TEXT (63/0) gets C = 0.07013 fF/um2 x area + 0.4713 fF/um x perimeter, the zero-bias values of the kit's n-well diode (ddnwpsub). The drawn wells give 33.7 fF for each OTA tail (two wells of 45.8 um2), 49.5 fF for the limiter's tail and 386.9 fF for the bias's sp2 well.
+- Magic gives each rppd body a node of its own with no DC path, and ``signoff extract`` ties each to ground through 1e15 ohm. Those ties are 1e11 ohm here, because with 1e15 ohm the first 10 us of the chain at fast_hot with 2 pF took 96 s against 10 s (ngspice run by hand on 2026-12-24), and 1e13 ohm took 97 s.
+- Series rppd segments are joined into devices of up to four segments. Each joint adds 0.269 um of length for its two contact ends, and each capacitor on a joined node is split between the device's ends. The model puts half of a device's body capacitance at each end, so Rs stays a ladder of six sections: one device for all of Rs gave three times the lead of its distributed capacitance.
+- Shorted dummy devices are dropped, and the bank's untied substrate goes to ground.
+
+The core's and bias's configurations and signoff/sabcap.toml name these files with ``extracted``, and signoff checks that each still matches its schematic and holds at least half of Magic's capacitance.

@@ -2,7 +2,7 @@
 
 sabcap is a capacitance-to-frequency front end on IHP SG13G2 for a sub-GHz sensor-node radio. A 2 to 4 pF humidity sensor sets the frequency of a near-sinusoidal two-integrator OTA-C oscillator near 500 kHz. The amplitude is bounded by the tanh saturation of a weak-inversion limiter OTA (van der Pol limiting), with no automatic gain control loop. A hysteretic comparator squares the oscillation, and a SystemVerilog reciprocal counter measures 2^k periods against a 16 MHz clock.
 
-Every block is transistors on sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd, simulated as a schematic with estimated wire loads. Nothing is drawn yet, so every figure below comes from the schematic.
+Every block is transistors on sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd. The core, the bias and the mirror bank are drawn (doc/layout.rst), and every simulation uses their extracted netlists with the drawn n-wells added. The comparator, its follower, the reference and the hold block are simulated as schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -62,13 +62,16 @@ Pass the tests (the measurement tests, then the whole sign-off):
 
     make check
 
-The project needs ngspice 45, Verilator, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`. `signoff run signoff/sabcap.toml` ends in one verdict line, and only SIGNOFF PASS is signed off. While any row stands in signoff/pending the verdict is SIGNOFF OPEN. `.ci/run` installs what it uses and runs `make check`. Its last run, on a clean clone on 2026-12-24, spent 28 min (1663 s) in `make check` on 8 cores.
+The project needs ngspice 45, Verilator, Icarus Verilog, KLayout with its Python module, Magic and netgen, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`. `make check` runs `signoff run` on signoff/sabcap.toml and on the three configurations of the drawn blocks, and each run ends in one verdict line, of which only SIGNOFF PASS is signed off. While any row stands in signoff/pending the verdict is SIGNOFF OPEN. `.ci/run` installs what it uses and runs `make check`. Its last run, on a clean clone on 2026-12-24, spent 28 min (1663 s) in `make check` on 8 cores.
 
 | target | what it runs |
 |---|---|
 | `make sim BENCH=name CORNER=corner` | one bench at one corner |
 | `make lint` | Verilator lint of the counter |
 | `make bank` | writes circuit/mirror_bank.spice again from its script |
+| `make layout` | writes the GDS of every drawn block into build/layout/ |
+| `make netlists` | extracts the core, bias and bank and writes their simulated netlists into build/netlists/ |
+| `make rules` | the project's measure of the LU.b tie distance and the wide-line space on the drawn blocks |
 | `make crossings` | each block's shortest bench at the crossings in bench/crossings.toml, outside the sign-off |
 | `make -k -j4 crossings-chain` | the chain at each crossing with 2 and 4 pF |
 | `make chain-mismatch` | the chain at slow_cold with 4 pF over the first 16 mismatch samples |
@@ -82,7 +85,8 @@ The start-up run at a tighter tolerance is `signoff sim signoff/sabcap.toml chai
 | circuit/ | one SPICE subcircuit per block |
 | rtl/ | the counter |
 | bench/ | ngspice testbenches, the crossing corners, the d_cosim wrapper of the counter, and the logic bench |
-| measure/ | waveform and counter measurements of the chain bench |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
+| measure/ | waveform and counter measurements of the chain bench, the simulated netlists of the drawn blocks, and the layout-rule measure |
+| layout/ | one klayout.db script per drawn block, and the kit access they share |
+| signoff/ | the sign-off configurations (sabcap, and core, bias and mirror_bank for the drawn blocks), the copy of the locked limits, and the pending list |
 | tests/ | pytest cases, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table, design notes and crossing runs |
+| doc/ | design review table, design notes, layout and crossing runs |
