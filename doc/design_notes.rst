@@ -227,3 +227,9 @@ One device for a whole resistor
 Gate capacitance counted twice
    Magic's extraction counts gate poly over an n-well, channel included, as wiring capacitance to the well: 2.15 fF for one bank unit and 19.3 fF for one 40/4 um bias unit. pbias carries 175 fF of it to vdd, and gp 191 fF to sp2. The models count the same gate once more, so the extracted figures are pessimistic there. Nothing was changed, and the bias start-up still meets its row with room.
 
+
+Frequency at its lower limit on the extracted core
+   The drawn wiring adds about 120 fF to the sensor node and 55 fF to n2, and the chain at typ with 3 pF gave 451.0 kHz against the 450 kHz limit (sign-off run of 2026-12-24). C2 went from 41 to 40 um a side (2.52 to 2.40 pF), and the same chain gives 460.9 kHz, with the dynamic e at slow_cold with 4 pF 0.12 points lower (6.45%).
+
+Follower offset on the extracted core
+   The drawn follower has every finger and stack device as an instance of its own, so its mismatch samples differ from the schematic's. Its offset has a sigma of 0.69 mV over the 64 slow_hot samples, and sample 36 puts ref_lim 2.16 mV (slow_cold) and 2.27 mV (slow_hot) off the sensor node, over the 2 mV at which the e benches refuse a figure. Larger follower mirrors are the fix; they are not drawn yet.

@@ -10,7 +10,7 @@ The core, the bias and the mirror bank are drawn on SG13G2 by one klayout.db scr
      - Size (um)
      - Arrangement
    * - core
-     - 268.7 x 195.6
+     - 267.7 x 195.6
      - int_a, damping and int_b in one row in the same orientation, then the limiter; a channel of Metal5 buses above them (vss, sensor, ref, n2, ref_lim, vdd); the follower and C2 above the channel
    * - ota_degen, ota_damp
      - 62.3 x 93.8, 62.3 x 95.9

@@ -37,7 +37,7 @@ Every block is transistors on sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd. The
 
 ## Results
 
-Typical is tt, 1.2 V, 27 C. Every figure comes from the sign-off run of 2026-12-24 on a clean clone (`make check`), on the schematic. The chain bench runs 600 us from a 10 us supply ramp with k = 3.
+Typical is tt, 1.2 V, 27 C. The table below comes from the schematic run of an earlier commit. The clean-clone run of commit f27c2fb on 2026-12-24 simulated the extracted core, bias and bank: 460.9 kHz at typ with 3 pF, 75.8, 75.7 and 74.7 mVpp at 2, 3 and 4 pF, THD 1.07, 0.89 and 0.76%, 42.2 cycles of start-up and 32.4 uA. At every corner the swing is at least 50.9 mVpp, the THD at most 1.17% and the start-up at most 54.0 cycles. signoff's table words these rows as met on the schematic, although its decks hold the extracted netlists. The chain bench runs 600 us from a 10 us supply ramp with k = 3.
 
 | figure | 2 pF | 3 pF | 4 pF | limit |
 |---|---|---|---|---|
