@@ -59,7 +59,7 @@ crossing-benches-%: layout netlists
 	    -j $(JOBS) --out build/crossings/$*/ac || failed=1; \
 	exit $$failed
 
-# the chain at every crossing with 2 and 4 pF, some minutes a run; `make -k -j4 crossings-chain`
+# the chain at every crossing with 2 and 4 pF over 600 us, as recorded, some minutes a run; `make -k -j4 crossings-chain`
 # runs four crossings at once. supply and temperature are pinned at the crossing's own, so that
 # the supply current row adds no run at 1.2 V and 27 C
 CROSSING_SUPPLY_ss_cold := 1.08 -40
@@ -75,7 +75,7 @@ crossings-chain: $(addprefix crossing-chain-,$(CROSSINGS))
 
 crossing-chain-%: cosim layout netlists
 	signoff sim $(CROSSING_CONFIG) chain --corner $* --at cx=2p,4p \
-	    --at vdd=$(word 1,$(CROSSING_SUPPLY_$*)) --at temp=$(word 2,$(CROSSING_SUPPLY_$*)) \
+	    --at vdd=$(word 1,$(CROSSING_SUPPLY_$*)) --at temp=$(word 2,$(CROSSING_SUPPLY_$*)) --at tstop=600u \
 	    --samples 0 -j $(JOBS) --out build/crossings/$*/chain
 
 # the chain at slow_cold with 4 pF over the first 16 mismatch samples, and once without mismatch
@@ -83,7 +83,7 @@ crossing-chain-%: cosim layout netlists
 # row adds no run at 1.2 V and 27 C
 chain-mismatch: cosim layout netlists
 	signoff sim $(CROSSING_CONFIG) chain --corner slow_cold --at cx=4p --at vdd=1.08 --at temp=-40 \
-	    --samples 16 -j $(JOBS) --out build/chain-mismatch
+	    --at tstop=800u --samples 16 -j $(JOBS) --out build/chain-mismatch
 
 # drawn blocks; each script writes build/layout/NAME.gds
 DRAWN := mirror_bank bias ota_degen ota_damp ota_limiter follower core
@@ -100,7 +100,7 @@ build/layout/core.gds: layout/ota_degen.py layout/ota_damp.py layout/ota_limiter
 # floating nodes tied so that transients keep their pace
 netlists: build/netlists/core.spice build/netlists/bias.spice build/netlists/mirror_bank.spice
 
-build/netlists/%.spice: build/layout/%.gds circuit/%.spice measure/extracted.py
+build/netlists/%.spice: build/layout/%.gds circuit/%.spice measure/extracted.py measure/netlist.py measure/gds.py
 	signoff extract -D netlist= signoff/$*.toml $*
 	$(PYTHON) -m measure.extracted build/extracted/$*.spice $@ $(if $(filter-out mirror_bank,$*),--layout build/layout/$*.gds --top $*)
 

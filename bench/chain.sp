@@ -1,6 +1,10 @@
 sabcap chain: whole circuit from a supply ramp, counter co-simulated
 .param cx=3p
 .param ramp=10u
+* the slowest start-up at the corners holds 90% of its swing at 170 us (slow_hot, 4 pF), and
+* the last 20 periods then start at 222 us, seven amplitude time constants later. A run that
+* has not settled gives no figure. The mismatch and crossing records run longer
+.param tstop=280u
 
 * supplies, analog one ramped from zero
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
@@ -36,10 +40,11 @@ acounter [k3 k2 k1 k0 osc rst_n clk] [overflow valid c20 c19 c18 c17 c16 c15 c14
 
 * reltol comes from [spice] options alone, so that one entry of [vars] tightens the whole run
 .option method=gear
+.tran 5n {tstop} 0 20n
 .save v(sensor) v(xdut.n2) v(out) vdd#branch v(xdut.ref_lim) v(xdut.xhold.tie)
 
 .control
-tran 5n 600u 0 20n
+run
 wrdata chain_analog.txt v(sensor) v(xdut.n2) v(out) i(vdd) v(xdut.ref_lim) v(xdut.xhold.tie)
 eprvcd clk osc rst_n valid overflow c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 > chain_counter.vcd
 .endc

@@ -17,37 +17,58 @@ rx sensor sensor_cap 500
 cx sensor_cap 0 {cx}
 
 xfcmp n2 cref t_fcmp vdd 0 follower
-vshift inp n2 dc 0
+* the shift's sign turns between the two passes of one sweep, so the way down starts from the
+* way up's last point instead of a new operating point, which costs most of the run
+vsweep sweep 0 dc 0
+vsign sign 0 dc 1
+bshift inp n2 v = v(sweep)*v(sign)
 xcmp inp cref out t_cmp vdd 0 comparator
 xload out_buf out vdd 0 sg13g2_buf_1
 
 * just past each trip point the latch's old state is gone and the new one is far off, so
 * newton needs far more than the default 100 iterations there. 500 still left 2 of 64 samples
-* at slow_cold without a point, and the bench's own reltol of 1e-5 left 3
-.option itl2=2000
+* at slow_cold without a point, and the bench's own reltol of 1e-5 left 3. Every failed gmin
+* step then costs that many iterations too, so gmin falls by 2 a step instead of 10, which
+* takes the operating point from 24 to 9 s
+.option itl2=2000 gminfactor=2
 
 .control
-* a failed operating point must end the run. ngspice would otherwise fall back to a 10 us
-* transient and keep its last values, which leave the followers still slewing
+* the gate input draws no current, so the shift moves no other node. Steps of 0.2 mV put each
+* trip point within 0.1 mV against the 12 mV limit, and +-30 mV still shows a miss as a figure
+dc vsweep -30m 30m 0.2m vsign 1 -1 -2
+let shift = v(inp) - v(n2)
+let high = v(out) - 0.6
+let points = length(high)
+let half = points/2
 
-* the gate input draws no current, so the shift moves no other node
-dc vshift -40m 40m 0.05m
-meas dc trip_up when v(out)=0.6 rise=1
-dc vshift 40m -40m -0.05m
-meas dc trip_down when v(out)=0.6 fall=1
+* first rise on the way up, first fall on the way down
+let up_mv = 0
+let down_mv = 0
+let rises = 0
+let falls = 0
+let k = 0
+while k < points - 1
+  if k < half - 1 & high[k] < 0 & high[k+1] >= 0 & rises = 0
+    let up_mv = 1000*(shift[k] - high[k]*(shift[k+1] - shift[k])/(high[k+1] - high[k]))
+    let rises = 1
+  end
+  if k >= half & high[k] >= 0 & high[k+1] < 0 & falls = 0
+    let down_mv = 1000*(shift[k] - high[k]*(shift[k+1] - shift[k])/(high[k+1] - high[k]))
+    let falls = 1
+  end
+  let k = k + 1
+end
+if rises = 0 | falls = 0
+  echo "trip: the output does not switch both ways within +-30 mV, no figures"
+  quit 1
+end
 
 * followers on their inputs at every point
-let cref_error_up = vecmax(abs(dc1.v(cref) - dc1.v(n2)))
-let cref_error_down = vecmax(abs(dc2.v(cref) - dc2.v(n2)))
-let ref_lim_error_up = vecmax(abs(dc1.v(ref_lim) - dc1.v(sensor)))
-let ref_lim_error_down = vecmax(abs(dc2.v(ref_lim) - dc2.v(sensor)))
-let worst_error = max(max(cref_error_up, cref_error_down), max(ref_lim_error_up, ref_lim_error_down))
+let worst_error = max(vecmax(abs(v(cref) - v(n2))), vecmax(abs(v(ref_lim) - v(sensor))))
 if worst_error > 5e-3
   echo "trip: a follower is off its input, no figures"
   quit 1
 end
-let up_mv = 1000*dc1.trip_up
-let down_mv = 1000*dc2.trip_down
 let distance = abs(up_mv)
 if abs(down_mv) > distance
   let distance = abs(down_mv)

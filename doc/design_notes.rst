@@ -233,3 +233,14 @@ Frequency at its lower limit on the extracted core
 
 Follower offset on the extracted core
    The drawn follower has every finger and stack device as an instance of its own, so its mismatch samples differ from the schematic's. Its offset has a sigma of 0.69 mV over the 64 slow_hot samples, and sample 36 puts ref_lim 2.16 mV (slow_cold) and 2.27 mV (slow_hot) off the sensor node, over the 2 mV at which the e benches refuse a figure. Larger follower mirrors are the fix; they are not drawn yet.
+
+Sign-off time
+-------------
+
+Sign-off longer than the half hour
+   The clean-clone run of commit f27c2fb spent 3019 s in the sabcap configuration alone, against half an hour for the whole of ``make check`` on 8 cores. The chain's 15 transients of 600 us took 15,000 core-seconds and the trip bench's 64 samples 6,000. Four changes cut the run, and none of them changes a circuit:
+
+   * ngspice's KLU solver in place of its default sparse solver halves the chain's time on the extracted blocks. The chain at typ with 3 pF gave the same figures to 0.1%. The phase, stability, conductance and dynamic benches gave the same figures to 0.01% at each corner and sample that was run (the nominal corners and samples 1 to 4), and the bias start-up moved by up to 1.6% (3.68 against 3.74 us at typ), in runs of 2026-12-24.
+   * The chain runs 280 us. Its slowest start-up, at slow_hot with 4 pF, reaches 90% of its swing at 170 us, and the last 20 periods then start at 222 us. At slow_hot with 4 pF the 280 us run gave 58.19 cycles, 69.96 mVpp and 0.482% THD, against 58.19 cycles, 69.99 mVpp and 0.483% at 600 us. The mismatch and crossing records still run 800 and 600 us.
+   * Most of a trip run was its two operating points. With itl2 at 2000, every failed gmin step cost 2000 iterations, and one operating point took 24 s and 9,600 iterations. Gmin now falls by 2 a step instead of 10 (9 s), and one sweep makes both passes, up and then down, by turning the shift's sign between them, so the way down continues from the way up with no second operating point. The trip points move by less than the 0.2 mV step, which was 0.05 mV before. The first four samples at slow_cold gave 2.89, 3.69, 2.51 and 4.89 mV against 2.97, 3.72, 2.43 and 4.92 mV. At itl2 = 100, 16 of the 64 samples failed a point past the trip.
+

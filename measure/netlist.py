@@ -35,6 +35,18 @@ def parameters(fields):
     return dict(field.split("=", 1) for field in fields if "=" in field)
 
 
+def instance(fields):
+    """(nets, model) of a subcircuit instance line: the fields before the first key=value."""
+    positional = []
+    for field in fields[1:]:
+        if "=" in field:
+            break
+        positional.append(field)
+    if len(positional) < 2:
+        raise NetlistError(f"an instance needs nets and a model: {' '.join(fields)}")
+    return positional[:-1], positional[-1]
+
+
 def value(text):
     """A SPICE number with an SI suffix, such as 27.55u."""
     match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
@@ -61,30 +73,29 @@ def simplify(text, resistor="rppd"):
     for line in body:
         fields = line.split()
         if not fields or line.startswith("*"):
-            others.append(line)
-        elif fields[0][0] in "xX":
-            nets = [field for field in fields[1:] if "=" not in field][:-1]
+            continue
+        if fields[0][0] in "xX":
+            nets, model = instance(fields)
             if len(set(nets)) == 1:
                 continue
-            devices.append(fields)
+            devices.append((fields, nets, model))
         elif fields[0][0] in "cC":
             capacitors.append(fields)
         else:
-            others.append(line)
+            others.append(fields)
 
-    # nodes that only two segments of one width and bulk touch
+    # which device terminals touch each net; other elements count as touching it too
     touches = defaultdict(list)
-    for index, fields in enumerate(devices):
-        model_at = next(i for i, field in enumerate(fields) if "=" in field) - 1
-        for position, net in enumerate(fields[1:model_at], start=1):
+    for index, (_, nets, _) in enumerate(devices):
+        for position, net in enumerate(nets, start=1):
             touches[net].append((index, position))
     for fields in others:
-        for net in fields.split()[1:] if isinstance(fields, str) else []:
+        for net in fields[1:]:
             touches[net].append((None, 0))
 
     def segment(index):
-        fields = devices[index]
-        return fields[-1 - len(parameters(fields))] == resistor if len(fields) > 5 else False
+        _, nets, model = devices[index]
+        return model == resistor and len(nets) == 3
 
     joints = set()
     for net, where in touches.items():
@@ -95,14 +106,14 @@ def simplify(text, resistor="rppd"):
             continue
         if not (segment(first) and segment(second)):
             continue
-        a, b = devices[first], devices[second]
+        a, b = devices[first][0], devices[second][0]
         if a[3] != b[3] or parameters(a).get("w") != parameters(b).get("w"):
             continue
         joints.add(net)
 
     # walk each chain from an end that is no joint, then join it in sections of SECTION segments
     used, joined, moved = set(), [], {}
-    for index, fields in enumerate(devices):
+    for index, (fields, _, _) in enumerate(devices):
         if index in used:
             continue
         if not segment(index) or not ({fields[1], fields[2]} & joints):
@@ -116,7 +127,7 @@ def simplify(text, resistor="rppd"):
         while True:
             used.add(current)
             chain.append(current)
-            part = devices[current]
+            part = devices[current][0]
             nodes.append(part[2] if part[1] == nodes[-1] else part[1])
             if nodes[-1] not in joints:
                 break
@@ -124,9 +135,9 @@ def simplify(text, resistor="rppd"):
         for first in range(0, len(chain), SECTION):
             section = chain[first:first + SECTION]
             start, end = nodes[first], nodes[first + len(section)]
-            length = sum(value(parameters(devices[i])["l"]) for i in section)
+            length = sum(value(parameters(devices[i][0])["l"]) for i in section)
             length += JOINT_LENGTH * (len(section) - 1)
-            merged = list(devices[section[0]])
+            merged = list(devices[section[0]][0])
             merged[1], merged[2] = start, end
             merged = [f"l={length * 1e6:.6g}u" if field.startswith("l=") else field for field in merged]
             joined.append(merged)
@@ -135,7 +146,7 @@ def simplify(text, resistor="rppd"):
     if len(used) != len(devices):
         raise NetlistError("a ring of resistor segments with no end")
 
-    lines = [" ".join(fields) for fields in joined] + [line for line in others if line.strip()]
+    lines = [" ".join(fields) for fields in joined] + [" ".join(fields) for fields in others]
     for fields in capacitors:
         if fields[1] not in moved and fields[2] not in moved:
             lines.append(" ".join(fields))

@@ -101,3 +101,15 @@ def test_long_chain_keeps_sections_of_four_segments():
     assert lengths == sorted(round(n * 10 + (n - 1) * joint, 3) for n in (4, 4, 2))
     ends = {d[1] for d in out} | {d[2] for d in out}
     assert ends == {"a", "b", "j4", "j8"}
+
+
+def test_an_instance_with_no_parameters_is_read_and_one_with_no_model_fails():
+    plain = CHAIN.replace("X4 b g vss vss sg13_lv_nmos w=1u l=1u", "X4 b g vss vss inverter")
+    assert ["X4", "b", "g", "vss", "vss", "inverter"] in devices(netlist.simplify(plain))
+    with pytest.raises(netlist.NetlistError):
+        netlist.simplify(CHAIN.replace("X4 b g vss vss sg13_lv_nmos w=1u l=1u", "X4 w=1u"))
+
+
+def test_a_comment_naming_a_joint_does_not_stop_the_join():
+    commented = CHAIN.replace("Cw3 a vss 1e-15", "* j1 j2 are joints\nCw3 a vss 1e-15")
+    assert len([d for d in devices(netlist.simplify(commented)) if "rppd" in d]) == 1
