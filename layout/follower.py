@@ -84,45 +84,47 @@ def draw(ly):
     cell = ly.create_cell("follower")
     wires = Wires(cell)
     ports = {}
-    track = {"da": 19.2, "db": 19.9, "out": 20.6, "pd": 21.3}
-    drops = {net: [] for net in track}
-
-    # nmos mirrors in a ptap ring: xm3, xm5 side by side, then xm4, xm6
-    ring_top = 18.18
+    # nmos mirrors in a ptap ring: xm3, xm5 side by side, then xm4, xm6, six long rows under the upper one
+    pitch = 2.8
+    rows_y = [grid(2.0 + pitch * k) for k in range(7)]
+    ring_top = grid(rows_y[-1] + 6.0 + 1.78)
     ptap_ring(ly, wires, 0.0, 0.0, 221.0, ring_top)
-    ya, yb, yc, yd = 10.4, 7.6, 4.8, 2.0
+    lift = grid(ring_top + 1.02)
+    track = {"da": lift, "db": grid(lift + 0.7), "out": grid(lift + 1.4), "pd": grid(lift + 2.1)}
+    drops = {net: [] for net in track}
     wide = {"w": "12u", "l": "10u", "ng": 8}
     narrow = {"w": "3u", "l": "10u", "ng": 2}
     for x0, name, gate, drain in ((2.5, "3", "da", "da"), (88.34, "5", "db", "db")):
-        upper, lower, middle = "s" + name, "m" + name + "b", "m" + name + "c"
-        rows = [(wide, yd, ["vss", middle] * 4 + ["vss"]),
-                (wide, yc, [middle, lower] * 4 + [middle]),
-                (wide, yb, [lower, upper] * 4 + [lower]),
-                ({"w": "96u", "l": "4u", "ng": 16}, ya, [upper, drain] * 8 + [upper])]
-        lines = stack(ly, wires, "nmos", x0, rows, gate, x0 + 15.72,
-                      [(x0 + 25, middle), (x0 + 35, lower), (x0 + 45, upper)])
-        jog(wires, gate, x0 + 15.72, lines[3][(gate, -1)][2], track[gate], lower=(3, 2))
-        jog(wires, drain, x0 + 55, lines[3][drain][2], track[drain])
-        drops[gate] += [x0 + 15.72, x0 + 55]
+        upper = "s" + name
+        nets = ["vss"] + [f"m{name}{k}" for k in "bcdef"] + [upper]
+        rows = [(wide, rows_y[k], [nets[k], nets[k + 1]] * 4 + [nets[k]]) for k in range(6)]
+        rows.append(({"w": "48u", "l": "4u", "ng": 8}, rows_y[6], [upper, drain] * 4 + [upper]))
+        links = [(x0 + 45, net) for net in nets[1:-1]] + [(x0 + 25, upper)]
+        lines = stack(ly, wires, "nmos", x0, rows, gate, x0 + 15.72, links)
+        jog(wires, gate, x0 + 15.72, lines[6][(gate, -1)][2], track[gate], lower=(3, 2))
+        jog(wires, drain, x0 + 30, lines[6][drain][2], track[drain])
+        drops[gate] += [x0 + 15.72, x0 + 30]
         jog(wires, "vss", x0 + 65, lines[0]["vss"][2], 0.39, lower=(2, 1))
     for x0, name, gate, drain in ((174.18, "4", "da", "out"), (197.74, "6", "db", "pd")):
-        upper, lower, middle = "s" + name, "m" + name + "b", "m" + name + "c"
-        rows = [(narrow, yd, ["vss", middle, "vss"]),
-                (narrow, yc, [middle, lower, middle]),
-                (narrow, yb, [upper, lower, upper]),
-                ({"w": "24u", "l": "4u", "ng": 4}, ya, [upper, drain, upper, drain, upper])]
-        lines = stack(ly, wires, "nmos", x0, rows, gate, x0 + 13.0,
-                      [(x0 + 10.53, middle), (x0 + 10.53, lower), (x0 + 3.0, upper)])
-        jog(wires, gate, x0 + 13.0, lines[3][(gate, -1)][2], track[gate], lower=(3, 2))
-        jog(wires, drain, x0 + 6.0, lines[3][drain][2], track[drain])
-        drops[gate].append(x0 + 13.0)
-        drops[drain].append(x0 + 6.0)
+        upper = "s" + name
+        nets = ["vss"] + [f"m{name}{k}" for k in "bcdef"] + [upper]
+        rows = [(narrow, rows_y[k], [nets[k], nets[k + 1], nets[k]]) for k in range(5)]
+        rows.append((narrow, rows_y[5], [upper, nets[5], upper]))
+        rows.append(({"w": "12u", "l": "4u", "ng": 2}, rows_y[6], [upper, drain, upper]))
+        links = [(x0 + 10.53, net) for net in nets[1:-1]] + [(x0 + 3.0, upper)]
+        lines = stack(ly, wires, "nmos", x0, rows, gate, x0 + 6.0, links)
+        jog(wires, gate, x0 + 6.0, lines[6][(gate, -1)][2], track[gate], lower=(3, 2))
+        jog(wires, drain, x0 + 4.53, lines[6][drain][2], track[drain])
+        drops[gate].append(x0 + 6.0)
+        drops[drain].append(x0 + 4.53)
         jog(wires, "vss", x0 + 18.0, lines[0]["vss"][2], 0.39, lower=(2, 1))
 
     # vdd well: input pair with a dummy at each end, then the pmos mirror stacks
-    y0, tap_y = 23.0, 35.0
-    well = (2.4, 76.3)
-    kit.box(cell, kit.NWELL, well[0], 22.2, well[1], 36.3)
+    y0 = grid(lift + 3.8)
+    long_y = [grid(y0 + 5.3 + 3.3 * k) for k in range(3)]
+    tap_y = grid(long_y[-1] + 3.1)
+    well = (2.4, 90.7)
+    kit.box(cell, kit.NWELL, well[0], y0 - 0.8, well[1], tap_y + 1.3)
     kit.place(cell, kit.pcell(ly, "ntap1", w=f"{well[1] - well[0] - 1.2:.2f}u", l="1u"), well[0] + 0.6, tap_y)
     wires.box("vdd", 1, well[0] + 0.7, tap_y + 0.1, well[1] - 0.7, tap_y + 0.9)
     ports["vdd"] = wires.pad("vdd", well[0] + 2.0, tap_y + 0.5)
@@ -160,17 +162,17 @@ def draw(ly):
     ports["tail"] = wires.pad("tail", x, y)
 
     # pmos mirrors, self-cascoded: the wide device at the bottom, the long ones above it
-    top = {"w": "8u", "l": "4u", "ng": 2}
-    long = {"w": "1u", "l": "10u", "ng": 1}
-    for x0, name, drain in ((52.0, "7", "pd"), (65.0, "8", "out")):
+    top = {"w": "16u", "l": "4u", "ng": 4}
+    long = {"w": "2u", "l": "10u", "ng": 1}
+    for x0, name, drain in ((52.0, "7", "pd"), (72.0, "8", "out")):
         upper, lower, middle = "s" + name, "m" + name + "b", "m" + name + "c"
-        rows = [(top, y0, [upper, drain, upper]),
-                (long, 28.3, [upper, lower]),
-                (long, 30.6, [middle, lower]),
-                (long, 32.9, [middle, "vdd"])]
+        rows = [(top, y0, [upper, drain, upper, drain, upper]),
+                (long, long_y[0], [upper, lower]),
+                (long, long_y[1], [middle, lower]),
+                (long, long_y[2], [middle, "vdd"])]
         lines = stack(ly, wires, "pmos", x0, rows, "pd", x0 + 5.34,
                       [(x0 + 0.15, upper), (x0 + 10.53, lower), (x0 + 0.15, middle)])
-        wires.line("vdd", 1, x0 + 10.53, 33.4, x0 + 10.53, tap_y + 0.5, width=0.16)
+        wires.line("vdd", 1, x0 + 10.53, long_y[2] + 1.0, x0 + 10.53, tap_y + 0.5, width=0.16)
         jog(wires, "pd", x0 + 5.34, lines[0][("pd", -1)][2], track["pd"], lower=(3, 2))
         jog(wires, drain, x0 + 4.53, lines[0][drain][2], track[drain])
         drops["pd"].append(x0 + 5.34)
@@ -178,8 +180,8 @@ def draw(ly):
 
     # load capacitors above the channel, to the right of the well
     cap = kit.pcell(ly, "cmim", must=kit.MIM, w="62u", l="62u")
-    mim_y = 27.0
-    for cx in (80.0, 144.0):
+    mim_y = grid(y0 + 4.0)
+    for cx in (well[1] + 3.7, well[1] + 67.7):
         kit.place(cell, cap, cx, mim_y)
         lead = cx + 21.0
         top_plate_lead(wires, cell, "out", lead, mim_y)
@@ -190,8 +192,8 @@ def draw(ly):
         wires.box("vss", 5, ground - 0.5, mim_y - 3.2, ground + 0.5, mim_y)
         wires.via("vss", 3, 5, ground, mim_y - 2.6)
         jog(wires, "vss", ground, mim_y - 2.6, ring_top - 0.39, lower=(3, 1))
-    ports["out"] = wires.pad("out", 101.0, mim_y - 2.6)
-    ports["vss"] = wires.pad("vss", 121.0, ring_top - 0.39)
+    ports["out"] = wires.pad("out", well[1] + 24.7, mim_y - 2.6)
+    ports["vss"] = wires.pad("vss", well[1] + 44.7, ring_top - 0.39)
 
     for net, xs in drops.items():
         for x in xs:
