@@ -28,14 +28,15 @@ xload out_buf out vdd 0 sg13g2_buf_1
 * just past each trip point the latch's old state is gone and the new one is far off, so
 * newton needs far more than the default 100 iterations there. 500 still left 2 of 64 samples
 * at slow_cold without a point, and the bench's own reltol of 1e-5 left 3. Every failed gmin
-* step then costs that many iterations too, so gmin falls by 2 a step instead of 10, which
-* takes the operating point from 24 to 9 s
-.option itl2=2000 gminfactor=2
+* step then costs that many iterations too, so gmin falls by 3 a step instead of 10, which
+* takes the operating point from 24 to 11 s. With the follower's six-high stacks a factor of
+* 10 lost sample 26 at slow_cold and a factor of 2 lost sample 10
+.option itl2=2000 gminfactor=3
 
 .control
-* the gate input draws no current, so the shift moves no other node. Steps of 0.2 mV put each
-* trip point within 0.1 mV against the 12 mV limit, and +-30 mV still shows a miss as a figure
-dc vsweep -30m 30m 0.2m vsign 1 -1 -2
+* the gate input draws no current, so the shift moves no other node. Steps of 0.2 mV left the
+* latch too far from its new state past a trip point in 1 of 64 samples at slow_cold
+dc vsweep -40m 40m 0.05m vsign 1 -1 -2
 let shift = v(inp) - v(n2)
 let high = v(out) - 0.6
 let points = length(high)

@@ -232,7 +232,7 @@ Frequency at its lower limit on the extracted core
    The drawn wiring adds about 120 fF to the sensor node and 55 fF to n2, and the chain at typ with 3 pF gave 451.0 kHz against the 450 kHz limit (sign-off run of 2026-12-24). C2 went from 41 to 40 um a side (2.52 to 2.40 pF), and the same chain gives 460.9 kHz, with the dynamic e at slow_cold with 4 pF 0.12 points lower (6.45%).
 
 Follower offset on the extracted core
-   The drawn follower has every finger and stack device as an instance of its own, so its mismatch samples differ from the schematic's. Its offset has a sigma of 0.69 mV over the 64 slow_hot samples, and sample 36 puts ref_lim 2.16 mV (slow_cold) and 2.27 mV (slow_hot) off the sensor node, over the 2 mV at which the e benches refuse a figure. Larger follower mirrors are the fix; they are not drawn yet.
+   The drawn follower has every finger and stack device as an instance of its own, so its mismatch samples differ from the schematic's. Its offset had a sigma of 0.69 mV over the 64 slow_hot samples, and sample 36 put ref_lim 2.16 mV (slow_cold) and 2.27 mV (slow_hot) off the sensor node, over the 2 mV at which the e benches refuse a figure. Zeroing the drawn mismatch of one device group at a time in sample 36 gave the quarter NMOS stack xm4 0.63 mV of the 2.27, the pair 0.41, the PMOS mirror 0.46, the other NMOS stacks 0.47 and the mismatch of the other blocks 0.30 mV. The NMOS stacks are now six devices of 10 um instead of three and the PMOS mirror's long devices are 2 um wide, with the upper devices resized to keep 60 times the lower w/l. The sigma is 0.61 mV and the worst sample 1.49 mV at slow_hot and 1.46 mV at slow_cold. The follower's phase margin fell from 81.6 to 74.5 degrees at fast_hot with almost the same unity frequency (15.05 against 14.81 kHz), because the larger mirror gates slow the pd path. Twice the area again in the xm4 and xm6 stacks would give about 0.53 mV, with 40 um more width.
 
 Sign-off time
 -------------
@@ -242,5 +242,7 @@ Sign-off longer than the half hour
 
    * ngspice's KLU solver in place of its default sparse solver halves the chain's time on the extracted blocks. The chain at typ with 3 pF gave the same figures to 0.1%. The phase, stability, conductance and dynamic benches gave the same figures to 0.01% at each corner and sample that was run (the nominal corners and samples 1 to 4), and the bias start-up moved by up to 1.6% (3.68 against 3.74 us at typ), in runs of 2026-12-24.
    * The chain runs 280 us. Its slowest start-up, at slow_hot with 4 pF, reaches 90% of its swing at 170 us, and the last 20 periods then start at 222 us. At slow_hot with 4 pF the 280 us run gave 58.19 cycles, 69.96 mVpp and 0.482% THD, against 58.19 cycles, 69.99 mVpp and 0.483% at 600 us. The mismatch and crossing records still run 800 and 600 us.
-   * Most of a trip run was its two operating points. With itl2 at 2000, every failed gmin step cost 2000 iterations, and one operating point took 24 s and 9,600 iterations. Gmin now falls by 2 a step instead of 10 (9 s), and one sweep makes both passes, up and then down, by turning the shift's sign between them, so the way down continues from the way up with no second operating point. The trip points move by less than the 0.2 mV step, which was 0.05 mV before. The first four samples at slow_cold gave 2.89, 3.69, 2.51 and 4.89 mV against 2.97, 3.72, 2.43 and 4.92 mV. At itl2 = 100, 16 of the 64 samples failed a point past the trip.
+   * Most of a trip run was its two operating points. With itl2 at 2000, every failed gmin step cost 2000 iterations, and one operating point took 24 s and 9,600 iterations. Gmin now falls by 3 a step instead of 10 (11 s), and one sweep makes both passes, up and then down, by turning the shift's sign between them, so the way down continues from the way up with no second operating point. The sweep keeps its steps of 0.05 mV, which cost little beside an operating point. Steps of 0.2 mV lost a point past the trip in 1 of the 64 samples at slow_cold, and an itl2 of 100 lost 16.
 
+Trip operating point with the larger follower
+   With the follower's six-high NMOS stacks, the trip bench's first operating point at slow_cold found a singular matrix at a node inside an xm6 stack, where both neighbouring devices are off in Newton's first iterations. Gmin stepping by a factor of 2 then failed in sample 10, and by the default factor of 10 in sample 26, while a factor of 3 solved both operating points. The bench steps gmin by 3. Past a trip point samples 21 and 26 still lose a sweep point, because Newton misses the latch's new state within 2000 iterations and the fallback's gmin stepping then meets a singular matrix at the damping cell's self-cascode node. That row is pending with its attempts.

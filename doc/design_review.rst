@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading it against the specification, the locked rows and the reference paper, and working each case by hand from the kit's model files. A second review of the plan followed with four more cases (S1 to S4). The first cut was then reviewed with its own benches (C1 to C9), the revised plan once more (D1 to D7), and the drawn blocks by their extracted netlists (L1 to L8). Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. A row marked pending is on signoff/pending and is printed by every sign-off run.
+The plan was reviewed before any design work by reading it against the specification, the locked rows and the reference paper, and working each case by hand from the kit's model files. A second review of the plan followed with four more cases (S1 to S4). The first cut was then reviewed with its own benches (C1 to C9), the revised plan once more (D1 to D7), and the drawn blocks by their extracted netlists (L1 to L9). Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. A row marked pending is on signoff/pending and is printed by every sign-off run.
 
 First review
 ------------
@@ -209,7 +209,7 @@ Review of the revised plan
    * - D3
      - With sigma(e) of 1.0 point the dynamic and DC ends met only at the typical worst of 64 samples, and the integrator phase was missing from the loss table.
      - serious
-     - sigma(e) is 0.84 points at slow_cold and 0.69 at slow_hot on the schematic (0.95 and 0.69 on the extracted blocks), the phase rows print the signed phase, and the lead capacitor across Rs is sized for a small net lag at every corner. Both e rows and both dynamic rows held over their 64 samples on the schematic; on the extracted blocks they are pending (L7).
+     - sigma(e) is 0.84 points at slow_cold and 0.69 at slow_hot on the schematic (0.93 and 0.67 on the extracted blocks with the larger follower mirrors), the phase rows print the signed phase, and the lead capacitor across Rs is sized for a small net lag at every corner. Both e rows and both dynamic rows held over their 64 samples on the schematic. On the extracted blocks the epsilon row and dynamic_epsilon_high hold, and dynamic_epsilon is pending (L7).
      - epsilon, dynamic_epsilon and the signed phase rows
    * - D4
      - A tie or boost released when the bank settles lets the follower trail ref by up to 37 mV, so e stays negative and the seed shrinks to the simulator's residue.
@@ -219,7 +219,7 @@ Review of the revised plan
    * - D5
      - A 5 mV error of ref_lim lowers e by 1.1 points at slow_cold, and the e benches did not check it.
      - minor
-     - The conductance and dynamic benches print no figure when ref_lim is more than 2 mV off the sensor node. The ref_lim follower's NMOS mirrors were doubled so that every slow_cold and slow_hot sample passes that check. On the extracted core, whose follower draws its mismatch finger by finger, sample 36 misses the check at both slow corners (2.16 and 2.27 mV), so the epsilon and dynamic rows are pending.
+     - The conductance and dynamic benches print no figure when ref_lim is more than 2 mV off the sensor node. On the extracted core, whose follower draws its mismatch finger by finger, sample 36 first missed that check at both slow corners (2.16 and 2.27 mV, L9). The follower's mirrors now have twice the area, and ref_lim sits at most 1.49 mV off the sensor node over the 128 slow samples.
      - epsilon and dynamic_epsilon rows
    * - D6
      - The beta multiplier's mirror and pbias feed (16 um), the start-up devices (16 and 40 um) and the follower's long devices (30 um) lay outside the lv model's range.
@@ -277,13 +277,17 @@ The drawn core, bias and bank were reviewed by their extracted netlists: the cap
      - None. The figures are pessimistic there, and the bias start-up meets its row.
      - bias_start and bias_alone_start rows
    * - L7
-     - On the extracted netlists sigma(e) is 0.95 points at slow_cold against 0.84 on the schematic, and the dynamic e at slow_cold with 4 pF falls under 3.5% in 8 of 64 samples.
+     - On the extracted netlists sigma(e) is 0.93 points at slow_cold against 0.84 on the schematic, and the dynamic e at slow_cold with 4 pF falls under 3.5% in 1 of 64 samples (2.83%, sample 3).
      - serious
      - Not closed. A larger lead capacitor (4.6 um) lowers the dynamic e by 0.6 points, and re-centring the DC e leaves no room under 12% at slow_cold. Cutting sigma(e) needs larger bank units and bias core, and a new layout.
      - dynamic_epsilon row (pending)
    * - L8
-     - int_b lags int_a by about 3.5 mrad on the extracted core, from its wiring to n2, and reaches 6.8 mrad at fast_hot and 5.7 mrad at slow_hot with 2 pF.
+     - int_b lags int_a by about 3.5 mrad on the extracted core, from its wiring to n2, and reaches 6.9 mrad at fast_hot and 5.8 mrad at slow_hot with 2 pF.
      - minor
      - Not closed. A 4.6 um lead capacitor brings every phase within 5 mrad but costs 0.6 points of dynamic e at slow_cold, where that row already misses.
      - integrator_b_phase row (pending)
-
+   * - L9
+     - The drawn follower's offset had a sigma of 0.69 mV over the 64 slow_hot samples, and sample 36 put ref_lim 2.16 and 2.27 mV off the sensor node at slow_cold and slow_hot, so the e benches gave no figure there. Its largest shares were the quarter NMOS stack xm4 (0.63 mV), the pair, and the PMOS mirror.
+     - serious
+     - The NMOS mirror stacks are six devices of 10 um instead of three and the PMOS mirror's long devices 2 um wide instead of 1 um, with the upper devices resized to keep 60 times the lower w/l. The sigma is 0.61 mV, and ref_lim sits at most 1.49 mV off over the 128 slow samples. The follower's phase margin fell from 81.6 to 74.5 degrees at fast_hot, and the core grew to 267.7 by 204.0 um. With the new mismatch draws two slow_cold samples of the trip bench lose a sweep point past the trip, so comparator_trip is pending.
+     - epsilon, dynamic_epsilon_high, follower_stability and comparator_trip rows

@@ -10,7 +10,7 @@ The core, the bias and the mirror bank are drawn on SG13G2 by one klayout.db scr
      - Size (um)
      - Arrangement
    * - core
-     - 267.7 x 195.6
+     - 267.7 x 204.0
      - int_a, damping and int_b in one row in the same orientation, then the limiter; a channel of Metal5 buses above them (vss, sensor, ref, n2, ref_lim, vdd); the follower and C2 above the channel
    * - ota_degen, ota_damp
      - 62.3 x 93.8, 62.3 x 95.9
@@ -19,7 +19,7 @@ The core, the bias and the mirror bank are drawn on SG13G2 by one klayout.db scr
      - 46.8 x 95.2
      - input pair interdigitated finger by finger (ABBA) in its tail well with a dummy finger at each end; NMOS row symmetric about its centre in a ptap ring; six 524 um resistors as interleaved segments of 65.5 um
    * - follower
-     - 221.1 x 89.6
+     - 221.1 x 98.0
      - input pair AABBBBAA with end dummies in a vdd well; matched NMOS stacks side by side in a ptap ring; the two 62 um cap_cmim loads to one side
    * - bias
      - 141.5 x 88.2

@@ -46,7 +46,7 @@ def test_known_trip_points(tmp_path, up, down, distance):
 
 
 def test_no_switch_within_the_sweep_fails(tmp_path):
-    code, figures = run(tmp_path, 40e-3, -5e-3)
+    code, figures = run(tmp_path, 50e-3, -5e-3)
     assert code != 0 and "trip_distance_mv" not in figures
 
 
@@ -56,5 +56,5 @@ def test_follower_off_its_input_fails(tmp_path):
 
 
 def test_a_fall_alone_fails(tmp_path):
-    code, figures = run(tmp_path, 40e-3, 3e-3)
+    code, figures = run(tmp_path, 50e-3, 3e-3)
     assert code != 0 and "trip_distance_mv" not in figures
