@@ -244,5 +244,7 @@ Sign-off longer than the half hour
    * The chain runs 280 us. Its slowest start-up, at slow_hot with 4 pF, reaches 90% of its swing at 170 us, and the last 20 periods then start at 222 us. At slow_hot with 4 pF the 280 us run gave 58.19 cycles, 69.96 mVpp and 0.482% THD, against 58.19 cycles, 69.99 mVpp and 0.483% at 600 us. The mismatch and crossing records still run 800 and 600 us.
    * Most of a trip run was its two operating points. With itl2 at 2000, every failed gmin step cost 2000 iterations, and one operating point took 24 s and 9,600 iterations. Gmin now falls by 3 a step instead of 10 (11 s), and one sweep makes both passes, up and then down, by turning the shift's sign between them, so the way down continues from the way up with no second operating point. The sweep keeps its steps of 0.05 mV, which cost little beside an operating point. Steps of 0.2 mV lost a point past the trip in 1 of the 64 samples at slow_cold, and an itl2 of 100 lost 16.
 
+   The clean-clone run of commit 7b1778d spent 2014 s in the sabcap configuration and 2177 s in ``make check``, still over the half hour. Its trip samples took 60 to 90 s each under the full load, against 37 s for the 0.2 mV sweep.
+
 Trip operating point with the larger follower
    With the follower's six-high NMOS stacks, the trip bench's first operating point at slow_cold found a singular matrix at a node inside an xm6 stack, where both neighbouring devices are off in Newton's first iterations. Gmin stepping by a factor of 2 then failed in sample 10, and by the default factor of 10 in sample 26, while a factor of 3 solved both operating points. The bench steps gmin by 3. Past a trip point samples 21 and 26 still lose a sweep point, because Newton misses the latch's new state within 2000 iterations and the fallback's gmin stepping then meets a singular matrix at the damping cell's self-cascode node. That row is pending with its attempts.

@@ -37,18 +37,34 @@ Every block is transistors on sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd. The
 
 ## Results
 
-Typical is tt, 1.2 V, 27 C. The table below comes from the schematic run of an earlier commit. The clean-clone run of commit f27c2fb on 2026-12-24 simulated the extracted core, bias and bank: 460.9 kHz at typ with 3 pF, 75.8, 75.7 and 74.7 mVpp at 2, 3 and 4 pF, THD 1.07, 0.89 and 0.76%, 42.2 cycles of start-up and 32.4 uA. At every corner the swing is at least 50.9 mVpp, the THD at most 1.17% and the start-up at most 54.0 cycles. signoff's table words these rows as met on the schematic, although its decks hold the extracted netlists. The chain bench runs 600 us from a 10 us supply ramp with k = 3.
+The figures below come from the clean-clone run of `.ci/run` on commit 7b1778d (2026-12-24). Every bench of that run simulates the core, the bias and the bank from their extracted netlists, and the comparator, its follower, the reference and the hold block from their schematics. signoff's own table words these rows as met on the schematic, although its decks hold the extracted netlists. Typical is tt, 1.2 V, 27 C, and the chain runs 280 us from a 10 us supply ramp with k = 3.
 
-| figure | 2 pF | 3 pF | 4 pF | limit |
-|---|---|---|---|---|
-| frequency (kHz) | 545.8 | 465.3 | 412.3 | 450 to 550 at 3 pF |
-| amplitude (mVpp) | 76.3 | 75.8 | 74.7 | 30 to 200 |
-| THD, harmonics 2 to 10 (%) | 1.08 | 0.89 | 0.77 | 2, stretch 0.8 at 3 pF |
-| start-up (cycles from the ramp) | 40.1 | 42.1 | 44.1 | 300 at 3 pF |
-| supply current (uA) | | 32.8 | | 50 |
-| count error (LSB) | 0.53 | 0.11 | 0.44 | 1 |
+At typical with 3 pF the oscillation runs at 460.8 kHz with 74.3 mVpp, 0.86% THD, 43.2 cycles of start-up and 32.4 uA. With 2 and 4 pF the swing is 74.8 and 73.0 mVpp and the THD 1.04 and 0.73%.
 
-The same run holds every chain row at slow_hot, slow_cold and fast_hot. The smallest swing is 51.1 mVpp at slow_cold with 4 pF, the highest THD 1.17% at fast_hot with 2 pF, the longest start-up 51.8 cycles at slow_hot with 3 pF, and the highest supply current 37.1 uA at fast_hot (run at 1.2 V and 27 C). The DC e of the 64 mismatch samples at slow_hot and slow_cold spans 6.02 to 10.74% (3 to 12% allowed). The dynamic e spans 4.12 to 8.31% over 64 samples at slow_cold with 4 pF (at least 3.5%) and 7.93 to 10.18% over 64 samples at fast_hot with 2 pF (at most 10.5%). The THD stretch goal is missed at typical by 0.09 points, and the model and the counter's flow are not built yet.
+The table is written by scripts/results_table.py from that run's values.csv. Each row gives its lowest and highest value over the corners, sensor values and mismatch samples that the row runs.
+
+| row | lowest | highest | unit | limit | runs |
+|---|---|---|---|---|---|
+| epsilon | 5.74 (slow_hot sample 7) | 10.56 (slow_cold sample 2) | % | 3 to 12 | 128 |
+| startup | 40.43 (fast_hot cx=3p) | 56.02 (slow_hot cx=3p) | cycles | at most 300 | 4 |
+| amplitude | 49.55 (slow_cold cx=4p) | 97.51 (fast_hot cx=2p) | mVpp | 30 to 200 | 12 |
+| thd | 0.4453 (slow_hot cx=4p) | 1.145 (fast_hot cx=2p) | % | at most 2 | 12 |
+| thd_typical (stretch) | 0.8558 (typ cx=3p) | 0.8558 (typ cx=3p) | % | at most 0.8 | 1 |
+| supply_current | 28.96 (slow_hot cx=3p temp=27 vdd=1.2) | 36.69 (fast_hot cx=3p temp=27 vdd=1.2) | uA | at most 50 | 3 |
+| frequency | 460.8 (typ cx=3p) | 460.8 (typ cx=3p) | kHz | 450 to 550 | 1 |
+| count | 0.02409 (typ cx=2p) | 0.885 (fast_hot cx=3p) | LSB | at most 1 | 12 |
+| bias_start | 0 (fast_hot ramp=1m) | 6.587 (slow_hot ramp=10u) | us | at most 10 | 8 |
+| damping_stability | 90.75 (fast_hot cx=2p) | 91.55 (slow_hot cx=2p) | deg | at least 60 | 4 |
+| follower_stability | 74.5 (fast_hot cx=2p) | 79.33 (slow_cold cx=2p) | deg | at least 60 | 4 |
+| logic_bench | 0 (typ) | 0 (typ) | count | at most 0 | 1 |
+| logic_reset | 0 (typ) | 0 (typ) | count | at most 0 | 1 |
+| integrator_a_phase | 0.1101 (slow_cold cx=4p) | 3.414 (fast_hot cx=2p) | mrad | at most 5 | 12 |
+| integrator_b_phase | 2.43 (slow_cold cx=4p) | 6.934 (fast_hot cx=2p) | mrad | at most 5 | 12 |
+| ref_lim_lag | 0.3159 (slow_cold cx=3p) | 0.9182 (fast_hot cx=3p) | mV | at most 13 | 4 |
+| dynamic_epsilon | 2.827 (slow_cold cx=4p sample 3) | 8.04 (slow_cold cx=4p sample 2) | % | at least 3.5 | 64 |
+| dynamic_epsilon_high | 7.498 (fast_hot cx=2p sample 47) | 9.961 (fast_hot cx=2p sample 2) | % | at most 10.5 | 64 |
+
+comparator_trip gave no value in 6 of its 64 slow_cold samples, which lose a sweep point just past a trip point, and the other 58 lie within 2.43 to 7.42 mV against the 12 mV limit. integrator_b_phase misses at fast_hot and slow_hot, dynamic_epsilon misses in one sample (2.83% against 3.5%), and the THD stretch goal misses at typical by 0.06 points. The model and the counter's flow are not built yet.
 
 The open rows, cells and faults are in signoff/pending, which every sign-off run prints. The damping cell is not identical to the integrators, as the specification asks, because its larger mirror bottoms hold sigma(e) at 0.84 points at slow_cold, and that cell is listed there. The runs of each block's shortest bench and of the chain at the crossings of the specification's ranges are recorded in doc/crossings.rst.
 
@@ -62,7 +78,7 @@ Pass the tests (the measurement tests, then the whole sign-off):
 
     make check
 
-The project needs ngspice 45, Verilator, Icarus Verilog, KLayout with its Python module, Magic and netgen, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`. `make check` runs `signoff run` on signoff/sabcap.toml and on the three configurations of the drawn blocks, and each run ends in one verdict line, of which only SIGNOFF PASS is signed off. While any row stands in signoff/pending the verdict is SIGNOFF OPEN. `.ci/run` installs what it uses and runs `make check`. Its last run, on a clean clone on 2026-12-24, spent 28 min (1663 s) in `make check` on 8 cores.
+The project needs ngspice 45, Verilator, Icarus Verilog, KLayout with its Python module, Magic and netgen, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`. `make check` runs `signoff run` on signoff/sabcap.toml and on the three configurations of the drawn blocks, and each run ends in one verdict line, of which only SIGNOFF PASS is signed off. While any row stands in signoff/pending the verdict is SIGNOFF OPEN. `.ci/run` installs what it uses and runs `make check`. Its last run, on a clean clone of commit 7b1778d on 2026-12-24, spent 36 min (2177 s) in `make check` on 8 cores, over the half hour set for it. The sabcap configuration took 2014 s of that, most of it in the chain's 15 transients and the trip bench's 64 samples.
 
 | target | what it runs |
 |---|---|
