@@ -34,8 +34,7 @@ xload out_buf out vdd 0 sg13g2_buf_1
 .option itl2=2000 gminfactor=3
 
 .control
-* the gate input draws no current, so the shift moves no other node. Steps of 0.2 mV left the
-* latch too far from its new state past a trip point in 1 of 64 samples at slow_cold
+* the gate input draws no current, so the shift moves no other node
 dc vsweep -40m 40m 0.05m vsign 1 -1 -2
 let shift = v(inp) - v(n2)
 let high = v(out) - 0.6
@@ -60,7 +59,7 @@ while k < points - 1
   let k = k + 1
 end
 if rises = 0 | falls = 0
-  echo "trip: the output does not switch both ways within +-30 mV, no figures"
+  echo "trip: the output does not switch both ways within +-40 mV, no figures"
   quit 1
 end
 

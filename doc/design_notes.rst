@@ -242,7 +242,7 @@ Sign-off longer than the half hour
 
    * ngspice's KLU solver in place of its default sparse solver halves the chain's time on the extracted blocks. The chain at typ with 3 pF gave the same figures to 0.1%. The phase, stability, conductance and dynamic benches gave the same figures to 0.01% at each corner and sample that was run (the nominal corners and samples 1 to 4), and the bias start-up moved by up to 1.6% (3.68 against 3.74 us at typ), in runs of 2026-12-24.
    * The chain runs 280 us. Its slowest start-up, at slow_hot with 4 pF, reaches 90% of its swing at 170 us, and the last 20 periods then start at 222 us. At slow_hot with 4 pF the 280 us run gave 58.19 cycles, 69.96 mVpp and 0.482% THD, against 58.19 cycles, 69.99 mVpp and 0.483% at 600 us. The mismatch and crossing records still run 800 and 600 us.
-   * Most of a trip run was its two operating points. With itl2 at 2000, every failed gmin step cost 2000 iterations, and one operating point took 24 s and 9,600 iterations. Gmin now falls by 3 a step instead of 10 (11 s), and one sweep makes both passes, up and then down, by turning the shift's sign between them, so the way down continues from the way up with no second operating point. The sweep keeps its steps of 0.05 mV, which cost little beside an operating point. Steps of 0.2 mV lost a point past the trip in 1 of the 64 samples at slow_cold, and an itl2 of 100 lost 16.
+   * Most of a trip run was its two operating points. With itl2 at 2000, every failed gmin step cost 2000 iterations, and one operating point took 24 s and 9,600 iterations. Gmin now falls by 3 a step instead of 10 (11 s), and one sweep makes both passes, up and then down, by turning the shift's sign between them, so the way down continues from the way up with no second operating point. The sweep keeps its steps of 0.05 mV, which cost little beside an operating point. An itl2 of 100 lost 16 of the 64 samples at slow_cold. With gmin by 3, steps of 0.2 mV lost 1 of the 64 samples past a trip point (sample 21), and steps of 0.05 mV lost 6 in the sign-off run below, so the finer step did not help.
 
    The clean-clone run of commit 7b1778d spent 2014 s in the sabcap configuration and 2177 s in ``make check``, still over the half hour. Its trip samples took 60 to 90 s each under the full load, against 37 s for the 0.2 mV sweep.
 
