@@ -98,11 +98,21 @@ build/layout/core.gds: layout/ota_degen.py layout/ota_damp.py layout/ota_limiter
 
 # Magic's extraction with the drawn source-tied n-wells added, which it leaves out, and its
 # floating nodes tied so that transients keep their pace
-netlists: build/netlists/core.spice build/netlists/bias.spice build/netlists/mirror_bank.spice
+CELLS := ota_degen ota_damp ota_limiter follower
+netlists: build/netlists/core.spice build/netlists/bias.spice build/netlists/mirror_bank.spice \
+	$(CELLS:%=build/netlists/%.spice)
 
 build/netlists/%.spice: build/layout/%.gds circuit/%.spice measure/extracted.py measure/netlist.py measure/gds.py
 	signoff extract -D netlist= signoff/$*.toml $*
 	$(PYTHON) -m measure.extracted build/extracted/$*.spice $@ $(if $(filter-out mirror_bank,$*),--layout build/layout/$*.gds --top $*)
+
+# the core's cells, for benches that place them alone, with their fingers joined; each has its
+# own log folder so that parallel makes do not empty one another's. the follower's only well is on vdd
+$(CELLS:%=build/netlists/%.spice): build/netlists/%.spice: build/layout/%.gds circuit/%.spice \
+	    measure/extracted.py measure/netlist.py measure/gds.py
+	signoff extract -D netlist= --out build/signoff/extract-$* signoff/core.toml $*
+	$(PYTHON) -m measure.extracted build/extracted/$*.spice $@ --fingers \
+	    $(if $(filter-out follower,$*),--layout build/layout/$*.gds --top $*)
 
 # the project's own measure of the substrate-tie distance and the wide-line space
 rules: build/layout/core.gds build/layout/bias.gds build/layout/mirror_bank.gds

@@ -71,4 +71,6 @@ Every sign-off simulation of a drawn block uses build/netlists/BLOCK.spice, whic
 - Series rppd segments are joined into devices of up to four segments. Each joint adds 0.269 um of length for its two contact ends, and each capacitor on a joined node is split between the device's ends. The model puts half of a device's body capacitance at each end, so Rs stays a ladder of six sections: one device for all of Rs gave three times the lead of its distributed capacitance.
 - Shorted dummy devices are dropped, and the bank's untied substrate goes to ground.
 
-The core's and bias's configurations and signoff/sabcap.toml name these files with ``extracted``, and signoff checks that each still matches its schematic and holds at least half of Magic's capacitance.
+The core's four cells (ota_degen, ota_damp, ota_limiter and follower) get netlists of their own in the same way, for the benches that place a cell outside the core: the stability bench places all four, and the top level, the bias bench and the trip bench place the comparator's follower. Inside the core, the core's flat extraction holds them with the core's wiring. The follower's input pair sits in a vdd well, so it gets no well capacitor. In these four netlists the parallel fingers of each transistor are joined into one device of ng fingers with the summed junction areas, as in the schematic. The follower's 162 finger devices made the chain at typ 36% slower per microsecond than its 38 schematic devices, and the joined netlist is no slower than the schematic. The core keeps one device a finger, so that its mismatch draws stay those of the recorded runs.
+
+The core's and bias's configurations and signoff/sabcap.toml name these files with ``extracted``, and signoff checks that each still matches its schematic and holds at least half of Magic's capacitance. signoff/sabcap.toml is of kind models, which runs no DRC, so the DRC and LVS of the four cells are those of the core's configuration, which lists them. A cell that is simulated as a schematic brings its children in as schematics too, even where they are drawn, so a deck places drawn cells directly or through the core, never through a listed parent that has no layout.

@@ -12,6 +12,10 @@ substrate, which is the chip's ground, goes to ground.
 
 Series rppd segments are joined into one device each and shorted dummies dropped, because the
 op of one mismatch sample failed with the segments (sample 58 of the dynamic bench at slow_cold).
+
+With --fingers, the parallel fingers of each transistor become one device of ng fingers, as in
+the schematic, which keeps a transient's device evaluation at the schematic's. The core keeps
+one device a finger, so that its mismatch draws stay those of the recorded runs.
 """
 
 import argparse
@@ -22,7 +26,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .gds import LayoutError, read_layout
-from .netlist import NetlistError, simplify
+from .netlist import NetlistError, merge_fingers, simplify
 
 CJ = 70.13e-18   # F/um2
 CJSW = 471.3e-18  # F/um
@@ -106,11 +110,14 @@ def main(argv=None):
     parser.add_argument("--layout", help="GDS whose well texts name the wells to add")
     parser.add_argument("--top", help="the block's cell in the GDS")
     parser.add_argument("--ground", default="vss")
+    parser.add_argument("--fingers", action="store_true", help="join parallel fingers into one device each")
     args = parser.parse_args(argv)
     try:
         if not Path(args.netlist).is_file():
             raise WellError(f"{args.netlist}: no such netlist")
         text = simplify(tie_floating(Path(args.netlist).read_text()))
+        if args.fingers:
+            text = merge_fingers(text)
         wells = {}
         if args.layout:
             wells = measure_wells(*read_layout(args.layout, args.top))

@@ -157,3 +157,61 @@ def simplify(text, resistor="rppd"):
             if ends[0][side] != ends[1][side]:
                 lines.append(f"{fields[0]}{suffix} {ends[0][side]} {ends[1][side]} {half:.5g}")
     return "\n".join(head + lines + tail) + "\n"
+
+
+def merge_fingers(text, models=("sg13_lv_nmos", "sg13_lv_pmos")):
+    """The netlist with parallel fingers of one transistor joined into one device of ng fingers.
+
+    Fingers are parallel where model, gate, bulk, length, width and the pair of source and drain
+    nets agree. The joined device has the summed width and finger count, and the summed junction
+    areas and perimeters of each side, taken from a reversed finger's other side. The kit's model
+    uses given areas as they are, and draws mismatch from the whole width, as for a schematic
+    device of ng fingers.
+    """
+    head, ports, body, tail = split_subckt(text)
+    groups, order, lines = {}, [], []
+    for line in body:
+        fields = line.split()
+        if not fields or fields[0][0] not in "xX":
+            lines.append(line)
+            continue
+        nets, model = instance(fields)
+        if model not in models:
+            lines.append(line)
+            continue
+        if len(nets) != 4:
+            raise NetlistError(f"a transistor needs four nets: {line}")
+        settings = parameters(fields)
+        if "w" not in settings or "l" not in settings:
+            raise NetlistError(f"a transistor needs w and l: {line}")
+        fingers = int(settings.get("ng", "1"))
+        finger_width = value(settings["w"]) / fingers
+        drain, gate, source, bulk = nets
+        rest = tuple(sorted((key, field) for key, field in settings.items()
+                            if key not in ("w", "ng", "ad", "as", "pd", "ps")))
+        key = (model, gate, bulk, frozenset((drain, source)), round(finger_width * 1e12), rest)
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+            lines.append(key)
+        groups[key].append((fields, drain, source, settings, fingers))
+
+    def joined(members):
+        first, drain, source, settings, _ = members[0]
+        if len(members) == 1:
+            return " ".join(first)
+        totals = {"w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+        fingers = 0
+        for _, own_drain, _, own, count in members:
+            fingers += count
+            totals["w"] += value(own["w"])
+            same = own_drain == drain or drain == source
+            for side, other in (("ad", "as"), ("pd", "ps")):
+                totals[side] += value(own.get(side if same else other, "0"))
+                totals[other] += value(own.get(other if same else side, "0"))
+        keys = dict(settings, ng=str(fingers), **{name: f"{number:.6g}" for name, number in totals.items()})
+        nets = [field for field in first[1:] if "=" not in field]
+        return " ".join([first[0]] + nets + [f"{name}={keys[name]}" for name in keys])
+
+    out = [joined(groups[line]) if isinstance(line, tuple) else line for line in lines]
+    return "\n".join(head + out + tail) + "\n"

@@ -139,3 +139,16 @@ def test_netlist_without_layout_keeps_its_devices(tmp_path):
     output = tmp_path / "out.spice"
     assert wells.main([str(source), str(output)]) == 0
     assert output.read_text() == NETLIST
+
+
+def test_fingers_are_joined_only_when_asked(tmp_path):
+    source = tmp_path / "block.spice"
+    source.write_text(NETLIST.replace("X0 d g tail tail sg13_lv_pmos w=2u l=1u",
+                                      "X0 d g tail tail sg13_lv_pmos w=2u l=1u\nX1 tail g d tail sg13_lv_pmos w=2u l=1u"))
+    output = tmp_path / "out.spice"
+    assert wells.main([str(source), str(output)]) == 0
+    assert len([line for line in output.read_text().splitlines() if line.startswith("X")]) == 2
+    assert wells.main([str(source), str(output), "--fingers"]) == 0
+    devices = [line for line in output.read_text().splitlines() if line.startswith("X")]
+    assert len(devices) == 1
+    assert "w=4e-06" in devices[0].split() and "ng=2" in devices[0].split()

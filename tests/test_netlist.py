@@ -113,3 +113,67 @@ def test_an_instance_with_no_parameters_is_read_and_one_with_no_model_fails():
 def test_a_comment_naming_a_joint_does_not_stop_the_join():
     commented = CHAIN.replace("Cw3 a vss 1e-15", "* j1 j2 are joints\nCw3 a vss 1e-15")
     assert len([d for d in devices(netlist.simplify(commented)) if "rppd" in d]) == 1
+
+
+FINGERS = """* extracted
+.subckt pair d g s vss
+X1 d g s vss sg13_lv_nmos ad=1p pd=4u as=3p ps=8u w=2u l=1u pre_layout=0
+X2 s g d vss sg13_lv_nmos ad=5p pd=12u as=7p ps=16u w=2u l=1u pre_layout=0
+X3 d g2 s vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=1u pre_layout=0
+X4 d g s vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=2u pre_layout=0
+Cw1 d vss 1e-15
+.ends pair
+"""
+
+
+def settings(fields):
+    return {key: netlist.value(number) for key, number in netlist.parameters(fields).items()}
+
+
+def test_parallel_fingers_become_one_device_with_each_side_summed():
+    out = devices(netlist.merge_fingers(FINGERS))
+    merged = [d for d in out if d[0] == "X1"][0]
+    assert merged[1:5] == ["d", "g", "s", "vss"]
+    found = settings(merged)
+    assert found["w"] == pytest.approx(4e-6)
+    assert found["ng"] == 2
+    assert found["l"] == pytest.approx(1e-6)
+    # the reversed finger's source side is on d
+    assert found["ad"] == pytest.approx(1e-12 + 7e-12)
+    assert found["as"] == pytest.approx(3e-12 + 5e-12)
+    assert found["pd"] == pytest.approx(4e-6 + 16e-6)
+    assert found["ps"] == pytest.approx(8e-6 + 12e-6)
+    assert not any(d[0] == "X2" for d in out)
+    assert "Cw1 d vss 1e-15" in netlist.merge_fingers(FINGERS)
+
+
+def test_fingers_in_the_other_order_give_the_same_sides():
+    lines = FINGERS.splitlines()
+    reordered = "\n".join(lines[:2] + [lines[3], lines[2]] + lines[4:]) + "\n"
+    merged = [d for d in devices(netlist.merge_fingers(reordered)) if d[0] == "X2"][0]
+    assert merged[1:5] == ["s", "g", "d", "vss"]
+    found = settings(merged)
+    assert found["ad"] == pytest.approx(3e-12 + 5e-12)
+    assert found["as"] == pytest.approx(1e-12 + 7e-12)
+
+
+def test_other_gates_and_lengths_stay_apart():
+    out = devices(netlist.merge_fingers(FINGERS))
+    assert sorted(d[0] for d in out) == ["X1", "X3", "X4"]
+    assert "ng" not in netlist.parameters([d for d in out if d[0] == "X3"][0])
+
+
+def test_fingers_of_other_widths_stay_apart():
+    text = FINGERS.replace("as=7p ps=16u w=2u", "as=7p ps=16u w=1u")
+    assert len(devices(netlist.merge_fingers(text))) == 4
+
+
+@pytest.mark.parametrize("text", [
+    FINGERS.replace("X4 d g s vss", "X4 d g s"),
+    FINGERS.replace("w=2u l=2u", "l=2u"),
+    FINGERS.replace("w=2u l=2u", "w=two l=2u"),
+    FINGERS + FINGERS,
+])
+def test_garbled_transistors_fail(text):
+    with pytest.raises(netlist.NetlistError):
+        netlist.merge_fingers(text)
