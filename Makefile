@@ -6,7 +6,7 @@ RTL := rtl/sabcap_counter.sv
 WRAPPER := bench/counter_cosim.sv
 
 .PHONY: all cosim lint bank test chain sim signoff check clean crossings crossings-chain chain-mismatch \
-	layout netlists rules
+	layout netlists rules model-records
 
 all: cosim
 
@@ -84,6 +84,16 @@ crossing-chain-%: cosim layout netlists
 chain-mismatch: cosim layout netlists
 	signoff sim $(CROSSING_CONFIG) chain --corner slow_cold --at cx=4p --at vdd=1.08 --at temp=-40 \
 	    --at tstop=800u --samples 16 -j $(JOBS) --out build/chain-mismatch
+
+# the model bench at every corner, then its records from those runs into doc/model_records.rst,
+# failures included; kept out of the sign-off
+MODEL_RECORDS := signoff sim $(CONFIG) model --corner typ,slow_hot,slow_cold,fast_hot -j $(JOBS) --out build/model-records
+
+model-records: layout netlists
+	@status=0; $(MODEL_RECORDS) || status=1; \
+	$(PYTHON) -m model.records build/model-records/spec/model doc/model_records.rst \
+	    --command "$(MODEL_RECORDS)" || status=1; \
+	exit $$status
 
 # drawn blocks; each script writes build/layout/NAME.gds
 DRAWN := mirror_bank bias ota_degen ota_damp ota_limiter follower core

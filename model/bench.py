@@ -24,7 +24,7 @@ SWING_FLOOR = 5e-3
 
 def conversion_time(blocks, cx, log2_periods=LOG2_PERIODS):
     result = oscillation(blocks.elements, blocks.curve_voltage, blocks.curve_current, cx)
-    return (1 << log2_periods) / result.frequency
+    return (1 << log2_periods) / result.f0
 
 
 def time_slope(blocks, cx, step=0.05e-12, log2_periods=LOG2_PERIODS):
@@ -58,6 +58,33 @@ def cpu_seconds(log_text):
     return float(match.group(1)) if match else float("nan")
 
 
+def noise_figures(folder, blocks, result, cx=SENSOR, log2_periods=LOG2_PERIODS, clock_hz=noise.CLOCK_HZ):
+    """Jitter and capacitance noise of one conversion of 2^log2_periods periods, from the noise deck's outputs."""
+    folder = Path(folder)
+    scale, white = spice.table(folder / "white.txt", ["inoise_spectrum", "onoise_spectrum"])
+    if not scale[0] <= result.f0 <= scale[-1]:
+        raise ModelError(f"the noise run spans {scale[0]:.4g} to {scale[-1]:.4g} Hz, without f0")
+    current_density = np.interp(result.f0, scale, white["inoise_spectrum"]) ** 2
+    scale, flicker = spice.table(folder / "flicker.txt", ["onoise_spectrum"])
+    low = scale <= 10e3
+    h_flicker, h_white = noise.fit_frequency_noise(scale[low], flicker["onoise_spectrum"][low] ** 2)
+
+    duration = (1 << log2_periods) / result.f0
+    charge = blocks.elements.node_capacitance(result.f0, cx) * result.peak
+    white_time = noise.white_jitter(current_density, charge, result.f0, duration)
+    deviation = noise.allan_deviation(h_flicker, h_white, duration)
+    slope = time_slope(blocks, cx, log2_periods=log2_periods)
+    return {
+        "amplitude_mvpp": 2e3 * result.peak,
+        "noise_current_pa_rthz": 1e12 * np.sqrt(current_density),
+        "white_jitter_ns": 1e9 * white_time,
+        "flicker_jitter_ns": 1e9 * deviation * duration,
+        "quantization_ns": 1e9 * noise.quantization(clock_hz),
+        "conversion_us": 1e6 * duration,
+        "cap_noise_ff": 1e15 * noise.capacitance_noise(duration, slope, white_time, deviation, clock_hz),
+    }
+
+
 def run_model(folder, header, netlist, cx=SENSOR, log2_periods=LOG2_PERIODS, clock_hz=noise.CLOCK_HZ):
     folder = Path(folder)
     seconds = {}
@@ -69,55 +96,43 @@ def run_model(folder, header, netlist, cx=SENSOR, log2_periods=LOG2_PERIODS, clo
     result = oscillation(blocks.elements, blocks.curve_voltage, blocks.curve_current, cx)
 
     deck = spice.write_deck("noise", folder, header, netlist,
-                            fm=frequency_noise_expression(blocks, result.frequency),
-                            fstart=f"{0.9 * result.frequency:.6g}", fstop=f"{1.1 * result.frequency:.6g}")
+                            fm=frequency_noise_expression(blocks, result.f0),
+                            fstart=f"{0.9 * result.f0:.6g}", fstop=f"{1.1 * result.f0:.6g}")
     text = spice.run(deck)
     seconds["noise"] = cpu_seconds(text)
-    scale, white = spice.table(folder / "white.txt", ["inoise_spectrum", "onoise_spectrum"])
-    current_density = np.interp(result.frequency, scale, white["inoise_spectrum"]) ** 2
-    scale, flicker = spice.table(folder / "flicker.txt", ["onoise_spectrum"])
-    low = scale <= 10e3
-    h_flicker, h_white = noise.fit_frequency_noise(scale[low], flicker["onoise_spectrum"][low] ** 2)
 
     deck = spice.write_deck("transient", folder, header, netlist, tstop=TRANSIENT_STOP)
     text = spice.run(deck)
     seconds["transient"] = cpu_seconds(text)
     measured, swing = transistor_frequency(folder / "transient.txt")
 
-    duration = (1 << log2_periods) / result.frequency
-    charge = blocks.elements.node_capacitance(result.frequency, cx) * result.peak
-    white_time = noise.white_jitter(current_density, charge, result.frequency, duration)
-    deviation = noise.allan_deviation(h_flicker, h_white, duration)
-    slope = time_slope(blocks, cx, log2_periods=log2_periods)
-    capacitance = noise.capacitance_noise(duration, slope, white_time, deviation, clock_hz)
-    residue_a, residue_b = blocks.residue(result.frequency)
-
-    return {
+    residue_a, residue_b = blocks.residue(result.f0)
+    values = {
         "f0_khz": 1e-3 * result.f0,
-        "model_frequency_khz": 1e-3 * result.frequency,
         "transistor_frequency_khz": 1e-3 * measured,
         "transistor_swing_mvpp": 1e3 * swing,
         "dynamic_epsilon_pct": 100 * result.epsilon,
         "quality": result.quality,
-        "amplitude_mvpp": 2e3 * result.peak,
         "thd_pct": 100 * result.thd,
-        "gm_a_us": 1e6 * abs(blocks.elements.at("int_a", result.frequency)),
-        "gm_b_us": 1e6 * abs(blocks.elements.at("int_b", result.frequency)),
-        "gm_lim_us": 1e6 * abs(blocks.elements.at("limiter", result.frequency)),
+        "gm_a_us": 1e6 * abs(blocks.elements.at("int_a", result.f0)),
+        "gm_b_us": 1e6 * abs(blocks.elements.at("int_b", result.f0)),
+        "gm_lim_us": 1e6 * abs(blocks.elements.at("limiter", result.f0)),
         "g_damp_us": 1e6 * blocks.elements.damping,
-        "g_n2_ns": 1e9 * np.real(blocks.elements.at("n2", result.frequency)),
-        "c_sensor_pf": 1e12 * blocks.elements.node_capacitance(result.frequency, cx),
-        "c_n2_pf": 1e12 * np.imag(blocks.elements.at("n2", result.frequency)) / (2 * np.pi * result.frequency),
+        "g_n2_ns": 1e9 * np.real(blocks.elements.at("n2", result.f0)),
+        "c_sensor_pf": 1e12 * blocks.elements.node_capacitance(result.f0, cx),
+        "c_n2_pf": 1e12 * np.imag(blocks.elements.at("n2", result.f0)) / (2 * np.pi * result.f0),
         "residue_a": residue_a,
         "residue_b": residue_b,
-        "noise_current_pa_rthz": 1e12 * np.sqrt(current_density),
-        "white_jitter_ns": 1e9 * white_time,
-        "flicker_jitter_ns": 1e9 * deviation * duration,
-        "quantization_ns": 1e9 * noise.quantization(clock_hz),
-        "conversion_us": 1e6 * duration,
-        "cap_noise_ff": 1e15 * capacitance,
-        "frequency_error_pct": 100 * abs(result.frequency / measured - 1),
-    }, seconds
+        "frequency_error_pct": 100 * abs(result.f0 / measured - 1),
+    }
+    missing = {}
+    if result.no_peak:
+        for name in ("amplitude_mvpp", "white_jitter_ns", "cap_noise_ff"):
+            missing[name] = result.no_peak
+        return values, missing, seconds
+
+    values.update(noise_figures(folder, blocks, result, cx, log2_periods, clock_hz))
+    return values, missing, seconds
 
 
 def main():
@@ -128,7 +143,7 @@ def main():
         print(f"model: {error.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        values, seconds = run_model(folder, header, netlist)
+        values, missing, seconds = run_model(folder, header, netlist)
     except (spice.BlockRunError, ModelError, WaveformError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -139,6 +154,8 @@ def main():
           file=sys.stderr)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    for name, reason in missing.items():
+        print(f"model: no {name}: {reason}", file=sys.stderr)
     return 0
 
 

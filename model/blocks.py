@@ -8,6 +8,8 @@ import numpy as np
 from .oscillator import Elements, ModelError, sensor_admittance
 from .spice import BlockRunError, figures, table
 
+# the ramp of the limiter deck's sweep that runs from 0.4 to -0.4 V
+SWEEP_FALL_START = 42.5e-6
 OPERATING_POINT = ["op_sensor_v", "op_n2_v", "op_ref_lim_v", "op_ref_v", "tail_a_a", "tail_b_a",
                    "trimmed_tail_a_a", "trimmed_tail_b_a"]
 
@@ -80,11 +82,14 @@ def read_blocks(folder, log_text, cx):
     except ModelError as error:
         raise BlockRunError(str(error)) from error
 
-    sweep, curve = table(folder / "limiter_curve.txt", ["i_sensor"])
-    current = curve["i_sensor"]
+    time, curve = table(folder / "limiter_curve.txt", ["sweep", "i_sensor"])
+    falling = time >= SWEEP_FALL_START
+    sweep, current = curve["sweep"][falling], curve["i_sensor"][falling]
+    if len(sweep) < 100 or np.any(np.diff(sweep) >= 0) or sweep[0] < 0.39 or sweep[-1] > -0.39:
+        raise BlockRunError("the limiter's sweep does not fall steadily from 0.4 to -0.4 V")
     # ref_lim is swept, so the limiter's differential input is the sweep's negative
-    voltage = -sweep[::-1]
-    current = current[::-1] - np.interp(0.0, voltage, current[::-1])
+    voltage = -sweep
+    current = current - np.interp(0.0, voltage, current)
     slope = np.polyfit(voltage[np.abs(voltage) < 5e-3], current[np.abs(voltage) < 5e-3], 1)[0]
     if not 0.5 < slope / np.real(limiter[0]) < 2:
         raise BlockRunError(f"the limiter's curve rises {slope:.3g} S at its centre against "

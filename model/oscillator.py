@@ -58,12 +58,10 @@ class Elements:
             raise ModelError(f"{name} asked at {frequency} Hz, outside the measured span")
         return self._splines[name](frequency)
 
-    def admittance(self, frequency, cx, compression=0.0):
-        """Sensor-node admittance, the limiter's gm reduced by `compression` at large swing."""
+    def admittance(self, frequency, cx):
         omega = 2 * np.pi * frequency
-        limiter = self.at("limiter", frequency) * (1 - compression)
         return (self.at("node", frequency) + sensor_admittance(omega, cx)
-                - limiter * (1 - self.at("follower", frequency))
+                - self.at("limiter", frequency) * (1 - self.at("follower", frequency))
                 + self.at("int_a", frequency) * self.at("int_b", frequency) / self.at("n2", frequency))
 
     def node_capacitance(self, frequency, cx):
@@ -127,28 +125,33 @@ class Oscillation:
     f0: float
     epsilon: float
     quality: float
-    frequency: float
     peak: float
     thd: float
+    no_peak: str = ""
 
 
-def oscillation(elements, curve_voltage, curve_current, cx, iterations=6):
-    """Small-signal f0 and e, then the steady swing and frequency with the limiter compressed."""
+def oscillation(elements, curve_voltage, curve_current, cx):
+    """Small-signal f0 and e, and the swing at which the limiter has given up e.
+
+    The frequency is taken as the small-signal f0. Compressing the limiter's whole complex gm moves
+    it up by 0.3 to 0.5% at the corners, where the transistor-level oscillation stays within 0.2% of f0,
+    so the reactive part of the limiter's admittance is taken not to compress.
+    """
     f0, epsilon = small_signal(elements, cx)
     if epsilon <= 0:
         raise ModelError(f"dynamic e of {100 * epsilon:.3g}%: the loop does not oscillate")
     q = quality(elements, f0, cx)
+    limiter = elements.at("limiter", f0) * (1 - elements.at("follower", f0))
+    fall = epsilon * elements.damping / np.real(limiter)
 
-    frequency, fall = f0, 0.0
-    for _ in range(iterations):
-        limiter = elements.at("limiter", frequency) * (1 - elements.at("follower", frequency))
-        fall = -np.real(elements.admittance(frequency, cx)) / np.real(limiter)
-        frequency = zero_crossing(lambda f: np.imag(elements.admittance(f, cx, fall)),
-                                  0.8 * f0, min(1.25 * f0, elements.frequency[-1]))
-    follower = elements.at("follower", frequency)
-    peak = limiter_amplitude(curve_voltage, curve_current, fall) / abs(1 - follower)
+    # a swing beyond the limiter's curve leaves the frequency, which does not need it
+    try:
+        peak = limiter_amplitude(curve_voltage, curve_current, fall) / abs(1 - elements.at("follower", f0))
+        reason = ""
+    except ModelError as error:
+        peak, reason = float("nan"), str(error)
     thd = THD_CORRECTION * van_der_pol_thd(epsilon, q)
-    return Oscillation(f0, epsilon, q, frequency, peak, thd)
+    return Oscillation(f0, epsilon, q, peak, thd, reason)
 
 
 def van_der_pol_peak(epsilon, slope_factor, thermal_voltage):

@@ -222,9 +222,18 @@ def write_blocks(folder, elements, cx=CX, residue=0.125):
     write_table(folder / "follower.txt", "frequency", FREQUENCY, parts("h", elements.follower))
     write_table(folder / "trimmed_sensor_driven.txt", "frequency", FREQUENCY, parts("y21", trim * elements.int_b))
     write_table(folder / "trimmed_n2_driven.txt", "frequency", FREQUENCY, parts("y12", -trim * elements.int_a))
-    voltage, current = tanh_curve(np.real(elements.limiter[0]), span=0.2)
-    # the deck sweeps ref_lim, against which the limiter's output falls
-    write_table(folder / "limiter_curve.txt", "v-sweep", -voltage[::-1], {"i_sensor": current[::-1] + 1e-8})
+    write_curve(folder, *tanh_curve(np.real(elements.limiter[0]), span=0.4))
+
+
+def write_curve(folder, voltage, current):
+    # the deck holds ref_lim, ramps it up by 0.4 V and then down to 0.4 V below, and the limiter's
+    # output falls as ref_lim rises
+    rise = np.linspace(0, 42e-6, 50)
+    fall = np.linspace(43e-6, 202e-6, len(voltage))
+    time = np.concatenate((rise, fall))
+    sweep = np.concatenate((rise / 42e-6 * 0.4, -voltage))
+    current = np.concatenate((np.interp(-rise / 42e-6 * 0.4, voltage, current), current)) + 1e-8
+    write_table(folder / "limiter_curve.txt", "time", time, {"sweep": sweep, "i_sensor": current})
 
 
 def test_blocks_read_back(tmp_path):
@@ -259,6 +268,13 @@ def test_garbled_block_output_fails(tmp_path):
         read_blocks(tmp_path, LOG, CX)
 
 
+def test_short_limiter_sweep_fails(tmp_path):
+    write_blocks(tmp_path, ideal_elements())
+    write_curve(tmp_path, *tanh_curve(GM, span=0.2))
+    with pytest.raises(spice.BlockRunError):
+        read_blocks(tmp_path, LOG, CX)
+
+
 def test_wrong_columns_fail(tmp_path):
     write_blocks(tmp_path, ideal_elements())
     write_table(tmp_path / "follower.txt", "frequency", FREQUENCY, parts("y1l", ideal_elements().follower))
@@ -268,8 +284,8 @@ def test_wrong_columns_fail(tmp_path):
 
 def test_limiter_curve_of_wrong_sign_fails(tmp_path):
     write_blocks(tmp_path, ideal_elements())
-    voltage, current = tanh_curve(GM, span=0.2)
-    write_table(tmp_path / "limiter_curve.txt", "v-sweep", voltage, {"i_sensor": current})
+    voltage, current = tanh_curve(GM, span=0.4)
+    write_curve(tmp_path, voltage, -current)
     with pytest.raises(spice.BlockRunError):
         read_blocks(tmp_path, LOG, CX)
 

@@ -13,14 +13,18 @@ vhold_2 hold_2 0 dc 0 ac 0
 chold_l ref_lim hold_l 1
 vhold_l hold_l 0 dc 0 ac 0
 
-* dc forces for the limiter's transfer curve, open until the sweep
+* forces for the limiter's transfer curve, each a 0.1 s conductance that is switched in after the
+* operating point, because an operating point with the forces in place does not converge at slow_cold
 vforce_s force_s 0 0
-rforce_s force_s sensor 1e15
+bforce_s sensor force_s i = 0.1*(v(sensor) - v(force_s))*u(time - 1u)
 vforce_2 force_2 0 0
-rforce_2 force_2 n2 1e15
+bforce_2 n2 force_2 i = 0.1*(v(n2) - v(force_2))*u(time - 1u)
 vforce_l force_l sweep_l 0
-vsweep sweep_l 0 0
-rforce_l force_l ref_lim 1e15
+bforce_l ref_lim force_l i = 0.1*(v(ref_lim) - v(force_l))*u(time - 1u)
+
+* ref_lim rises 0.4 v from its operating point, then falls to 0.4 v below it, slowly enough to
+* hold every node at its dc level
+vsweep sweep_l 0 pwl(0 0 2u 0 42u 0.4 202u -0.4)
 
 .control
 set wr_singlescale
@@ -107,15 +111,16 @@ alter itrim_ta_a dc = 0
 alter itrim_tb_a dc = 0
 alter itrim_ta_b dc = 0
 alter itrim_tb_b dc = 0
+alter chold_s = 1e-18
+alter chold_2 = 1e-18
+alter chold_l = 1e-18
 alter vforce_s dc = $&op1.op_sensor
 alter vforce_2 dc = $&op1.op_n2
 alter vforce_l dc = $&op1.op_ref_lim
-alter rforce_s = 1m
-alter rforce_2 = 1m
-alter rforce_l = 1m
-dc vsweep -0.2 0.2 2m
+tran 0.2u 202u 0 0.2u
+let sweep = v(sweep_l)
 let i_sensor = i(vforce_s)
-wrdata limiter_curve.txt i_sensor
+wrdata limiter_curve.txt sweep i_sensor
 rusage all
 .endc
 .end
