@@ -106,3 +106,71 @@ The bench prints these figures at every corner. The capacitance_noise and model_
    * - cap_noise_ff
      - fF
      - rms capacitance noise of one conversion
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/sabcap.toml model --corner typ,slow_hot,slow_cold,fast_hot -j 1`` on commit b719ab3, at 3 pF with k = 9. Both rows are met at every corner, and so is the 4 fF stretch goal of the capacitance noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_hot
+   * - f0 (kHz)
+     - 460.32
+     - 386.71
+     - 406.82
+     - 525.46
+   * - transistor frequency (kHz)
+     - 460.76
+     - 385.89
+     - 407.10
+     - 526.43
+   * - frequency_error_pct (%)
+     - 0.096
+     - 0.212
+     - 0.067
+     - 0.185
+   * - dynamic e (%)
+     - 7.23
+     - 4.35
+     - 5.84
+     - 7.99
+   * - amplitude, model and transient (mVpp)
+     - 73.5, 72.3
+     - 67.4, 63.3
+     - 50.3, 49.4
+     - 94.6, 94.7
+   * - THD (%)
+     - 0.86
+     - 0.55
+     - 0.71
+     - 0.92
+   * - noise current at f0 (pA/sqrt(Hz))
+     - 3.09
+     - 3.15
+     - 2.57
+     - 3.59
+   * - white, flicker and quantization time error (ns)
+     - 145.5, 7.9, 25.5
+     - 210.1, 15.5, 25.5
+     - 213.0, 11.2, 25.5
+     - 107.9, 5.3, 25.5
+   * - cap_noise_ff (fF)
+     - 1.006
+     - 1.215
+     - 1.290
+     - 0.866
+   * - ngspice time, blocks, noise and transient (s)
+     - 31.6, 7.4, 34.5
+     - 28.2, 6.6, 31.8
+     - 32.6, 8.5, 35.5
+     - 30.9, 9.6, 55.2
+
+The white noise of the sensor node sets the capacitance noise. The residue of the integrators' gm on their tail current is 0.11 to 0.14 at typ, slow_cold and fast_hot, and -0.21 to -0.23 at slow_hot, where gm falls as the tail current rises. Either way it is small, so the bias flicker adds little. The transient's swing is that of the kicked oscillation over its last 10 periods, which need not have reached the steady swing.
+
+The records of frequency and count against Cx, of capacitance noise against k and of the share of parts inside the amplitude and THD limits are written by ``make model-records`` into doc/model_records.rst.

@@ -83,6 +83,13 @@ def test_amplitude_of_tanh_limiter(epsilon):
     assert result.peak == pytest.approx(4 * SLOPE * UT * np.sqrt(epsilon), rel=0.06)
 
 
+def test_swing_beyond_curve_keeps_frequency():
+    result = oscillation(ideal_elements(epsilon=0.5), *tanh_curve(1.5 * GM, span=0.05), CX)
+    assert np.isnan(result.peak)
+    assert result.no_peak
+    assert result.f0 == pytest.approx(GM / (2 * np.pi * np.sqrt(C1 * C2)), rel=1e-4)
+
+
 def test_describing_gain_of_linear_curve():
     voltage = np.linspace(-0.2, 0.2, 401)
     assert describing_gain(voltage, 5e-6 * voltage, 0.05) == pytest.approx(5e-6, rel=1e-6)
