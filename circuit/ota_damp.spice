@@ -12,18 +12,18 @@ xcl tail_a tail_b cap_cmim w=4.15u l=4.15u
 * the lower devices have 16 times the integrators' area, because their dvt moves e one for one;
 * the slower mirror only adds a little susceptance at the sensor node
 xn1b ma da sa vss sg13_lv_nmos w=4u l=2u ; 1.4 mV of dvt
-xn1t da da ma vss sg13_lv_nmos w=12u l=0.4u
+xn1t da da ma vss sg13_lv_nmos w=12u l=0.4u ng=2
 xr1 sa vss vss rppd w=1u l=193.9u b=0 ; 0.1 V of degeneration, 7 segments of 27.7 um
 xn2b mb db sb vss sg13_lv_nmos w=4u l=2u
-xn2t db db mb vss sg13_lv_nmos w=12u l=0.4u
+xn2t db db mb vss sg13_lv_nmos w=12u l=0.4u ng=2
 xr2 sb vss vss rppd w=1u l=193.9u b=0 ; 7 segments of 27.7 um
 
 * nmos mirrors
 xn3b mc da sc vss sg13_lv_nmos w=4u l=2u
-xn3t out da mc vss sg13_lv_nmos w=12u l=0.4u
+xn3t out da mc vss sg13_lv_nmos w=12u l=0.4u ng=2
 xr3 sc vss vss rppd w=1u l=193.9u b=0 ; 7 segments of 27.7 um
 xn4b md db sd vss sg13_lv_nmos w=4u l=2u
-xn4t dp db md vss sg13_lv_nmos w=12u l=0.4u
+xn4t dp db md vss sg13_lv_nmos w=12u l=0.4u ng=2
 xr4 sd vss vss rppd w=1u l=193.9u b=0 ; 7 segments of 27.7 um
 
 * pmos mirror, self-cascoded

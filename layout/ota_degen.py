@@ -73,19 +73,25 @@ class Mos:
         return self.gates[index].center().x
 
 
-def cascode(cell, kind, bottom, top, x):
-    # upper device stacked on the lower one, its source strip in line with the lower drain strip
+def cascode(cell, kind, bottom, top, x, top_fingers=1):
+    # upper device stacked on the lower one, its source strip in line with the lower drain strip;
+    # a two-finger upper device has its drain in the middle and both sources strapped in the gap
     low = Mos(cell, kind, bottom[0], bottom[1], x, 0)
-    high = Mos(cell, kind, top[0], top[1], snap(low.strips[-1] - 0.15), low.active.top + 0.6)
+    high = Mos(cell, kind, top[0], top[1], snap(low.strips[-1] - 0.15), low.active.top + 0.6, ng=top_fingers)
     middle = low.strips[-1]
     kit.box(cell, kit.METAL[1], middle - 0.08, low.active.top, middle + 0.08, high.active.bottom)
+    if top_fingers > 1:
+        kit.box(cell, kit.METAL[1], high.strips[0] - 0.08, low.active.top + 0.2,
+                high.strips[-1] + 0.08, low.active.top + 0.4)
+        for x in high.strips[2::2]:
+            kit.box(cell, kit.METAL[1], x - 0.08, low.active.top + 0.2, x + 0.08, high.active.bottom)
     low.bar = low.gate_contacts(cell, "bottom")
     high.bar = high.gate_contacts(cell, "top")
     return low, high
 
 
 def diode(cell, device):
-    x = device.strips[-1]
+    x = device.strips[1]
     kit.box(cell, kit.METAL[1], x - 0.08, device.active.top - 0.1, x + 0.08, device.bar)
 
 
@@ -168,13 +174,13 @@ def draw_nmos(ly, name, bottom):
     pitch = snap(width + 1.9)
     columns = {}
     for i, tag in enumerate(("n3", "n1", "n2", "n4")):
-        columns[tag] = cascode(cell, "nmos", bottom, (12, 0.4), (i + 1) * pitch)
+        columns[tag] = cascode(cell, "nmos", bottom, (12, 0.4), (i + 1) * pitch, top_fingers=2)
     (n3b, n3t), (n1b, n1t), (n2b, n2t), (n4b, n4t) = (columns[t] for t in ("n3", "n1", "n2", "n4"))
 
     # gates and diodes
     hwire(cell, 1, n3b.gate_x(), n1b.gate_x(), n3b.bar)
     hwire(cell, 1, n2b.gate_x(), n4b.gate_x(), n2b.bar)
-    hwire(cell, 1, n3t.gate_x(), n1t.strips[-1], n3t.bar)
+    hwire(cell, 1, n3t.gate_x(), n1t.strips[1], n3t.bar)
     hwire(cell, 1, n2t.gate_x(), n4t.gate_x(), n2t.bar)
     diode(cell, n1t)
     diode(cell, n2t)
@@ -210,8 +216,8 @@ def draw_nmos(ly, name, bottom):
         "sources": exits,
         "da": (link_a, n3b.bar, n3t.bar),
         "db": (link_b, n2b.bar, n2t.bar),
-        "out": (n3t.strips[-1], n3t.active.bottom + 0.5, n3t.active.top - 0.5),
-        "dp": (n4t.strips[-1], n4t.active.bottom + 0.5, n4t.active.top - 0.5),
+        "out": (n3t.strips[1], n3t.active.center().y),
+        "dp": (n4t.strips[1], n4t.active.center().y),
         "vss": vss,
     }
     return cell, terminals, db.DBox(left, exit_y - 0.15, right, ring_top)
@@ -464,8 +470,8 @@ def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
         hwire(top, 3, lx, px, py)
         kit.via(top, 2, lx, py)
 
-    # out and dp from the nmos drains to the pmos: Metal3 out of the nmos, Metal2 under the
-    # tails, out back on Metal3 across the pmos dp link
+    # out and dp from the nmos drains to the pmos: Metal2 up out of the nmos, Metal3 to the
+    # right, Metal2 under the tails, out back on Metal3 across the pmos dp link
     px_out, *p_out = pmos_t["out"]
     px_dp, *p_dp = pmos_t["dp"]
     out_y = snap(pmos_y - (p_out[0] + p_out[1]) / 2)
@@ -476,9 +482,11 @@ def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
     hop = snap(nmos_x + nmos_box.right + 0.75)
     into_pmos = snap(pmos_x + pmos_box.left - 0.6)
     for net, y in (("out", out_y), ("dp", dp_y)):
-        nx = snap(nmos_x + nmos_t[net][0])
-        assert nmos_y + nmos_t[net][1] < y < nmos_y + nmos_t[net][2], net
-        kit.via_stack(top, 1, 3, nx, y)
+        nx, ny = at(nmos_origin, nmos_t[net])
+        assert ny < y, net
+        kit.via(top, 1, nx, ny)
+        vwire(top, 2, nx, ny, y)
+        kit.via(top, 2, nx, y)
         hwire(top, 3, nx, hop, y)
         kit.via(top, 2, hop, y)
     hwire(top, 2, hop, into_pmos, out_y)
