@@ -234,6 +234,22 @@ Frequency at its lower limit on the extracted core
 Follower offset on the extracted core
    The drawn follower has every finger and stack device as an instance of its own, so its mismatch samples differ from the schematic's. Its offset had a sigma of 0.69 mV over the 64 slow_hot samples, and sample 36 put ref_lim 2.16 mV (slow_cold) and 2.27 mV (slow_hot) off the sensor node, over the 2 mV at which the e benches refuse a figure. Zeroing the drawn mismatch of one device group at a time in sample 36 gave the quarter NMOS stack xm4 0.63 mV of the 2.27, the pair 0.41, the PMOS mirror 0.46, the other NMOS stacks 0.47 and the mismatch of the other blocks 0.30 mV. The NMOS stacks are now six devices of 10 um instead of three and the PMOS mirror's long devices are 2 um wide, with the upper devices resized to keep 60 times the lower w/l. The sigma is 0.61 mV and the worst sample 1.49 mV at slow_hot and 1.46 mV at slow_cold. The follower's phase margin fell from 81.6 to 74.5 degrees at fast_hot with almost the same unity frequency (15.05 against 14.81 kHz), because the larger mirror gates slow the pd path. Twice the area again in the xm4 and xm6 stacks would give about 0.53 mV, with 40 um more width.
 
+Self-cascode tops wider than a model finger
+   The upper NMOS of every self-cascode in ota_degen and ota_damp (xn1t to xn4t, 12u/0.4u) was one finger of 12 um, beyond the lv model's 10 um per finger. Each is now two fingers of 6 um with the drain on the middle strip and both sources strapped in the gap above the lower device, and out and dp leave the NMOS on Metal2. The shared drain strip has half the junction of the single finger, so the mirrors are faster and both extracted integrator phases moved towards lead by 0.6 to 1.8 mrad. The table gives the phase bench on the extracted core before and after the split (2026-12-24).
+
+   =========  ====  ==============  ==============  ==============  ==============
+   corner     Cx    int_a before    int_a after     int_b before    int_b after
+   =========  ====  ==============  ==============  ==============  ==============
+   typ        2 pF  -1.36 mrad      -0.56 mrad      -4.67 mrad      -3.89 mrad
+   slow_cold  2 pF  +0.14 mrad      +0.98 mrad      -2.96 mrad      -2.15 mrad
+   slow_cold  4 pF  +0.11 mrad      +0.75 mrad      -2.43 mrad      -1.81 mrad
+   slow_hot   2 pF  -0.32 mrad      +1.11 mrad      -5.82 mrad      -4.07 mrad
+   fast_hot   2 pF  -3.41 mrad      -2.64 mrad      -6.93 mrad      -6.17 mrad
+   fast_hot   4 pF  -2.61 mrad      -2.01 mrad      -5.55 mrad      -4.97 mrad
+   =========  ====  ==============  ==============  ==============  ==============
+
+   int_b still lags more than 5 mrad at fast_hot with 2 and 3 pF (6.17 and 5.45 mrad). The new fingers are new instances, so every mismatch sample is drawn anew. On the extracted core the dynamic e at slow_cold with 4 pF is 3.58 to 8.11% with a sigma of 0.92 points, and 6.59 to 9.54% at fast_hot with 2 pF, and the DC e is 6.30 to 10.93% at slow_cold and 5.55 to 8.95% at slow_hot (64 samples each, 2026-12-24).
+
 Sign-off time
 -------------
 
