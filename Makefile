@@ -99,8 +99,10 @@ model-records: layout netlists
 DRAWN := mirror_bank bias ota_degen ota_damp ota_limiter follower core
 layout: $(DRAWN:%=build/layout/%.gds)
 
+# the kit's PCell library writes its preprocessed modules into the temporary folder under fixed
+# names, so two builds at once (the sign-off's fault copies) read each other's half-written files
 build/layout/%.gds: layout/%.py layout/kit.py
-	$(PYTHON) layout/$*.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON) layout/$*.py; status=$$?; rm -rf $$scratch; exit $$status
 
 build/layout/ota_damp.gds: layout/ota_degen.py
 build/layout/mirror_bank.gds: scripts/gen_mirror_bank.py

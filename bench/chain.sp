@@ -38,12 +38,17 @@ acounter [k3 k2 k1 k0 osc rst_n clk] [overflow valid c20 c19 c18 c17 c16 c15 c14
 + c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] counter
 .model counter d_cosim simulation="$ROOT/build/cosim/counter_cosim.so"
 
-* reltol comes from [spice] options alone, so that one entry of [vars] tightens the whole run
-.option method=gear
-.tran 5n {tstop} 0 20n
+* reltol comes from [spice] options alone, so that one entry of [vars] tightens the whole run.
+* gear's damping at 50 ns steps cost 1.1% of swing and 0.45% of frequency against a run at
+* 10 ns and reltol 1e-5, where trap at 50 ns costs 0.34% and 0.13% in half the iterations
+.option method=trap
+.tran 50n {tstop} 0 50n
 .save v(sensor) v(xdut.n2) v(out) vdd#branch v(xdut.ref_lim) v(xdut.xhold.tie)
 
 .control
+* ngspice cuts trtol from 7 to 1 for any xspice device, which only multiplies the steps at
+* the comparator edges, so the default is set back
+set xtrtol=7
 run
 wrdata chain_analog.txt v(sensor) v(xdut.n2) v(out) i(vdd) v(xdut.ref_lim) v(xdut.xhold.tie)
 eprvcd clk osc rst_n valid overflow c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 > chain_counter.vcd

@@ -264,3 +264,29 @@ Sign-off longer than the half hour
 
 Trip operating point with the larger follower
    With the follower's six-high NMOS stacks, the trip bench's first operating point at slow_cold found a singular matrix at a node inside an xm6 stack, where both neighbouring devices are off in Newton's first iterations. Gmin stepping by a factor of 2 then failed in sample 10, and by the default factor of 10 in sample 26, while a factor of 3 solved both operating points. The bench steps gmin by 3. Past a trip point samples 21 and 26 still lose a sweep point, because Newton misses the latch's new state within 2000 iterations and the fallback's gmin stepping then meets a singular matrix at the damping cell's self-cascode node. That row is pending with its attempts.
+
+Trip points from a transient
+   The trip bench's DC sweep runs into the latch's fold at each trip point, where the old state ends and no nearby solution exists, and with the drawn follower 6 of 64 samples at slow_cold lost a point there whatever the sweep step or gmin factor. The bench now takes both trip points from one transient. A 1 uF sensor puts the oscillator's growth time at seconds, so n2 stays at its operating level while every block keeps its own bias. A source in series with the comparator input takes the shift from 0 to -20 mV in 20 us, which leaves the latch low, then to +20 mV and back to -20 mV in 250 us each. The rising trip is the first rise of the output on the way up and the falling trip the first fall on the way down. At a quarter of that rate the trips of samples 1 and 2 at slow_cold lay 0.15 mV nearer n2's mean, so the figure errs outward by about that much.
+
+   Second-order gear with steps of 0.2 to 2 us stopped with a timestep too small in 4 to 48 of the 64 samples at slow_cold, each time just as the latch began to move. The method's damping holds the latch on its old state, which is unstable there, past the fold. Trapezoidal integration leaves that state unstable, as it is, but with 0.2 us steps it still lost 3 samples in the same way. With 0.1 us steps those samples gave their trips to within 5 uV of a run with a gmin of 1e-10, which also solved them. The bench integrates with trap and 0.1 us steps.
+
+Chain time steps
+   A chain run at typ with 3 pF spent 138,400 Newton iterations over 30,750 accepted and 9,344 rejected time points, most of them at the comparator edges, where steps fell to 10 to 40 ps. ngspice cuts the truncation-error tolerance trtol from 7 to 1 whenever the circuit holds an XSPICE device (the counter, its clock and bridges), and ``set xtrtol=7`` sets it back, which took the run to 99,900 iterations with the same figures. Longer steps for the sinusoid were tried against a run with 10 ns steps and a reltol of 1e-5 (43.23 cycles, 74.39 mVpp, 0.866% THD, 461.17 kHz):
+
+   ============================  ==========  ======  ======  ======  =======
+   integration                   iterations  cycles  mVpp    THD %   kHz
+   ============================  ==========  ======  ======  ======  =======
+   gear, 20 ns, trtol 1          138,414     43.22   74.29   0.856   460.85
+   gear, 20 ns, trtol 7          99,888      43.22   74.24   0.856   460.81
+   gear, 40 ns, trtol 7          88,839      44.18   73.40   0.808   459.58
+   gear, 50 ns, trtol 1          126,234     44.16   73.58   0.782   459.11
+   trap, 50 ns, trtol 7          68,466      43.21   74.14   0.849   460.58
+   ============================  ==========  ======  ======  ======  =======
+
+   Gear's damping at 40 and 50 ns costs about 1% of swing, a cycle of start-up and 0.07 points of THD, which would move the THD stretch row across its limit, while trap at 50 ns stays within 0.34% of the reference swing in half the iterations. At slow_hot with 4 pF, the slowest start-up, the reference gives 61.21 cycles, 67.19 mVpp, 0.449% and 343.05 kHz, and trap at 50 ns 61.20 cycles, 66.82 mVpp, 0.439% and 342.80 kHz. The chain integrates with trap, 50 ns steps and trtol 7 (runs of 2026-12-24 with the drawn core before its two-finger tops).
+
+Joined fingers in the core
+   Magic gives every finger of the core a device of its own, 268 transistors against 88 with each transistor's fingers joined, and the bias 99 against 22. With both joined, a chain at typ with 3 pF ran 2.7 times faster, but gave 45.13 cycles, 71.56 mVpp, 0.800% THD and 462.67 kHz, against 43.21 cycles, 74.14 mVpp, 0.849% and 460.58 kHz with one device a finger. A 3.5% lower swing is a 7% lower dynamic e, more than the runs' own accuracy, and its cause was not found, so the core and the bias keep one device a finger.
+
+Identical damping cell
+   Two more attempts put one cell in all three places, with mirror bottoms between the integrators' and the damping cell's and the lead capacitor re-sized. With 2u/1u NMOS and 0.7u/0.7u PMOS bottoms and a 4.9 um lead capacitor, sigma(e) was 0.92 points at slow_cold, but the dynamic e at slow_cold with 4 pF fell to 2.00 to 5.86%, with 24 of 64 samples under 3.5%. With 3u/1.5u and 1u/1u bottoms and a 5.7 um lead capacitor, sigma(e) was 0.83 points and the dynamic e -0.74 to 2.92%. The integrators' larger bottoms raise the sensor node's conductance from 8.85 to 9.04 uS through int_a's output, which costs about 2.2 points of DC e, and the lead that int_b needs at fast_hot puts int_a into a lead at slow_cold that costs the rest. These were schematic runs of the phase, conductance and dynamic benches (2026-12-24). The schematic has no drawn tail wells, so its integrator phases (-5.6 to -12.9 mrad for the kept cells) cannot judge the phase rows, and the drawn phases of the two attempts are estimates from their change on the schematic. The damping cell stays ota_damp.

@@ -11,22 +11,28 @@ DECK = Path(__file__).resolve().parent.parent / "bench" / "trip.sp"
 
 def bench_parts():
     text = DECK.read_text()
-    sources = [line for line in text.splitlines() if re.match(r"(vsweep|vsign|bshift)\s", line)]
+    sources = [line for line in text.splitlines()
+               if re.match(r"(\.param|\.csparam|\.option|\.tran|vshift)\s", line)]
     control = text[text.index(".control"):text.index(".endc") + len(".endc")]
     return sources, control
 
 
 def run(tmp_path, up, down, cref_offset=0.0):
-    """Figures of the bench's control code on an ideal comparator that rises at up and falls at down."""
+    """Figures of the bench's control code on an ideal comparator that rises at up and falls at down.
+
+    The stand-in takes its direction from the slope of the shift, which the bench's ramps set.
+    """
     sources, control = bench_parts()
     deck = "\n".join([
         "trip measurement on an ideal comparator",
+        "vvdd vdd 0 1.2",
         "vn2 n2 0 0.4",
         "vsensor sensor 0 0.5",
         f"vcref cref n2 {cref_offset}",
         "vlim ref_lim sensor 0",
         *sources,
-        f"bout out 0 v = 0.6 + 0.6*tanh((v(inp) - v(n2) - (v(sign) > 0 ? {up} : {down}))/1e-5)",
+        "bslope slope 0 v = ddt(v(inp) - v(n2))",
+        f"bout out 0 v = 0.6 + 0.6*tanh((v(inp) - v(n2) - (v(slope) > 0 ? {up} : {down}))/1e-4)",
         control,
         ".end",
     ]) + "\n"

@@ -3,6 +3,11 @@ sabcap model blocks: small-signal elements of the core, tail currents and the li
 .include @NETLIST@
 .param cx=3p
 
+* gmin falls by 3 a step instead of 10, because the operating point with the integrator tails
+* raised found a singular matrix in both gmin stepping and source stepping at slow_cold with the
+* damping cell's Rs drawn twice as long
+.option gminfactor=3
+
 .include @PLANT@
 
 * ac holds, open at dc so that the loops set the operating point
