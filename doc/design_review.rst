@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading it against the specification, the locked rows and the reference paper, and working each case by hand from the kit's model files. A second review of the plan followed with four more cases (S1 to S4). The first cut was then reviewed with its own benches (C1 to C9), the revised plan once more (D1 to D7), and the drawn blocks by their extracted netlists (L1 to L9). Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. A row marked pending is on signoff/pending and is printed by every sign-off run.
+The plan was reviewed before any design work by reading it against the specification, the locked rows and the reference paper, and working each case by hand from the kit's model files. A second review of the plan followed with four more cases (S1 to S4). The first cut was then reviewed with its own benches (C1 to C9), the revised plan once more (D1 to D7), the drawn blocks by their extracted netlists (L1 to L9), and the drawn blocks once more in the sign-off on a clean clone (E1 to E5). Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. A row marked pending is on signoff/pending and is printed by every sign-off run.
 
 First review
 ------------
@@ -39,7 +39,7 @@ First review
      - A shared high-impedance ref carried a fraction of the sensor signal into the limiter, taking 1.2 to 2.4 points of dynamic e.
      - serious
      - ref_lim is a node of its own with at least 10 pF (the follower's load), and the model carries its admittance.
-     - amplitude row at 4 pF; model rows (pending)
+     - amplitude row at 4 pF; model_frequency and capacitance_noise rows
    * - R6
      - count[19:0] wrapped at log2_periods = 15, and a live compare of k let a change run a conversion long.
      - serious
@@ -64,12 +64,12 @@ First review
      - The model's frequency left out the limiter's phase lag and the output conductances (-1.8 to -7.8% at 2 pF).
      - minor
      - The model solves the full 2 by 2 complex admittance at f0.
-     - model_frequency row (pending)
+     - model_frequency row (model bench, every corner)
    * - R11
      - The impulse sensitivity of a sinusoid has no DC term, so the model could not see flicker noise.
      - minor
-     - Flicker enters the model as frequency modulation through Gm's dependence on the bias currents.
-     - capacitance_noise row (pending)
+     - Flicker enters the model as frequency modulation through Gm's dependence on the integrator tail currents, from their .noise densities and the measured residue.
+     - capacitance_noise row (model bench, every corner)
    * - R12
      - gm0 Rs of 10 does not fit 6.4 uA per integrator.
      - minor
@@ -209,7 +209,7 @@ Review of the revised plan
    * - D3
      - With sigma(e) of 1.0 point the dynamic and DC ends met only at the typical worst of 64 samples, and the integrator phase was missing from the loss table.
      - serious
-     - sigma(e) is 0.84 points at slow_cold and 0.69 at slow_hot on the schematic (0.93 and 0.67 on the extracted blocks with the larger follower mirrors), the phase rows print the signed phase, and the lead capacitor across Rs is sized for a small net lag at every corner. Both e rows and both dynamic rows held over their 64 samples on the schematic. On the extracted blocks the epsilon row and dynamic_epsilon_high hold, and dynamic_epsilon is pending (L7).
+     - sigma(e) is 0.84 points at slow_cold and 0.69 at slow_hot on the schematic (0.93 and 0.67 on the extracted blocks with the larger follower mirrors), the phase rows print the signed phase, and the lead capacitor across Rs is sized for a small net lag at every corner. Both e rows and both dynamic rows held over their 64 samples on the schematic. On the extracted blocks the epsilon row and dynamic_epsilon_high hold, and dynamic_epsilon holds by 0.08 points in its worst sample since the redraw of E3 (L7).
      - epsilon, dynamic_epsilon and the signed phase rows
    * - D4
      - A tie or boost released when the bank settles lets the follower trail ref by up to 37 mV, so e stays negative and the seed shrinks to the simulator's residue.
@@ -279,15 +279,56 @@ The drawn core, bias and bank were reviewed by their extracted netlists: the cap
    * - L7
      - On the extracted netlists sigma(e) is 0.93 points at slow_cold against 0.84 on the schematic, and the dynamic e at slow_cold with 4 pF falls under 3.5% in 1 of 64 samples (2.83%, sample 3).
      - serious
-     - Not closed. A larger lead capacitor (4.6 um) lowers the dynamic e by 0.6 points, and re-centring the DC e leaves no room under 12% at slow_cold. Cutting sigma(e) needs larger bank units and bias core, and a new layout.
-     - dynamic_epsilon row (pending)
+     - Not closed by a design change. A larger lead capacitor (4.6 um) lowers the dynamic e by 0.6 points, and re-centring the DC e leaves no room under 12% at slow_cold. Cutting sigma(e) needs larger bank units and bias core, and a new layout. With the self-cascode tops in two fingers (E3) every sample is drawn anew, and all 64 samples lie within 3.58 to 8.11% with a sigma of 0.92 points, so the row is met by 0.08 points in its worst sample. That margin comes from the new draw, not from a fix.
+     - dynamic_epsilon row
    * - L8
      - int_b lags int_a by about 3.5 mrad on the extracted core, from its wiring to n2, and reaches 6.9 mrad at fast_hot and 5.8 mrad at slow_hot with 2 pF.
      - minor
-     - Not closed. A 4.6 um lead capacitor brings every phase within 5 mrad but costs 0.6 points of dynamic e at slow_cold, where that row already misses.
+     - Not closed. A 4.6 um lead capacitor brings every phase within 5 mrad but costs 0.6 points of dynamic e at slow_cold, where that row has 0.08 points of room. With the two-finger tops (E3) int_b lags 6.17 and 5.45 mrad at fast_hot with 2 and 3 pF, and every other corner is within 5 mrad.
      - integrator_b_phase row (pending)
    * - L9
      - The drawn follower's offset had a sigma of 0.69 mV over the 64 slow_hot samples, and sample 36 put ref_lim 2.16 and 2.27 mV off the sensor node at slow_cold and slow_hot, so the e benches gave no figure there. Its largest shares were the quarter NMOS stack xm4 (0.63 mV), the pair, and the PMOS mirror.
      - serious
-     - The NMOS mirror stacks are six devices of 10 um instead of three and the PMOS mirror's long devices 2 um wide instead of 1 um, with the upper devices resized to keep 60 times the lower w/l. The sigma is 0.61 mV, and ref_lim sits at most 1.49 mV off over the 128 slow samples. The follower's phase margin fell from 81.6 to 74.5 degrees at fast_hot, and the core grew to 267.7 by 204.0 um. With the new mismatch draws two slow_cold samples of the trip bench lose a sweep point past the trip, so comparator_trip is pending.
+     - The NMOS mirror stacks are six devices of 10 um instead of three and the PMOS mirror's long devices 2 um wide instead of 1 um, with the upper devices resized to keep 60 times the lower w/l. The sigma is 0.61 mV, and ref_lim sits at most 1.49 mV off over the 128 slow samples. The follower's phase margin fell from 81.6 to 74.5 degrees at fast_hot, and the core grew to 267.7 by 204.0 um. With the new mismatch draws some slow_cold samples of the DC trip sweep lost a point past the trip (E2).
      - epsilon, dynamic_epsilon_high, follower_stability and comparator_trip rows
+
+Review of the drawn blocks in the sign-off
+------------------------------------------
+
+The landed drawn blocks were run through the whole sign-off on a clean clone, their netlists and logs were read, and the time of each bench was measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The sign-off took 4419 s of ``make check`` on 8 cores before the model was added. The chain's 15 transients took 235 CPU minutes, 14 to 22 minutes each, and the trip bench's 64 DC sweeps 197.
+     - serious
+     - The trip points come from a transient (E2). The chain integrates with trap at 50 ns steps and sets ngspice's trtol back to 7, which the XSPICE devices had cut to 1, for half the Newton iterations and figures within 0.34% of a run at 10 ns and a reltol of 1e-5. The four cells that benches place outside the core are simulated with their fingers joined. The circuits, corners, sensor values, views and the co-simulated counter are unchanged.
+     - the README's sign-off time and CPU minutes per bench
+   * - E2
+     - A DC sweep through the comparator's regenerating latch has no solution past each trip point, and 6 of 64 samples at slow_cold gave no figure.
+     - serious
+     - One transient with a 1 uF sensor, which holds the oscillator still, carries the input shift from -20 to +20 mV and back at 160 V/s with trap and 0.1 us steps. Gear held the latch on its unstable old state past the fold and lost up to 48 samples.
+     - comparator_trip row, 64 samples at slow_cold; tests/test_trip.py
+   * - E3
+     - The upper NMOS of ota_degen's and ota_damp's self-cascodes were single fingers of 12 um, outside the lv model's 10 um per finger.
+     - minor
+     - Two fingers of 6 um with the drain on the middle strip, in the schematic and the layout. The integrator phases moved 0.6 to 1.8 mrad towards lead.
+     - the netlists (``ng=2``, 6u fingers in the extraction); the core's LVS; integrator phase rows
+   * - E4
+     - The stability bench and the top level placed ota_damp, ota_degen, ota_limiter and the followers as schematics, which no longer carry wire or well loads.
+     - minor
+     - Each of the four cells has its own extraction with its drawn wells (``make netlists``), and every bench that places one outside the core simulates it. Their DRC and LVS are those of the core's configuration.
+     - damping_stability, follower_stability and the chain rows
+   * - E5
+     - The damping cell differs from the integrators, where the specification names a third identical cell.
+     - minor
+     - Not closed. Attempts 2 and 3 with one cell for all three places kept sigma(e) near 0.9 points but put 24 and 64 of 64 samples of the dynamic e at slow_cold under 3.5%.
+     - damping_identical (pending)
+

@@ -33,18 +33,24 @@ def write_deck(name, folder, header, netlist, **values):
 
 
 def run(deck, timeout=900):
-    """Runs one deck in batch mode in its own folder and returns its log."""
+    """Runs one deck in batch mode in its own folder and returns what it printed.
+
+    ngspice's warnings go to a log of their own, because on a shared log they can land in the
+    middle of a printed figure.
+    """
     deck = Path(deck)
     log = deck.with_suffix(".log")
-    with open(log, "w") as out:
+    warnings = deck.with_suffix(".err")
+    with open(log, "w") as out, open(warnings, "w") as err:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=timeout)
+                                stderr=err, timeout=timeout)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
-        raise BlockRunError(f"{deck.name}: ngspice exited with {result.returncode} (see {log})")
-    for line in text.lower().splitlines():
-        if line.startswith(VOIDING) or any(word in line for word in VOIDING[:2]):
-            raise BlockRunError(f"{deck.name}: {line.strip()} (see {log})")
+        raise BlockRunError(f"{deck.name}: ngspice exited with {result.returncode} (see {log} and {warnings})")
+    for path in (log, warnings):
+        for line in path.read_text(errors="replace").lower().splitlines():
+            if line.startswith(VOIDING) or any(word in line for word in VOIDING[:2]):
+                raise BlockRunError(f"{deck.name}: {line.strip()} (see {path})")
     return text
 
 

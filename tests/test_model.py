@@ -310,10 +310,10 @@ def test_nan_log_figure_fails(tmp_path):
         read_blocks(tmp_path, LOG.replace("tail_a_a = 3.9e-06", "tail_a_a = nan"), CX)
 
 
-def fake_ngspice(folder, monkeypatch, output, code=0):
+def fake_ngspice(folder, monkeypatch, output, code=0, warning=""):
     program = folder / "bin" / "ngspice"
     program.parent.mkdir()
-    program.write_text(f"#!/bin/sh\nprintf '%s\\n' '{output}'\nexit {code}\n")
+    program.write_text(f"#!/bin/sh\nprintf '%s\\n' '{warning}' >&2\nprintf '%s\\n' '{output}'\nexit {code}\n")
     program.chmod(program.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{program.parent}{os.pathsep}{os.environ['PATH']}")
     deck = folder / "deck.sp"
@@ -330,5 +330,16 @@ def test_run_returns_log(tmp_path, monkeypatch):
                                           ("doAnalyses: TRAN:  Timestep too small", 0), ("f0 = 1", 1)])
 def test_failed_run_raises(tmp_path, monkeypatch, output, code):
     deck = fake_ngspice(tmp_path, monkeypatch, output, code)
+    with pytest.raises(spice.BlockRunError):
+        spice.run(deck)
+
+
+def test_warnings_stay_out_of_the_figures(tmp_path, monkeypatch):
+    deck = fake_ngspice(tmp_path, monkeypatch, "op_n2_v = 0.339", warning="Warning: singular matrix")
+    assert spice.figures(spice.run(deck), ["op_n2_v"]) == {"op_n2_v": 0.339}
+
+
+def test_voiding_warning_raises(tmp_path, monkeypatch):
+    deck = fake_ngspice(tmp_path, monkeypatch, "f0 = 1", warning="doAnalyses: TRAN:  Timestep too small")
     with pytest.raises(spice.BlockRunError):
         spice.run(deck)
