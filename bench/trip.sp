@@ -25,8 +25,8 @@ xload out_buf out vdd 0 sg13g2_buf_1
 
 * gear's damping holds the latch on its old, unstable branch over a long step, up to the fold
 * where no solution exists at any step, and the run stops with a timestep too small. trap leaves
-* the regeneration unstable, as it is, but still lost 3 of 64 samples at slow_cold with 0.2 us
-* steps, and none of those with 0.1 us
+* the regeneration unstable, as it is, but with 0.2 us steps still lost 1 or 2 of the 64 samples
+* at slow_cold in the same way, which 0.1 us steps solved
 .option method=trap
 .tran 0.1u {settle + 2*ramp} 0 0.1u
 .csparam rise_from={settle} fall_from={settle + ramp}

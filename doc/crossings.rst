@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The sign-off corners pair slow transistors with low supply and worst-case passives, and fast transistors with high supply and best-case passives. The crossings are the other combinations that the specification's ranges (1.08 to 1.32 V, -40 to 85 C) allow, listed in the table below. They are defined as corners in bench/crossings.toml, which includes the sign-off configuration and is kept out of signoff/ so that the sign-off never runs them. ``make crossings`` runs the conductance, trip, bias, phase and stability benches once at each crossing, nominal with no mismatch, the phase and stability benches at 2 and 4 pF. ``make crossings-chain`` runs the chain at each crossing with 2 and 4 pF. Every run is written to build/crossings/CROSSING/. Rows whose sign-off figure needs mismatch samples (e and the trip distance) print the nominal figure only, with no verdict. Runs are recorded under Runs with their date, and a failure is recorded as well as a pass.
+The sign-off corners pair slow transistors with low supply and worst-case passives, and fast transistors with high supply and best-case passives. The crossings are the other combinations that the specification's ranges (1.08 to 1.32 V, -40 to 85 C) allow, listed in the table below. They are defined as corners in bench/crossings.toml, which includes the sign-off configuration and is kept out of signoff/ so that the sign-off never runs them. ``make crossings`` runs the conductance, trip, bias, phase and stability benches once at each crossing, nominal with no mismatch, the phase and stability benches at 2 and 4 pF. ``make crossings-chain`` runs the chain at each crossing with 2 and 4 pF. Every run is written to build/crossings/CROSSING/. Rows whose sign-off figure needs mismatch samples (e and the trip distance) print the nominal figure only, with no verdict. Runs are recorded under Runs with their date, and a failure is recorded as well as a pass. The runs recorded here were made with the trip bench's earlier DC sweep, the chain's earlier gear integration at 20 ns and the self-cascode tops in one finger, and have not been repeated since those changes.
 
 .. list-table::
    :header-rows: 1

@@ -268,7 +268,7 @@ Trip operating point with the larger follower
 Trip points from a transient
    The trip bench's DC sweep runs into the latch's fold at each trip point, where the old state ends and no nearby solution exists, and with the drawn follower 6 of 64 samples at slow_cold lost a point there whatever the sweep step or gmin factor. The bench now takes both trip points from one transient. A 1 uF sensor puts the oscillator's growth time at seconds, so n2 stays at its operating level while every block keeps its own bias. A source in series with the comparator input takes the shift from 0 to -20 mV in 20 us, which leaves the latch low, then to +20 mV and back to -20 mV in 250 us each. The rising trip is the first rise of the output on the way up and the falling trip the first fall on the way down. At a quarter of that rate the trips of samples 1 and 2 at slow_cold lay 0.15 mV nearer n2's mean, so the figure errs outward by about that much.
 
-   Second-order gear with steps of 0.2 to 2 us stopped with a timestep too small in 4 to 48 of the 64 samples at slow_cold, each time just as the latch began to move. The method's damping holds the latch on its old state, which is unstable there, past the fold. Trapezoidal integration leaves that state unstable, as it is, but with 0.2 us steps it still lost 3 samples in the same way. With 0.1 us steps those samples gave their trips to within 5 uV of a run with a gmin of 1e-10, which also solved them. The bench integrates with trap and 0.1 us steps.
+   Second-order gear with steps of 0.2 to 2 us stopped with a timestep too small in 4 to 48 of the 64 samples at slow_cold, each time just as the latch began to move. The method's damping holds the latch on its old state, which is unstable there, past the fold. Trapezoidal integration leaves that state unstable, as it is, but with 0.2 us steps it still lost 1 of the 64 samples in the same way, and 2 of them (samples 13 and 34) with a gmin of 1e-10 once the drawn follower had redrawn the samples. With 0.1 us steps both gave their trips, the same to 0.1 uV with and without that gmin. The bench integrates with trap and 0.1 us steps, and the clean-clone sign-off run of commit 344b4bb gives all 64 samples, 2.07 to 7.88 mV against the 12 mV limit, in 40.8 CPU minutes against 197 for the DC sweeps.
 
 Chain time steps
    A chain run at typ with 3 pF spent 138,400 Newton iterations over 30,750 accepted and 9,344 rejected time points, most of them at the comparator edges, where steps fell to 10 to 40 ps. ngspice cuts the truncation-error tolerance trtol from 7 to 1 whenever the circuit holds an XSPICE device (the counter, its clock and bridges), and ``set xtrtol=7`` sets it back, which took the run to 99,900 iterations with the same figures. Longer steps for the sinusoid were tried against a run with 10 ns steps and a reltol of 1e-5 (43.23 cycles, 74.39 mVpp, 0.866% THD, 461.17 kHz):
@@ -283,7 +283,7 @@ Chain time steps
    trap, 50 ns, trtol 7          68,466      43.21   74.14   0.849   460.58
    ============================  ==========  ======  ======  ======  =======
 
-   Gear's damping at 40 and 50 ns costs about 1% of swing, a cycle of start-up and 0.07 points of THD, which would move the THD stretch row across its limit, while trap at 50 ns stays within 0.34% of the reference swing in half the iterations. At slow_hot with 4 pF, the slowest start-up, the reference gives 61.21 cycles, 67.19 mVpp, 0.449% and 343.05 kHz, and trap at 50 ns 61.20 cycles, 66.82 mVpp, 0.439% and 342.80 kHz. The chain integrates with trap, 50 ns steps and trtol 7 (runs of 2026-12-24 with the drawn core before its two-finger tops).
+   Gear's damping at 40 and 50 ns costs about 1% of swing, a cycle of start-up and 0.07 points of THD, which would move the THD stretch row across its limit, while trap at 50 ns stays within 0.34% of the reference swing in half the iterations. At slow_hot with 4 pF, the slowest start-up, the reference gives 61.21 cycles, 67.19 mVpp, 0.449% and 343.05 kHz, and trap at 50 ns 61.20 cycles, 66.82 mVpp, 0.439% and 342.80 kHz. The chain integrates with trap, 50 ns steps and trtol 7 (runs of 2026-12-24 with the drawn core before its two-finger tops). In the clean-clone sign-off run of commit 344b4bb the chain's 15 runs took 61.7 CPU minutes, against 235 before, and ``make check`` took 1357 s on 8 cores.
 
 Joined fingers in the core
    Magic gives every finger of the core a device of its own, 268 transistors against 88 with each transistor's fingers joined, and the bias 99 against 22. With both joined, a chain at typ with 3 pF ran 2.7 times faster, but gave 45.13 cycles, 71.56 mVpp, 0.800% THD and 462.67 kHz, against 43.21 cycles, 74.14 mVpp, 0.849% and 460.58 kHz with one device a finger. A 3.5% lower swing is a 7% lower dynamic e, more than the runs' own accuracy, and its cause was not found, so the core and the bias keep one device a finger.

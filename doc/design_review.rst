@@ -310,12 +310,12 @@ The landed drawn blocks were run through the whole sign-off on a clean clone, th
      - The sign-off took 4419 s of ``make check`` on 8 cores before the model was added. The chain's 15 transients took 235 CPU minutes, 14 to 22 minutes each, and the trip bench's 64 DC sweeps 197.
      - serious
      - The trip points come from a transient (E2). The chain integrates with trap at 50 ns steps and sets ngspice's trtol back to 7, which the XSPICE devices had cut to 1, for half the Newton iterations and figures within 0.34% of a run at 10 ns and a reltol of 1e-5. The four cells that benches place outside the core are simulated with their fingers joined. The circuits, corners, sensor values, views and the co-simulated counter are unchanged.
-     - the README's sign-off time and CPU minutes per bench
+     - the README's sign-off time and CPU minutes per bench: 1357 s of ``make check`` and 158.6 CPU minutes, the chain 61.7 and the trip bench 40.8 (clean clone of commit 344b4bb)
    * - E2
      - A DC sweep through the comparator's regenerating latch has no solution past each trip point, and 6 of 64 samples at slow_cold gave no figure.
      - serious
      - One transient with a 1 uF sensor, which holds the oscillator still, carries the input shift from -20 to +20 mV and back at 160 V/s with trap and 0.1 us steps. Gear held the latch on its unstable old state past the fold and lost up to 48 samples.
-     - comparator_trip row, 64 samples at slow_cold; tests/test_trip.py
+     - comparator_trip row, 64 samples at slow_cold, 2.07 to 7.88 mV against 12 mV (clean clone of commit 344b4bb); tests/test_trip.py
    * - E3
      - The upper NMOS of ota_degen's and ota_damp's self-cascodes were single fingers of 12 um, outside the lv model's 10 um per finger.
      - minor
@@ -325,7 +325,7 @@ The landed drawn blocks were run through the whole sign-off on a clean clone, th
      - The stability bench and the top level placed ota_damp, ota_degen, ota_limiter and the followers as schematics, which no longer carry wire or well loads.
      - minor
      - Each of the four cells has its own extraction with its drawn wells (``make netlists``), and every bench that places one outside the core simulates it. Their DRC and LVS are those of the core's configuration.
-     - damping_stability, follower_stability and the chain rows
+     - damping_stability (91.69 to 92.57 deg), follower_stability (73.93 to 78.83 deg) and the chain rows (clean clone of commit 344b4bb)
    * - E5
      - The damping cell differs from the integrators, where the specification names a third identical cell.
      - minor

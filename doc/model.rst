@@ -18,7 +18,7 @@ f0 is the frequency where the imaginary part of Y rises through zero, and the dy
 
 The swing follows from the limiter's transfer curve. At a peak differential input A the limiter's describing gain falls from its small-signal value, and the oscillation settles where it has fallen by e g_damp / Re(gm_l (1 - H)). For a tanh curve this gives a peak of 4 n UT sqrt(e). Only the real part of gm_l is taken to compress. Compressing the whole complex gm_l moves the frequency up by 0.3 to 0.5% at the corners, where the transistor-level oscillation stays within 0.21% of f0.
 
-THD is the van der Pol term e/(8Q), scaled by 0.948 so that it gives the chain's 0.86% at typical with 3 pF. With that factor the model gives 1.06% and 0.73% at 2 and 4 pF, against the chain's 1.04% and 0.73%.
+THD is the van der Pol term e/(8Q), scaled by 0.948, which was fitted to the chain's 0.86% at typical with 3 pF in the sign-off run of commit 7b1778d. With that factor the model gave 1.06% and 0.73% at 2 and 4 pF, against that run's 1.04% and 0.73%. In the clean-clone run of commit 344b4bb the chain gives 0.83% at typical with 3 pF and the model 0.82%.
 
 Capacitance noise
 -----------------
@@ -110,7 +110,7 @@ The bench prints these figures at every corner. The capacitance_noise and model_
 Results
 -------
 
-The figures below come from ``signoff sim signoff/sabcap.toml model --corner typ,slow_hot,slow_cold,fast_hot -j 1`` on commit b719ab3, at 3 pF with k = 9. Both rows are met at every corner, and so is the 4 fF stretch goal of the capacitance noise.
+The figures below come from the runs of ``make model-records`` (``signoff sim signoff/sabcap.toml model --corner typ,slow_hot,slow_cold,fast_hot -j 4``) on commit 344b4bb, at 3 pF with k = 9. Both rows are met at every corner, and so is the 4 fF stretch goal of the capacitance noise. The ngspice times were taken with four runs at once.
 
 .. list-table::
    :header-rows: 1
@@ -121,56 +121,56 @@ The figures below come from ``signoff sim signoff/sabcap.toml model --corner typ
      - slow_cold
      - fast_hot
    * - f0 (kHz)
-     - 460.32
-     - 386.71
-     - 406.82
-     - 525.46
+     - 458.79
+     - 386.97
+     - 405.60
+     - 523.62
    * - transistor frequency (kHz)
-     - 460.76
-     - 385.89
-     - 407.10
-     - 526.43
+     - 459.15
+     - 386.14
+     - 405.91
+     - 524.49
    * - frequency_error_pct (%)
-     - 0.096
-     - 0.212
-     - 0.067
-     - 0.185
+     - 0.080
+     - 0.217
+     - 0.077
+     - 0.166
    * - dynamic e (%)
-     - 7.23
-     - 4.35
-     - 5.84
-     - 7.99
+     - 6.89
+     - 3.98
+     - 5.83
+     - 7.45
    * - amplitude, model and transient (mVpp)
-     - 73.5, 72.3
-     - 67.4, 63.3
-     - 50.3, 49.4
-     - 94.6, 94.7
+     - 71.5, 70.3
+     - 64.2, 60.1
+     - 50.2, 49.6
+     - 91.1, 91.0
    * - THD (%)
-     - 0.86
-     - 0.55
+     - 0.82
+     - 0.50
      - 0.71
-     - 0.92
+     - 0.86
    * - noise current at f0 (pA/sqrt(Hz))
-     - 3.09
-     - 3.15
-     - 2.57
-     - 3.59
+     - 3.08
+     - 3.14
+     - 2.56
+     - 3.58
    * - white, flicker and quantization time error (ns)
-     - 145.5, 7.9, 25.5
-     - 210.1, 15.5, 25.5
-     - 213.0, 11.2, 25.5
-     - 107.9, 5.3, 25.5
+     - 149.7, 7.7, 25.5
+     - 219.8, 13.1, 25.5
+     - 213.5, 11.2, 25.5
+     - 112.3, 5.1, 25.5
    * - cap_noise_ff (fF)
-     - 1.006
-     - 1.215
-     - 1.290
-     - 0.866
+     - 1.033
+     - 1.270
+     - 1.289
+     - 0.897
    * - ngspice time, blocks, noise and transient (s)
-     - 31.6, 7.4, 34.5
-     - 28.2, 6.6, 31.8
-     - 32.6, 8.5, 35.5
-     - 30.9, 9.6, 55.2
+     - 45.6, 13.7, 43.5
+     - 29.4, 8.6, 41.9
+     - 49.5, 13.0, 40.8
+     - 44.3, 14.7, 47.4
 
-The white noise of the sensor node sets the capacitance noise. The residue of the integrators' gm on their tail current is 0.11 to 0.14 at typ, slow_cold and fast_hot, and -0.21 to -0.23 at slow_hot, where gm falls as the tail current rises. Either way it is small, so the bias flicker adds little. The transient's swing is that of the kicked oscillation over its last 10 periods, which need not have reached the steady swing.
+The white noise of the sensor node sets the capacitance noise. The residue of the integrators' gm on their tail current is 0.10 to 0.14 at typ, slow_cold and fast_hot, and -0.17 to -0.19 at slow_hot, where gm falls as the tail current rises. Either way it is small, so the bias flicker adds little. The transient's swing is that of the kicked oscillation over its last 10 periods, which need not have reached the steady swing.
 
 The records of frequency and count against Cx, of capacitance noise against k and of the share of parts inside the amplitude and THD limits are written by ``make model-records`` into doc/model_records.rst.

@@ -3,7 +3,7 @@ Model records
 
 These tables are written by ``make model-records`` from the model bench's block runs at each corner, and are kept out of the sign-off. The jitter is an estimate from small-signal .noise densities, as in the model bench.
 
-Runs: ``signoff sim signoff/sabcap.toml model --corner typ,slow_hot,slow_cold,fast_hot -j 2 --out build/model-records``.
+Runs: ``signoff sim signoff/sabcap.toml model --corner typ,slow_hot,slow_cold,fast_hot -j 4 --out build/model-records``.
 
 Frequency and count
 -------------------
@@ -22,144 +22,144 @@ The count is that of 2^9 periods of the 16 MHz clock. Amplitude and THD are the 
      - THD (%)
    * - typ
      - 2
-     - 536.8
-     - 15262
-     - 7.27
-     - 73.9
-     - 1.06
+     - 535.0
+     - 15311
+     - 6.98
+     - 72.2
+     - 1.02
    * - typ
      - 2.5
-     - 494.2
-     - 16577
-     - 7.28
-     - 73.9
-     - 0.95
+     - 492.5
+     - 16635
+     - 6.95
+     - 72.0
+     - 0.91
    * - typ
      - 3
-     - 460.3
-     - 17796
-     - 7.23
-     - 73.5
-     - 0.86
+     - 458.8
+     - 17856
+     - 6.89
+     - 71.5
+     - 0.82
    * - typ
      - 3.5
-     - 432.7
-     - 18933
-     - 7.16
-     - 73.0
-     - 0.79
+     - 431.2
+     - 18998
+     - 6.79
+     - 70.9
+     - 0.75
    * - typ
      - 4
-     - 409.5
-     - 20007
-     - 7.07
-     - 72.5
-     - 0.73
-   * - slow_hot
-     - 2
-     - 451.0
-     - 18165
-     - 4.46
-     - 68.4
+     - 408.1
+     - 20076
+     - 6.67
+     - 70.2
      - 0.69
    * - slow_hot
+     - 2
+     - 451.3
+     - 18151
+     - 4.14
+     - 65.7
+     - 0.64
+   * - slow_hot
      - 2.5
-     - 415.2
-     - 19732
-     - 4.42
-     - 68.1
-     - 0.61
+     - 415.4
+     - 19720
+     - 4.08
+     - 65.1
+     - 0.56
    * - slow_hot
      - 3
-     - 386.7
-     - 21184
-     - 4.35
-     - 67.4
-     - 0.55
+     - 387.0
+     - 21169
+     - 3.98
+     - 64.2
+     - 0.50
    * - slow_hot
      - 3.5
-     - 363.4
-     - 22543
-     - 4.25
-     - 66.5
-     - 0.49
+     - 363.6
+     - 22528
+     - 3.86
+     - 63.0
+     - 0.45
    * - slow_hot
      - 4
-     - 343.9
-     - 23822
-     - 4.13
-     - 65.4
-     - 0.45
+     - 344.1
+     - 23806
+     - 3.72
+     - 61.7
+     - 0.40
    * - slow_cold
      - 2
-     - 474.6
-     - 17262
-     - 5.81
+     - 473.2
+     - 17312
+     - 5.82
      - 50.2
      - 0.87
    * - slow_cold
      - 2.5
-     - 436.8
-     - 18754
-     - 5.84
-     - 50.4
-     - 0.78
+     - 435.5
+     - 18810
+     - 5.85
+     - 50.3
+     - 0.79
    * - slow_cold
      - 3
-     - 406.8
-     - 20137
-     - 5.84
-     - 50.3
+     - 405.6
+     - 20197
+     - 5.83
+     - 50.2
      - 0.71
    * - slow_cold
      - 3.5
-     - 382.3
-     - 21428
-     - 5.81
-     - 50.1
+     - 381.2
+     - 21492
+     - 5.79
+     - 49.9
      - 0.66
    * - slow_cold
      - 4
-     - 361.7
-     - 22646
-     - 5.76
-     - 49.8
+     - 360.7
+     - 22713
+     - 5.73
+     - 49.6
      - 0.61
    * - fast_hot
      - 2
-     - 612.2
-     - 13381
-     - 8.12
-     - 95.7
-     - 1.15
+     - 610.2
+     - 13426
+     - 7.65
+     - 92.6
+     - 1.09
    * - fast_hot
      - 2.5
-     - 564.0
-     - 14525
-     - 8.08
-     - 95.3
-     - 1.02
+     - 562.0
+     - 14576
+     - 7.58
+     - 92.0
+     - 0.96
    * - fast_hot
      - 3
-     - 525.5
-     - 15590
-     - 7.99
-     - 94.6
-     - 0.92
+     - 523.6
+     - 15645
+     - 7.45
+     - 91.1
+     - 0.86
    * - fast_hot
      - 3.5
-     - 494.0
-     - 16585
-     - 7.86
-     - 93.7
-     - 0.84
+     - 492.2
+     - 16642
+     - 7.30
+     - 89.9
+     - 0.78
    * - fast_hot
      - 4
-     - 467.5
-     - 17524
-     - 7.72
-     - 92.6
-     - 0.77
+     - 465.8
+     - 17586
+     - 7.12
+     - 88.6
+     - 0.71
 
 Capacitance noise against conversion length
 --------------------------------------------
@@ -175,60 +175,60 @@ At 3 pF. The count of 2^k periods must fit 21 bits, and a longer conversion over
      - slow_cold (fF)
      - fast_hot (fF)
    * - 5
-     - 4.84
-     - 5.35
+     - 4.92
+     - 5.56
      - 5.67
-     - 4.64
+     - 4.72
    * - 6
-     - 3.13
-     - 3.6
+     - 3.19
+     - 3.75
      - 3.82
-     - 2.87
+     - 2.94
    * - 7
-     - 2.1
-     - 2.48
+     - 2.15
+     - 2.59
      - 2.63
-     - 1.86
+     - 1.92
    * - 8
-     - 1.44
-     - 1.73
+     - 1.48
+     - 1.81
      - 1.84
-     - 1.26
+     - 1.3
    * - 9
-     - 1.01
-     - 1.21
+     - 1.03
+     - 1.27
      - 1.29
-     - 0.866
+     - 0.897
    * - 10
-     - 0.707
-     - 0.858
+     - 0.726
+     - 0.897
      - 0.91
-     - 0.605
+     - 0.627
    * - 11
-     - 0.499
-     - 0.608
+     - 0.513
+     - 0.635
      - 0.644
-     - 0.426
+     - 0.441
    * - 12
-     - 0.354
-     - 0.434
+     - 0.363
+     - 0.451
      - 0.457
-     - 0.301
-   * - 13
-     - 0.253
      - 0.312
+   * - 13
+     - 0.259
+     - 0.323
      - 0.326
-     - 0.214
+     - 0.222
    * - 14
-     - 0.182
-     - 0.229
+     - 0.186
+     - 0.234
      - 0.235
-     - 0.154
+     - 0.159
    * - 15
-     - 0.133
+     - 0.136
+     - 0.173
      - 0.172
-     - 0.172
-     - 0.112
+     - 0.115
 
 Parts inside the amplitude and THD limits
 ------------------------------------------
@@ -246,73 +246,73 @@ The dynamic e of a part is taken as normal about the model's nominal value, with
      - Inside (%)
    * - typ
      - 2
-     - 7.27
+     - 6.98
      - 1.35
-     - 13.65
+     - 13.59
      - 100.00
    * - typ
      - 3
-     - 7.23
+     - 6.89
      - 1.35
-     - 16.72
+     - 16.65
      - 100.00
    * - typ
      - 4
-     - 7.07
-     - 1.35
-     - 19.34
+     - 6.67
+     - 1.36
+     - 19.26
      - 100.00
    * - slow_hot
      - 2
-     - 4.46
+     - 4.14
      - 0.97
-     - 12.92
-     - 99.90
+     - 12.93
+     - 99.75
    * - slow_hot
      - 3
-     - 4.35
-     - 0.97
-     - 15.82
-     - 99.86
-   * - slow_hot
-     - 4
-     - 4.13
+     - 3.98
      - 0.98
-     - 18.29
-     - 99.74
+     - 15.84
+     - 99.61
+   * - slow_hot
+     - 4
+     - 3.72
+     - 0.98
+     - 18.31
+     - 99.22
    * - slow_cold
      - 2
-     - 5.81
-     - 2.12
-     - 13.27
-     - 99.94
+     - 5.82
+     - 2.13
+     - 13.24
+     - 99.95
    * - slow_cold
      - 3
-     - 5.84
+     - 5.83
      - 2.13
-     - 16.24
+     - 16.21
      - 99.95
    * - slow_cold
      - 4
-     - 5.76
+     - 5.73
      - 2.14
-     - 18.77
-     - 99.93
+     - 18.74
+     - 99.92
    * - fast_hot
      - 2
-     - 8.12
+     - 7.65
      - 0.92
-     - 14.09
+     - 14.01
      - 100.00
    * - fast_hot
      - 3
-     - 7.99
+     - 7.45
      - 0.92
-     - 17.28
+     - 17.19
      - 100.00
    * - fast_hot
      - 4
-     - 7.72
-     - 0.92
-     - 20.00
+     - 7.12
+     - 0.93
+     - 19.89
      - 100.00

@@ -2,7 +2,7 @@
 
 sabcap is a capacitance-to-frequency front end on IHP SG13G2 for a sub-GHz sensor-node radio. A 2 to 4 pF humidity sensor sets the frequency of a near-sinusoidal two-integrator OTA-C oscillator near 500 kHz. The amplitude is bounded by the tanh saturation of a weak-inversion limiter OTA (van der Pol limiting), with no automatic gain control loop. A hysteretic comparator squares the oscillation, and a SystemVerilog reciprocal counter measures 2^k periods against a 16 MHz clock.
 
-Every block is transistors on sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd. The core, the bias and the mirror bank are drawn (doc/layout.rst), and every simulation uses their extracted netlists with the drawn n-wells added. The comparator, its follower, the reference and the hold block are simulated as schematics with estimated wire loads.
+Every block is transistors on sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd. The core, the bias and the mirror bank are drawn (doc/layout.rst), and every simulation uses their extracted netlists with the drawn n-wells added. The core's four cells have extracted netlists of their own, which the stability bench and the comparator's follower use. The comparator, the reference and the hold block are simulated as schematics with estimated wire loads. A numpy and scipy model (model/, doc/model.rst) predicts the frequency, swing, distortion and capacitance noise from small-signal block runs at each corner.
 
 ## Block diagram
 
@@ -33,40 +33,63 @@ Every block is transistors on sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd. The
 | reference | circuit/reference.spice | four straight rppd segments and two cap_cmim units, ref of 0.35 V at 27 C |
 | hold | circuit/hold.spice | start-up ties of the two followers and their timer |
 | sabcap | circuit/sabcap.spice | top level: ports sensor, out, vdd, vss |
+| model | model/ | the numpy and scipy model and its sign-off bench, from .noise, AC and transient block runs |
 | sabcap_counter | rtl/sabcap_counter.sv | ports clk, rst_n, osc, log2_periods[3:0], count[20:0], valid, overflow |
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 7b1778d (2026-12-24). Every bench of that run simulates the core, the bias and the bank from their extracted netlists, and the comparator, its follower, the reference and the hold block from their schematics. signoff's own table words these rows as met on the schematic, although its decks hold the extracted netlists. Typical is tt, 1.2 V, 27 C, and the chain runs 280 us from a 10 us supply ramp with k = 3.
+The figures below come from the clean-clone run of `.ci/run` on commit 344b4bb (2026-12-24). Its transistor benches simulate the core, the bias, the bank and the core's four cells from their extracted netlists, and the comparator, the reference and the hold block from their schematics. signoff's own table words these rows as met on the schematic because of those three blocks. capacitance_noise, its stretch goal and model_frequency come from the model. Typical is tt, 1.2 V, 27 C, and the chain runs 280 us from a 10 us supply ramp with k = 3.
 
-At typical with 3 pF the oscillation runs at 460.8 kHz with 74.3 mVpp, 0.86% THD, 43.2 cycles of start-up and 32.4 uA. With 2 and 4 pF the swing is 74.8 and 73.0 mVpp and the THD 1.04 and 0.73%.
+At typical with 3 pF the oscillation runs at 459.0 kHz with 72.2 mVpp, 0.83% THD, 44.1 cycles of start-up and 32.4 uA. With 2 and 4 pF the swing is 73.0 and 70.7 mVpp and the THD 1.01 and 0.70%. The model gives 1.0 fF of capacitance noise for one 1 ms conversion at typical and 1.29 fF at slow_cold, where the specification allows 10 fF and sets a stretch goal of 4 fF. Its jitter is an estimate from small-signal .noise densities, not from a noise transient.
 
 The table is written by scripts/results_table.py from that run's values.csv. Each row gives its lowest and highest value over the corners, sensor values and mismatch samples that the row runs.
 
 | row | lowest | highest | unit | limit | runs |
 |---|---|---|---|---|---|
-| epsilon | 5.74 (slow_hot sample 7) | 10.56 (slow_cold sample 2) | % | 3 to 12 | 128 |
-| startup | 40.43 (fast_hot cx=3p) | 56.02 (slow_hot cx=3p) | cycles | at most 300 | 4 |
-| amplitude | 49.55 (slow_cold cx=4p) | 97.51 (fast_hot cx=2p) | mVpp | 30 to 200 | 12 |
-| thd | 0.4453 (slow_hot cx=4p) | 1.145 (fast_hot cx=2p) | % | at most 2 | 12 |
-| thd_typical (stretch) | 0.8558 (typ cx=3p) | 0.8558 (typ cx=3p) | % | at most 0.8 | 1 |
-| supply_current | 28.96 (slow_hot cx=3p temp=27 vdd=1.2) | 36.69 (fast_hot cx=3p temp=27 vdd=1.2) | uA | at most 50 | 3 |
-| frequency | 460.8 (typ cx=3p) | 460.8 (typ cx=3p) | kHz | 450 to 550 | 1 |
-| count | 0.02409 (typ cx=2p) | 0.885 (fast_hot cx=3p) | LSB | at most 1 | 12 |
-| bias_start | 0 (fast_hot ramp=1m) | 6.587 (slow_hot ramp=10u) | us | at most 10 | 8 |
-| damping_stability | 90.75 (fast_hot cx=2p) | 91.55 (slow_hot cx=2p) | deg | at least 60 | 4 |
-| follower_stability | 74.5 (fast_hot cx=2p) | 79.33 (slow_cold cx=2p) | deg | at least 60 | 4 |
+| epsilon | 5.553 (slow_hot sample 7) | 10.93 (slow_cold sample 13) | % | 3 to 12 | 128 |
+| startup | 41.36 (fast_hot cx=3p) | 59.02 (slow_hot cx=3p) | cycles | at most 300 | 4 |
+| amplitude | 49.54 (slow_cold cx=4p) | 94.33 (fast_hot cx=2p) | mVpp | 30 to 200 | 12 |
+| thd | 0.3914 (slow_hot cx=4p) | 1.091 (fast_hot cx=2p) | % | at most 2 | 12 |
+| thd_typical (stretch) | 0.8252 (typ cx=3p) | 0.8252 (typ cx=3p) | % | at most 0.8 | 1 |
+| supply_current | 28.95 (slow_hot cx=3p temp=27 vdd=1.2) | 36.71 (fast_hot cx=3p temp=27 vdd=1.2) | uA | at most 50 | 3 |
+| capacitance_noise | 0.8969 (fast_hot) | 1.289 (slow_cold) | fF | at most 10 | 4 |
+| capacitance_noise_stretch (stretch) | 0.8969 (fast_hot) | 1.289 (slow_cold) | fF | at most 4 | 4 |
+| model_frequency | 0.07741 (slow_cold) | 0.2169 (slow_hot) | % | at most 3 | 4 |
+| frequency | 459 (typ cx=3p) | 459 (typ cx=3p) | kHz | 450 to 550 | 1 |
+| count | 0.007207 (slow_cold cx=4p) | 0.6769 (fast_hot cx=2p) | LSB | at most 1 | 12 |
+| bias_start | 0 (fast_hot ramp=1m) | 6.574 (slow_hot ramp=10u) | us | at most 10 | 8 |
+| damping_stability | 91.69 (fast_hot cx=2p) | 92.57 (slow_hot cx=2p) | deg | at least 60 | 4 |
+| follower_stability | 73.93 (fast_hot cx=2p) | 78.83 (slow_cold cx=2p) | deg | at least 60 | 4 |
 | logic_bench | 0 (typ) | 0 (typ) | count | at most 0 | 1 |
 | logic_reset | 0 (typ) | 0 (typ) | count | at most 0 | 1 |
-| integrator_a_phase | 0.1101 (slow_cold cx=4p) | 3.414 (fast_hot cx=2p) | mrad | at most 5 | 12 |
-| integrator_b_phase | 2.43 (slow_cold cx=4p) | 6.934 (fast_hot cx=2p) | mrad | at most 5 | 12 |
-| ref_lim_lag | 0.3159 (slow_cold cx=3p) | 0.9182 (fast_hot cx=3p) | mV | at most 13 | 4 |
-| dynamic_epsilon | 2.827 (slow_cold cx=4p sample 3) | 8.04 (slow_cold cx=4p sample 2) | % | at least 3.5 | 64 |
-| dynamic_epsilon_high | 7.498 (fast_hot cx=2p sample 47) | 9.961 (fast_hot cx=2p sample 2) | % | at most 10.5 | 64 |
+| integrator_a_phase | 0.4214 (typ cx=4p) | 2.639 (fast_hot cx=2p) | mrad | at most 5 | 12 |
+| integrator_b_phase | 1.813 (slow_cold cx=4p) | 6.169 (fast_hot cx=2p) | mrad | at most 5 | 12 |
+| ref_lim_lag | 0.3209 (slow_cold cx=3p) | 0.9479 (fast_hot cx=3p) | mV | at most 13 | 4 |
+| dynamic_epsilon | 3.575 (slow_cold cx=4p sample 7) | 8.111 (slow_cold cx=4p sample 13) | % | at least 3.5 | 64 |
+| dynamic_epsilon_high | 6.59 (fast_hot cx=2p sample 7) | 9.543 (fast_hot cx=2p sample 13) | % | at most 10.5 | 64 |
+| comparator_trip | 2.069 (slow_cold sample 45) | 7.877 (slow_cold sample 25) | mV | at most 12 | 64 |
 
-comparator_trip gave no value in 6 of its 64 slow_cold samples, which lose a sweep point just past a trip point, and the other 58 lie within 2.43 to 7.42 mV against the 12 mV limit. integrator_b_phase misses at fast_hot and slow_hot, dynamic_epsilon misses in one sample (2.83% against 3.5%), and the THD stretch goal misses at typical by 0.06 points. The model and the counter's flow are not built yet.
+integrator_b_phase misses at fast_hot with 2 and 3 pF (6.17 and 5.45 mrad against 5), and the THD stretch goal misses at typical by 0.03 points. dynamic_epsilon holds in every sample, but by 0.08 points in its worst (sample 7), and that margin comes from a new draw of the samples when the self-cascode tops became two fingers, not from a design change. The counter's flow rows are not built yet.
 
-The open rows, cells and faults are in signoff/pending, which every sign-off run prints. The damping cell is not identical to the integrators, as the specification asks, because its larger mirror bottoms hold sigma(e) at 0.84 points at slow_cold, and that cell is listed there. The runs of each block's shortest bench and of the chain at the crossings of the specification's ranges are recorded in doc/crossings.rst.
+The open rows and cells are in signoff/pending, which every sign-off run prints. The damping cell is not identical to the integrators, as the specification asks, because its larger mirror bottoms hold sigma(e) near 0.9 points at slow_cold, and three attempts at one cell for all three places are listed there. The runs of each block's shortest bench and of the chain at the crossings of the specification's ranges are recorded in doc/crossings.rst.
+
+## Sign-off time
+
+The same run spent 1357 s in `make check` on 8 cores, within the half hour set for it, and 1141 s of that in the sabcap rows. The CPU minutes of each bench are the summed run times of its folders under the run's full load.
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| chain | 15 | 61.7 |
+| trip | 64 | 40.8 |
+| dynamic | 128 | 20.6 |
+| conductance | 128 | 13.5 |
+| model | 4 | 6.2 |
+| bias | 8 | 4.4 |
+| phase | 12 | 1.9 |
+| stability | 4 | 0.3 |
+| logic | 1 | 0.2 |
+| faults (bias_startup, damping_rs_count, counter_k_change) | 13 | 8.9 |
+| total | 377 | 158.6 |
 
 ## Commands
 
@@ -78,7 +101,7 @@ Pass the tests (the measurement tests, then the whole sign-off):
 
     make check
 
-The project needs ngspice 45, Verilator, Icarus Verilog, KLayout with its Python module, Magic and netgen, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`. `make check` runs `signoff run` on signoff/sabcap.toml and on the three configurations of the drawn blocks, and each run ends in one verdict line, of which only SIGNOFF PASS is signed off. While any row stands in signoff/pending the verdict is SIGNOFF OPEN. `.ci/run` installs what it uses and runs `make check`. Its last run, on a clean clone of commit 7b1778d on 2026-12-24, spent 36 min (2177 s) in `make check` on 8 cores, over the half hour set for it. The sabcap configuration took 2014 s of that, most of it in the chain's 15 transients and the trip bench's 64 samples.
+The project needs ngspice 45, Verilator, Icarus Verilog, KLayout with its Python module, Magic and netgen, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`. `make check` runs `signoff run` on signoff/sabcap.toml and on the three configurations of the drawn blocks, and each run ends in one verdict line, of which only SIGNOFF PASS is signed off. While any row stands in signoff/pending the verdict is SIGNOFF OPEN. `.ci/run` installs what it uses and runs `make check`. Its last run, on a clean clone of commit 344b4bb on 2026-12-24, spent 1357 s in `make check` on 8 cores.
 
 | target | what it runs |
 |---|---|
@@ -86,11 +109,12 @@ The project needs ngspice 45, Verilator, Icarus Verilog, KLayout with its Python
 | `make lint` | Verilator lint of the counter |
 | `make bank` | writes circuit/mirror_bank.spice again from its script |
 | `make layout` | writes the GDS of every drawn block into build/layout/ |
-| `make netlists` | extracts the core, bias and bank and writes their simulated netlists into build/netlists/ |
+| `make netlists` | extracts the core, bias, bank and the core's four cells and writes their simulated netlists into build/netlists/ |
 | `make rules` | the project's measure of the LU.b tie distance and the wide-line space on the drawn blocks |
 | `make crossings` | each block's shortest bench at the crossings in bench/crossings.toml, outside the sign-off |
 | `make -k -j4 crossings-chain` | the chain at each crossing with 2 and 4 pF |
 | `make chain-mismatch` | the chain at slow_cold with 4 pF over the first 16 mismatch samples |
+| `make model-records` | the model bench at every corner, and its records against Cx, conversion time and the spread of e in doc/model_records.rst |
 
 The start-up run at a tighter tolerance is `signoff sim signoff/sabcap.toml chain --corner slow_cold --at cx=3p -D reltol=1e-5`.
 
@@ -101,6 +125,7 @@ The start-up run at a tighter tolerance is `signoff sim signoff/sabcap.toml chai
 | circuit/ | one SPICE subcircuit per block |
 | rtl/ | the counter |
 | bench/ | ngspice testbenches, the crossing corners, the d_cosim wrapper of the counter, and the logic bench |
+| model/ | the model, its block-run decks and its bench |
 | measure/ | waveform and counter measurements of the chain bench, the simulated netlists of the drawn blocks, and the layout-rule measure |
 | layout/ | one klayout.db script per drawn block, and the kit access they share |
 | signoff/ | the sign-off configurations (sabcap, and core, bias and mirror_bank for the drawn blocks), the copy of the locked limits, and the pending list |
