@@ -169,7 +169,7 @@ def merge_fingers(text, models=("sg13_lv_nmos", "sg13_lv_pmos")):
     device of ng fingers.
     """
     head, ports, body, tail = split_subckt(text)
-    groups, order, lines = {}, [], []
+    groups, lines = {}, []
     for line in body:
         fields = line.split()
         if not fields or fields[0][0] not in "xX":
@@ -192,7 +192,6 @@ def merge_fingers(text, models=("sg13_lv_nmos", "sg13_lv_pmos")):
         key = (model, gate, bulk, frozenset((drain, source)), round(finger_width * 1e12), rest)
         if key not in groups:
             groups[key] = []
-            order.append(key)
             lines.append(key)
         groups[key].append((fields, drain, source, settings, fingers))
 

@@ -70,7 +70,7 @@ def figures(text, names):
     return {name: found[name] for name in names}
 
 
-def table(path, names, falling=False):
+def table(path, names):
     """Columns of a wrdata file written with a single scale and vector names."""
     path = Path(path)
     try:
@@ -83,7 +83,6 @@ def table(path, names, falling=False):
         raise BlockRunError(f"{path.name}: columns {heading}, expected a scale and {list(names)}")
     if not np.all(np.isfinite(data)):
         raise BlockRunError(f"{path.name}: values that are not finite")
-    steps = np.diff(data[:, 0])
-    if np.any(-steps <= 0 if falling else steps <= 0):
-        raise BlockRunError(f"{path.name}: its scale does not {'fall' if falling else 'rise'}")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BlockRunError(f"{path.name}: its scale does not rise")
     return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
