@@ -181,8 +181,8 @@ The landed first cut was read again and its benches were run on the schematic at
    * - C9
      - A result whose last edge meets a change of log2_periods carries the old k with nothing to show it.
      - minor
-     - Not built yet. The counter is to give out the k of each result beside count.
-     - logic_bench row, once the port exists
+     - The counter gives out the k of each result (count_log2_periods) beside count, loaded with it. The logic testbench changes log2_periods on the clock of a finishing edge and one clock before it, and checks the k of every result against its reference model.
+     - logic_bench row
 
 Review of the revised plan
 --------------------------

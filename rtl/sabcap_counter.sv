@@ -5,6 +5,7 @@ module sabcap_counter (
     input  logic        osc,
     input  logic [3:0]  log2_periods,
     output logic [20:0] count,
+    output logic [3:0]  count_log2_periods,
     output logic        valid,
     output logic        overflow
 );
@@ -50,42 +51,45 @@ module sabcap_counter (
     // conversion
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            running      <= 1'b0;
-            drop_next    <= 1'b1;
-            periods_log2 <= 4'd0;
-            periods      <= 16'd0;
-            ticks        <= 21'd0;
-            count        <= 21'd0;
-            valid        <= 1'b0;
-            overflow     <= 1'b0;
+            running            <= 1'b0;
+            drop_next          <= 1'b1;
+            periods_log2       <= 4'd0;
+            periods            <= 16'd0;
+            ticks              <= 21'd0;
+            count              <= 21'd0;
+            count_log2_periods <= 4'd0;
+            valid              <= 1'b0;
+            overflow           <= 1'b0;
         end else begin
             valid <= 1'b0;
 
             if (rising && running && last_period) begin
                 // result, and the same edge starts the next conversion
-                count        <= ticks;
-                overflow     <= 1'b0;
-                valid        <= !drop_next;
-                drop_next    <= 1'b0;
-                periods_log2 <= log2_periods;
-                periods      <= 16'd0;
-                ticks        <= 21'd1;
+                count              <= ticks;
+                count_log2_periods <= periods_log2;
+                overflow           <= 1'b0;
+                valid              <= !drop_next;
+                drop_next          <= 1'b0;
+                periods_log2       <= log2_periods;
+                periods            <= 16'd0;
+                ticks              <= 21'd1;
             end else if (rising && !running) begin
-                running      <= 1'b1;
-                periods_log2 <= log2_periods;
-                periods      <= 16'd0;
-                ticks        <= 21'd1;
+                running            <= 1'b1;
+                periods_log2       <= log2_periods;
+                periods            <= 16'd0;
+                ticks              <= 21'd1;
             end else if (running && k_changed) begin
                 // a new setting abandons the conversion under way, so that
                 // no result is ever counted over a mix of two settings
                 running <= 1'b0;
             end else if (running && ticks == COUNT_MAX) begin
                 // a stalled or too slow oscillator still gives a result
-                count     <= COUNT_MAX;
-                overflow  <= 1'b1;
-                valid     <= !drop_next;
-                drop_next <= 1'b0;
-                running   <= 1'b0;
+                count              <= COUNT_MAX;
+                count_log2_periods <= periods_log2;
+                overflow           <= 1'b1;
+                valid              <= !drop_next;
+                drop_next          <= 1'b0;
+                running            <= 1'b0;
             end else if (running) begin
                 ticks <= ticks + 21'd1;
                 if (rising) periods <= periods + 16'd1;

@@ -1,7 +1,9 @@
 `timescale 1ns/1ps
 
 // self-checking bench of the counter against a reference model that keeps
-// the clock-cycle number of every synchronised edge in 64-bit integers
+// the clock-cycle number of every synchronised edge in 64-bit integers; the
+// model sees osc through the same two clocks of delay as the counter, so that
+// a change of log2_periods meets an edge on the same clock in both
 module counter_tb;
 
     localparam real CLOCK_NS = 62.5;
@@ -10,6 +12,7 @@ module counter_tb;
     logic        clk = 1'b0, rst_n = 1'b0, osc = 1'b0;
     logic [3:0]  log2_periods = 4'd3;
     logic [20:0] count;
+    logic [3:0]  count_log2_periods;
     logic        valid, overflow;
 
     sabcap_counter dut (.*);
@@ -34,32 +37,42 @@ module counter_tb;
 
     // reference model
     longint cycle = 0;
-    longint edges[$];
-    bit     sample_previous, sample_valid;
+    bit [3:0] samples;
+    int     since_reset = 0;
     int     ref_running = 0, ref_dropped = 0, ref_k = 0, ref_edges = 0;
     longint ref_start = 0;
     longint expected_count[$];
     bit     expected_overflow[$];
+    int     expected_k[$];
     int     failures = 0, checked = 0;
 
     task automatic expect_result(longint value, bit flag);
         if (ref_dropped) begin
             expected_count.push_back(value);
             expected_overflow.push_back(flag);
+            expected_k.push_back(ref_k);
         end
         ref_dropped = 1;
     endtask
 
+    // edge that the counter acts on at the coming clock
+    function automatic bit edge_next();
+        return since_reset + 1 >= 4 && samples[1] && !samples[2];
+    endfunction
+
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            sample_valid = 1'b0;
-            ref_running  = 0;
-            ref_dropped  = 0;
+            since_reset = 0;
+            ref_running = 0;
+            ref_dropped = 0;
             expected_count.delete();
             expected_overflow.delete();
+            expected_k.delete();
         end else begin
             cycle++;
-            if (sample_valid && osc && !sample_previous) begin
+            since_reset++;
+            samples = {samples[2:0], osc};
+            if (since_reset >= 4 && samples[2] && !samples[3]) begin
                 if (ref_running && ref_edges + 1 == (1 << ref_k)) begin
                     expect_result(cycle - ref_start, 1'b0);
                     ref_start = cycle;
@@ -79,14 +92,13 @@ module counter_tb;
                 expect_result(COUNT_LIMIT, 1'b1);
                 ref_running = 0;
             end
-            sample_previous = osc;
-            sample_valid    = 1'b1;
         end
     end
 
     // checker
     longint want;
     bit     want_overflow;
+    int     want_k;
 
     always @(posedge clk) begin
         if (rst_n && valid) begin
@@ -97,17 +109,34 @@ module counter_tb;
             end else begin
                 want          = expected_count.pop_front();
                 want_overflow = expected_overflow.pop_front();
-                if (count !== want[20:0] || overflow !== want_overflow) begin
+                want_k        = expected_k.pop_front();
+                if (count !== want[20:0] || overflow !== want_overflow
+                        || count_log2_periods !== want_k[3:0]) begin
                     failures++;
-                    $display("FAIL at %0t: count %0d overflow %0b, expected %0d %0b",
-                             $time, count, overflow, want, want_overflow);
+                    $display("FAIL at %0t: count %0d overflow %0b k %0d, expected %0d %0b %0d",
+                             $time, count, overflow, count_log2_periods, want, want_overflow, want_k);
                 end
             end
         end
     end
 
+    // the setting is driven at the falling clock edge ahead of the chosen
+    // clock, so that the counter samples it without a race
+    task automatic change_at_finish(logic [3:0] setting, int clocks_early);
+        int edges_left;
+        forever begin
+            @(negedge clk);
+            edges_left = (1 << ref_k) - ref_edges - 1;
+            if (ref_running && edge_next() && edges_left == 0 && clocks_early == 0) break;
+            if (ref_running && clocks_early > 0 && edges_left == 0 && !edge_next()
+                    && samples[0] && !samples[1]) break;
+        end
+        log2_periods = setting;
+    endtask
+
     task automatic wait_results(int results);
         repeat (results) @(posedge clk iff valid);
+        @(negedge clk);
     endtask
 
     initial begin
@@ -123,10 +152,19 @@ module counter_tb;
         wait_results(20);
 
         // new setting just after a result
+        @(negedge clk);
         log2_periods = 4'd5;
-        @(posedge clk);
+        @(negedge clk);
         log2_periods = 4'd2;
         wait_results(10);
+
+        // new setting on the clock of a finishing edge, and one clock before it
+        change_at_finish(4'd3, 0);
+        wait_results(3);
+        change_at_finish(4'd1, 0);
+        wait_results(3);
+        change_at_finish(4'd2, 1);
+        wait_results(3);
 
         // 2^15 periods at 370 kHz fit in 21 bits
         period_ns = 1.0e9 / 370.0e3;
@@ -151,7 +189,7 @@ module counter_tb;
             failures++;
             $display("FAIL %0d expected results never came", expected_count.size());
         end
-        if (checked < 59) begin
+        if (checked < 68) begin
             failures++;
             $display("FAIL only %0d results checked", checked);
         end

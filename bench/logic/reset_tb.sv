@@ -7,6 +7,7 @@ module reset_tb;
     logic        clk = 1'b0, rst_n = 1'bx, osc = 1'bx;
     logic [3:0]  log2_periods = 4'bx;
     logic [20:0] count;
+    logic [3:0]  count_log2_periods;
     logic        valid, overflow;
     integer      unknown = 0;
 
@@ -19,6 +20,8 @@ module reset_tb;
         #200;
         for (int bit_index = 0; bit_index < 21; bit_index++)
             if ($isunknown(count[bit_index])) unknown++;
+        for (int bit_index = 0; bit_index < 4; bit_index++)
+            if ($isunknown(count_log2_periods[bit_index])) unknown++;
         if ($isunknown(valid)) unknown++;
         if ($isunknown(overflow)) unknown++;
 
@@ -28,6 +31,8 @@ module reset_tb;
         #1;
         for (int bit_index = 0; bit_index < 21; bit_index++)
             if ($isunknown(count[bit_index])) unknown++;
+        for (int bit_index = 0; bit_index < 4; bit_index++)
+            if ($isunknown(count_log2_periods[bit_index])) unknown++;
         if ($isunknown(valid)) unknown++;
         if ($isunknown(overflow)) unknown++;
 

@@ -34,7 +34,7 @@ Every block is transistors on sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd. The
 | hold | circuit/hold.spice | start-up ties of the two followers and their timer |
 | sabcap | circuit/sabcap.spice | top level: ports sensor, out, vdd, vss |
 | model | model/ | the numpy and scipy model and its sign-off bench, from .noise, AC and transient block runs |
-| sabcap_counter | rtl/sabcap_counter.sv | ports clk, rst_n, osc, log2_periods[3:0], count[20:0], valid, overflow |
+| sabcap_counter | rtl/sabcap_counter.sv | ports clk, rst_n, osc, log2_periods[3:0], count[20:0], count_log2_periods[3:0], valid, overflow |
 
 ## Results
 
