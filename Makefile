@@ -6,7 +6,7 @@ RTL := rtl/sabcap_counter.sv
 WRAPPER := bench/counter_cosim.sv
 
 .PHONY: all cosim lint bank test chain sim signoff check clean crossings crossings-chain chain-mismatch \
-	layout netlists rules model-records
+	layout netlists rules model-records plots
 
 all: cosim
 
@@ -94,6 +94,13 @@ model-records: layout netlists
 	$(PYTHON) -m model.records build/model-records/spec/model doc/model_records.rst \
 	    --command "$(MODEL_RECORDS)" || status=1; \
 	exit $$status
+
+# datasheet plots in doc/ from a recorded sign-off run; LABEL names the run on every figure
+RUN ?= build/signoff/sabcap/spec
+LABEL ?= sign-off run in $(RUN)
+
+plots:
+	$(PYTHON) -m scripts.plots $(RUN) --run "$(LABEL)" --out doc
 
 # drawn blocks; each script writes build/layout/NAME.gds
 DRAWN := mirror_bank bias ota_degen ota_damp ota_limiter follower core
