@@ -6,7 +6,7 @@ RTL := rtl/sabcap_counter.sv
 WRAPPER := bench/counter_cosim.sv
 
 .PHONY: all cosim lint bank test chain sim signoff check clean crossings crossings-chain chain-mismatch \
-	layout netlists rules model-records
+	layout netlists rules model-records flow
 
 all: cosim
 
@@ -41,6 +41,10 @@ signoff: cosim layout netlists
 
 clean:
 	rm -rf build
+
+# the counter's OpenROAD flow alone, into build/flow
+flow:
+	bash flow/run.sh
 
 # runs kept out of the sign-off, each into its own folder under build/
 CROSSING_CONFIG := bench/crossings.toml
