@@ -261,7 +261,47 @@ Typical curves
 Counter timing, power and area
 ------------------------------
 
-.. include:: counter_flow.rst
+sabcap_counter is synthesised by Yosys and placed and routed by the stock OpenROAD flow on sg13g2_stdcell (flow/, ``make flow``). The flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, and each corner is then timed alone on the routed design with its extracted parasitics and a 5% derate. osc and rst_n are asynchronous to clk. They are held to a path of at most a fifth of the clock period, and no hold or removal check is made on them. The other inputs and every output have a budget of a fifth of the period outside the block.
+
+.. list-table:: Counter timing
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - clk period
+     - 62.5 ns (16 MHz)
+   * - conversion time
+     - 2^k periods of osc
+   * - valid after the osc edge that ends a conversion
+     - 2 to 3 clk periods
+   * - valid width
+     - 1 clk period
+   * - first valid after reset
+     - 2 conversions after the first rising edge of osc
+   * - count range
+     - 1 to 2^21 - 1, the top value with overflow
+
+.. list-table:: Routed counter, from the flow bench in ``signoff sim`` of commit dd9cab7 (2026-12-25)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - route violations (detailed-route checker and antenna check)
+     - 0
+   * - worst setup slack, slow / fast
+     - 10.171 / 11.516 ns
+   * - worst hold slack, slow / fast
+     - 0.271 / 0.116 ns
+   * - cells (fillers excluded)
+     - 607
+   * - standard-cell area
+     - 9348 um2
+   * - core / die area
+     - 27,862 / 41,276 um2
+   * - power at 16 MHz
+     - 175 uW
+
+The worst setup path is the bound on rst_n and osc. Between registers the slack is larger. The power is OpenSTA's estimate at the typical Liberty (1.2 V, 25 C) with osc toggling at 500 kHz and log2_periods held, and most of it is the clock tree and the 76 registers that run at 16 MHz. The flow's GDS has not been through KLayout's DRC or LVS.
 
 Layout
 ------

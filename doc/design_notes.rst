@@ -200,6 +200,21 @@ Phase wrap
 Chain time-out
    The chain ran 800 us of whole-circuit transient (600 us since the start-up fix), and the sign-off runs its 16 corner and sensor cases beside the 192 mismatch runs of the other benches. Under that load the fast_hot run with 2 pF (the highest frequency, so the most time points) once passed the 10-minute limit set for the bench, while it had finished inside it in the two runs before. The bench's limit is now 30 minutes, the most that a run may take.
 
+Counter
+-------
+
+Change of k on a finishing edge
+   The logic testbench's reference model sampled osc directly, two clocks ahead of the counter, which sees it through its synchroniser. Counts agreed, because they are differences of clock numbers, but a change of log2_periods could not be placed on the clock of the edge that ends a conversion in both at once, and the settings were driven on the rising clock edge, in a race with the counter's own sampling. The model now sees osc through the same two clocks of delay, and every setting is driven on the falling edge. The testbench changes log2_periods on the clock of a finishing edge and one clock before it, and a copy of the counter that gives out the new k fails it with 2 failures (Verilator, 2026-12-25).
+
+Flow constraints after the clock tree
+   The stock flow unsets SDC_FILE before clock tree synthesis, so the constraints could not be read again once the port delays had to follow the tree. flow/config.mk passes the path under a name of its own (COUNTER_SDC), and flow/post_cts.tcl sets ``::clock_tree_built``, reads the constraints again, repairs timing and legalises the placement.
+
+Routing layer adjustment
+   The flow's floorplan step sources MAKE_TRACKS and then FASTROUTE_TCL, and the platform's fastroute.tcl sets the layer adjustment to 0.05. FASTROUTE_TCL is left empty, ROUTING_LAYER_ADJUSTMENT is 0.3, and flow/tracks.tcl sets pitches of 0.48 um in x and 0.42 um in y on Metal1 to Metal5, which lie on the cells' grid.
+
+Unconstrained synchroniser input
+   With only a max delay from rst_n and osc, which have no clock of their own, check_setup reported the synchroniser's first D pin as unconstrained. Both ports now have an input delay of zero against clk, a max delay of a fifth of the period that ignores clock latency, and a hold false path. The max delay stands in for the recovery check on the reset pins, and the timing script fails when check_setup is not clean.
+
 Layout
 ------
 

@@ -2,7 +2,7 @@
 
 sabcap is a capacitance-to-frequency front end on IHP SG13G2 for a sub-GHz sensor-node radio. A 2 to 4 pF humidity sensor sets the frequency of a near-sinusoidal two-integrator OTA-C oscillator near 500 kHz. The amplitude is bounded by the tanh saturation of a weak-inversion limiter OTA (van der Pol limiting), with no automatic gain control loop. A hysteretic comparator squares the oscillation, and a SystemVerilog reciprocal counter measures 2^k periods against a 16 MHz clock.
 
-Every block is transistors on sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd. The core, the bias and the mirror bank are drawn (doc/layout.rst), and every simulation uses their extracted netlists with the drawn n-wells added. The core's four cells have extracted netlists of their own, which the stability bench and the comparator's follower use. The comparator, the reference and the hold block are simulated as schematics with estimated wire loads. A numpy and scipy model (model/, doc/model.rst) predicts the frequency, swing, distortion and capacitance noise from small-signal block runs at each corner.
+Every block is transistors on sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd. The core, the bias and the mirror bank are drawn (doc/layout.rst), and every simulation uses their extracted netlists with the drawn n-wells added. The core's four cells have extracted netlists of their own, which the stability bench and the comparator's follower use. The comparator, the reference and the hold block are simulated as schematics with estimated wire loads. A numpy and scipy model (model/, doc/model.rst) predicts the frequency, swing, distortion and capacitance noise from small-signal block runs at each corner. The counter is synthesised, placed and routed on sg13g2_stdcell by OpenROAD's stock flow (flow/). The datasheet (doc/datasheet.rst) gives the ports, the theory of operation, the electrical characteristics and the typical curves.
 
 ## Block diagram
 
@@ -101,7 +101,7 @@ Pass the tests (the measurement tests, then the whole sign-off):
 
     make check
 
-The project needs ngspice 45, Verilator, Icarus Verilog, KLayout with its Python module, Magic and netgen, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`. `make check` runs `signoff run` on signoff/sabcap.toml and on the three configurations of the drawn blocks, and each run ends in one verdict line, of which only SIGNOFF PASS is signed off. While any row stands in signoff/pending the verdict is SIGNOFF OPEN. `.ci/run` installs what it uses and runs `make check`. Its last run, on a clean clone of commit 344b4bb on 2026-12-24, spent 1357 s in `make check` on 8 cores.
+The project needs ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, KLayout with its Python module, Magic and netgen, the IHP SG13G2 kit under `PDK_ROOT`, Python with the packages of requirements.txt, and the sign-off command `signoff`. `make check` runs `signoff run` on signoff/sabcap.toml and on the three configurations of the drawn blocks, and each run ends in one verdict line, of which only SIGNOFF PASS is signed off. While any row stands in signoff/pending the verdict is SIGNOFF OPEN. `.ci/run` installs what it uses and runs `make check`. Its last run, on a clean clone of commit 344b4bb on 2026-12-24, spent 1357 s in `make check` on 8 cores.
 
 | target | what it runs |
 |---|---|
@@ -115,6 +115,8 @@ The project needs ngspice 45, Verilator, Icarus Verilog, KLayout with its Python
 | `make -k -j4 crossings-chain` | the chain at each crossing with 2 and 4 pF |
 | `make chain-mismatch` | the chain at slow_cold with 4 pF over the first 16 mismatch samples |
 | `make model-records` | the model bench at every corner, and its records against Cx, conversion time and the spread of e in doc/model_records.rst |
+| `make flow` | the counter through OpenROAD-flow-scripts on sg13g2_stdcell into build/flow, with its slack, violations, power and area |
+| `make plots RUN=... LABEL=...` | the datasheet's plots in doc/ from a recorded sign-off run |
 
 The start-up run at a tighter tolerance is `signoff sim signoff/sabcap.toml chain --corner slow_cold --at cx=3p -D reltol=1e-5`.
 
@@ -124,10 +126,12 @@ The start-up run at a tighter tolerance is `signoff sim signoff/sabcap.toml chai
 |---|---|
 | circuit/ | one SPICE subcircuit per block |
 | rtl/ | the counter |
+| flow/ | the counter's OpenROAD flow script, its constraints and its timing and layout reports |
 | bench/ | ngspice testbenches, the crossing corners, the d_cosim wrapper of the counter, and the logic bench |
 | model/ | the model, its block-run decks and its bench |
-| measure/ | waveform and counter measurements of the chain bench, the simulated netlists of the drawn blocks, and the layout-rule measure |
+| measure/ | waveform and counter measurements of the chain bench, the flow's figures, the simulated netlists of the drawn blocks, and the layout-rule measure |
 | layout/ | one klayout.db script per drawn block, and the kit access they share |
 | signoff/ | the sign-off configurations (sabcap, and core, bias and mirror_bank for the drawn blocks), the copy of the locked limits, and the pending list |
 | tests/ | pytest cases, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table, design notes, layout and crossing runs |
+| doc/ | the datasheet with its plots, the design review table, design notes, the model, layout and crossing runs |
+| scripts/ | the mirror bank's netlist writer, the results tables, the plots and the layout images |
