@@ -33,7 +33,7 @@ Ports
    * - sensor
      - inout
      - vdd
-     - sensor node, to one plate of the sensor capacitor; the other plate is tied to vss
+     - sensor node, to one plate of the sensor capacitor, whose other plate is tied to vss
    * - out
      - output
      - vdd
@@ -61,7 +61,7 @@ Ports
    * - rst_n
      - input
      - digital
-     - asynchronous reset, active low; its release must be synchronous to clk
+     - asynchronous reset, active low, released synchronously to clk
    * - osc
      - input
      - digital
@@ -116,7 +116,7 @@ The limiter is a PMOS pair in weak inversion, whose output current goes as tanh(
 
 .. code-block:: text
 
-   A = 4 n UT sqrt(e)       (peak; 8 n UT sqrt(e) peak to peak)
+   A = 4 n UT sqrt(e)       (peak, or 8 n UT sqrt(e) peak to peak)
 
 The model takes the limiter's measured transfer curve in place of the tanh and gives 71.5 mVpp at typical with 3 pF, where the chain gives 72.2 mVpp (both in the run of the electrical table). The swing grows with absolute temperature, and the 30 mVpp floor binds at slow_cold with 4 pF, where UT is smallest and the dynamic e lowest. The third harmonic of a van der Pol oscillator gives a sensor-node THD of
 
@@ -226,9 +226,9 @@ Electrical characteristics
 
 The table gives every row of the specification and the project's own rows, over the corners, sensor values and mismatch samples that each row runs. Typ is the value at typical with 3 pF where the row runs there, or the mean of the mismatch samples. The source column names what was simulated:
 
-- E+S: the core, the bias, the mirror bank and the core's own cells from their extracted layouts (with the drawn n-wells added), and the comparator, the reference and the hold block as schematics with junction areas and estimated wire loads;
-- M: the model of doc/model.rst, with its parameters from block runs of the same netlists at the same corner;
-- RTL: the counter's SystemVerilog in Verilator and Icarus Verilog;
+- E+S: the core, the bias, the mirror bank and the core's own cells from their extracted layouts (with the drawn n-wells added), and the comparator, the reference and the hold block as schematics with junction areas and estimated wire loads
+- M: the model of doc/model.rst, with its parameters from block runs of the same netlists at the same corner
+- RTL: the counter's SystemVerilog in Verilator and Icarus Verilog
 - routed: the counter's routed netlist from OpenROAD.
 
 .. include:: electrical_table.rst
@@ -237,6 +237,8 @@ The row names are those of signoff/sabcap.limits.toml and signoff/sabcap.toml, w
 
 Typical curves
 --------------
+
+Every curve is drawn by scripts/plots.py (``make plots``) from the clean-clone CI run of commit ce0c043 (2026-12-25), whose name each plot carries.
 
 .. figure:: frequency.png
 
@@ -281,7 +283,7 @@ sabcap_counter is synthesised by Yosys and placed and routed by the stock OpenRO
    * - count range
      - 1 to 2^21 - 1, the top value with overflow
 
-.. list-table:: Routed counter, from the flow bench in ``signoff sim`` of commit dd9cab7 (2026-12-25)
+.. list-table:: Routed counter, from the flow bench in the clean-clone CI run of commit ce0c043 (2026-12-25)
    :header-rows: 1
 
    * - Figure

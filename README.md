@@ -38,7 +38,7 @@ Every block is transistors on sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd. The
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 344b4bb (2026-12-24). Its transistor benches simulate the core, the bias, the bank and the core's four cells from their extracted netlists, and the comparator, the reference and the hold block from their schematics. signoff's own table words these rows as met on the schematic because of those three blocks. capacitance_noise, its stretch goal and model_frequency come from the model. Typical is tt, 1.2 V, 27 C, and the chain runs 280 us from a 10 us supply ramp with k = 3.
+The figures below come from the clean-clone run of `.ci/run` on commit ce0c043 (2026-12-25). Its transistor benches simulate the core, the bias, the bank and the core's four cells from their extracted netlists, and the comparator, the reference and the hold block from their schematics. signoff's own table words these rows as met on the schematic because of those three blocks. capacitance_noise, its stretch goal and model_frequency come from the model, the logic rows from the counter's RTL, and the flow rows from the counter's routed netlist. Typical is tt, 1.2 V, 27 C, and the chain runs 280 us from a 10 us supply ramp with k = 3.
 
 At typical with 3 pF the oscillation runs at 459.0 kHz with 72.2 mVpp, 0.83% THD, 44.1 cycles of start-up and 32.4 uA. With 2 and 4 pF the swing is 73.0 and 70.7 mVpp and the THD 1.01 and 0.70%. The model gives 1.0 fF of capacitance noise for one 1 ms conversion at typical and 1.29 fF at slow_cold, where the specification allows 10 fF and sets a stretch goal of 4 fF. Its jitter is an estimate from small-signal .noise densities, not from a noise transient.
 
@@ -62,6 +62,9 @@ The table is written by scripts/results_table.py from that run's values.csv. Eac
 | follower_stability | 73.93 (fast_hot cx=2p) | 78.83 (slow_cold cx=2p) | deg | at least 60 | 4 |
 | logic_bench | 0 (typ) | 0 (typ) | count | at most 0 | 1 |
 | logic_reset | 0 (typ) | 0 (typ) | count | at most 0 | 1 |
+| flow_violations | 0 (typ) | 0 (typ) | count | at most 0 | 1 |
+| flow_setup_slack | 10.17 (typ) | 10.17 (typ) | ns | at least 0 | 1 |
+| flow_hold_slack | 0.116 (typ) | 0.116 (typ) | ns | at least 0 | 1 |
 | integrator_a_phase | 0.4214 (typ cx=4p) | 2.639 (fast_hot cx=2p) | mrad | at most 5 | 12 |
 | integrator_b_phase | 1.813 (slow_cold cx=4p) | 6.169 (fast_hot cx=2p) | mrad | at most 5 | 12 |
 | ref_lim_lag | 0.3209 (slow_cold cx=3p) | 0.9479 (fast_hot cx=3p) | mV | at most 13 | 4 |
@@ -69,27 +72,28 @@ The table is written by scripts/results_table.py from that run's values.csv. Eac
 | dynamic_epsilon_high | 6.59 (fast_hot cx=2p sample 7) | 9.543 (fast_hot cx=2p sample 13) | % | at most 10.5 | 64 |
 | comparator_trip | 2.069 (slow_cold sample 45) | 7.877 (slow_cold sample 25) | mV | at most 12 | 64 |
 
-integrator_b_phase misses at fast_hot with 2 and 3 pF (6.17 and 5.45 mrad against 5), and the THD stretch goal misses at typical by 0.03 points. dynamic_epsilon holds in every sample, but by 0.08 points in its worst (sample 7), and that margin comes from a new draw of the samples when the self-cascode tops became two fingers, not from a design change. The counter's flow rows are not built yet.
+integrator_b_phase misses at fast_hot with 2 and 3 pF (6.17 and 5.45 mrad against 5), and the THD stretch goal misses at typical by 0.03 points. dynamic_epsilon holds in every sample, but by 0.08 points in its worst (sample 7), and that margin comes from a new draw of the samples when the self-cascode tops became two fingers, not from a design change. The routed counter has no violation, 10.17 ns of setup slack and 0.116 ns of hold slack at the worse of the slow and fast corners with a 5% derate, 607 cells in 9348 um2, and an estimated 175 uW at 16 MHz.
 
 The open rows and cells are in signoff/pending, which every sign-off run prints. The damping cell is not identical to the integrators, as the specification asks, because its larger mirror bottoms hold sigma(e) near 0.9 points at slow_cold, and three attempts at one cell for all three places are listed there. The runs of each block's shortest bench and of the chain at the crossings of the specification's ranges are recorded in doc/crossings.rst.
 
 ## Sign-off time
 
-The same run spent 1357 s in `make check` on 8 cores, within the half hour set for it, and 1141 s of that in the sabcap rows. The CPU minutes of each bench are the summed run times of its folders under the run's full load.
+The same run spent 1145 s in `make check` on 8 cores, within the half hour set for it, and 1102 s of that in the sabcap configuration. The CPU minutes of each bench are the summed run times of its folders under the run's full load, so they move from run to run with what runs beside them (the chain took 61.7 minutes in the run of 344b4bb). The flow's figure is its wall time, because OpenROAD runs four threads, about 1.5 cores on average in a run alone (120 CPU seconds in 83 s, `signoff sim` of the flow bench on 2026-12-25).
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| chain | 15 | 61.7 |
-| trip | 64 | 40.8 |
-| dynamic | 128 | 20.6 |
-| conductance | 128 | 13.5 |
-| model | 4 | 6.2 |
-| bias | 8 | 4.4 |
-| phase | 12 | 1.9 |
-| stability | 4 | 0.3 |
+| chain | 15 | 42.6 |
+| trip | 64 | 40.3 |
+| dynamic | 128 | 21.8 |
+| conductance | 128 | 9.2 |
+| model | 4 | 4.6 |
+| bias | 8 | 3.6 |
+| flow | 1 | 2.1 (wall) |
+| phase | 12 | 1.6 |
+| stability | 4 | 0.2 |
 | logic | 1 | 0.2 |
-| faults (bias_startup, damping_rs_count, counter_k_change) | 13 | 8.9 |
-| total | 377 | 158.6 |
+| faults (bias_startup, damping_rs_count, counter_k_change) | 13 | 8.0 |
+| total | 378 | 134.2 |
 
 ## Commands
 
@@ -101,7 +105,7 @@ Pass the tests (the measurement tests, then the whole sign-off):
 
     make check
 
-The project needs ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, KLayout with its Python module, Magic and netgen, the IHP SG13G2 kit under `PDK_ROOT`, Python with the packages of requirements.txt, and the sign-off command `signoff`. `make check` runs `signoff run` on signoff/sabcap.toml and on the three configurations of the drawn blocks, and each run ends in one verdict line, of which only SIGNOFF PASS is signed off. While any row stands in signoff/pending the verdict is SIGNOFF OPEN. `.ci/run` installs what it uses and runs `make check`. Its last run, on a clean clone of commit 344b4bb on 2026-12-24, spent 1357 s in `make check` on 8 cores.
+The project needs ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, KLayout with its Python module, Magic and netgen, the IHP SG13G2 kit under `PDK_ROOT`, Python with the packages of requirements.txt, and the sign-off command `signoff`. `make check` runs `signoff run` on signoff/sabcap.toml and on the three configurations of the drawn blocks, and each run ends in one verdict line, of which only SIGNOFF PASS is signed off. While any row stands in signoff/pending the verdict is SIGNOFF OPEN. `.ci/run` installs what it uses and runs `make check`. Its last run, on a clean clone of commit ce0c043 on 2026-12-25, spent 1145 s in `make check` on 8 cores.
 
 | target | what it runs |
 |---|---|
