@@ -55,9 +55,10 @@ module counter_tb;
         ref_dropped = 1;
     endtask
 
-    // edge that the counter acts on at the coming clock
-    function automatic bit edge_next();
-        return since_reset + 1 >= 4 && samples[1] && !samples[2];
+    // synchronised edge that the counter acts on the given number of clocks
+    // from now: 0 at the clock just sampled, 1 and 2 ahead of it
+    function automatic bit edge_in(int clocks);
+        return since_reset + clocks >= 4 && samples[2 - clocks] && !samples[3 - clocks];
     endfunction
 
     always @(posedge clk or negedge rst_n) begin
@@ -72,7 +73,7 @@ module counter_tb;
             cycle++;
             since_reset++;
             samples = {samples[2:0], osc};
-            if (since_reset >= 4 && samples[2] && !samples[3]) begin
+            if (edge_in(0)) begin
                 if (ref_running && ref_edges + 1 == (1 << ref_k)) begin
                     expect_result(cycle - ref_start, 1'b0);
                     ref_start = cycle;
@@ -122,14 +123,13 @@ module counter_tb;
 
     // the setting is driven at the falling clock edge ahead of the chosen
     // clock, so that the counter samples it without a race
-    task automatic change_at_finish(logic [3:0] setting, int clocks_early);
+    task automatic change_at_finish(logic [3:0] setting, bit one_clock_early);
         int edges_left;
         forever begin
             @(negedge clk);
             edges_left = (1 << ref_k) - ref_edges - 1;
-            if (ref_running && edge_next() && edges_left == 0 && clocks_early == 0) break;
-            if (ref_running && clocks_early > 0 && edges_left == 0 && !edge_next()
-                    && samples[0] && !samples[1]) break;
+            if (ref_running && edges_left == 0 && edge_in(1 + one_clock_early)
+                    && !(one_clock_early && edge_in(1))) break;
         end
         log2_periods = setting;
     endtask
