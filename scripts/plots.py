@@ -5,7 +5,6 @@ import csv
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -20,9 +19,10 @@ from model.noise import CLOCK_HZ
 from model.oscillator import ModelError, oscillation
 from model.records import COUNT_BITS, CORNERS, LOG2_PERIODS, load
 from model.spice import BlockRunError
+from scripts import results_table
+from scripts.results_table import CONFIGS
 
 DEFAULT_RUN = "build/signoff/sabcap/spec"
-CONFIGS = ["signoff/sabcap.limits.toml", "signoff/sabcap.toml"]
 SENSORS = ["2p", "3p", "4p"]
 STARTUP_RUN = ("typ", "3p")
 CONVERSION = 1e-3
@@ -146,15 +146,12 @@ def samples(values, row):
 
 
 def read_limits(paths=CONFIGS):
-    """Rows of the sign-off configurations by name, the specification's and the project's own."""
-    rows = {}
-    for path in paths:
-        try:
-            config = tomllib.loads(read_text(path))
-        except tomllib.TOMLDecodeError as error:
-            raise PlotError(f"{path}: {error}") from None
-        rows.update({row["name"]: row for row in config.get("spec", [])})
-    return rows
+    try:
+        return results_table.limits(paths)
+    except OSError as error:
+        raise PlotError(f"{error.filename}: {error.strerror or error}") from None
+    except ValueError as error:
+        raise PlotError(str(error)) from None
 
 
 def limit(limits, name):

@@ -24,10 +24,15 @@ SOURCES = {
 }
 
 
-def limits():
+def limits(paths=CONFIGS):
+    """Rows of the sign-off configurations by name, the specification's and the project's own."""
     rows = {}
-    for path in CONFIGS:
-        for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
+    for path in paths:
+        try:
+            config = tomllib.loads(Path(path).read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise ValueError(f"{path}: {error}") from None
+        for spec in config.get("spec", []):
             rows[spec["name"]] = spec
     return rows
 
