@@ -93,10 +93,12 @@ def noise_table(corners, folders):
              "conversion overflows, which the table marks.", "",
              ".. list-table::", "   :header-rows: 1", ""]
     lines += table_row(["k"] + [f"{corner} (fF)" for corner in corners])
+    results = {corner: oscillation(blocks.elements, blocks.curve_voltage, blocks.curve_current, SENSOR)
+               for corner, blocks in corners.items()}
     for log2_periods in LOG2_PERIODS:
         row = [str(log2_periods)]
         for corner, blocks in corners.items():
-            result = oscillation(blocks.elements, blocks.curve_voltage, blocks.curve_current, SENSOR)
+            result = results[corner]
             count = (1 << log2_periods) * CLOCK_HZ / result.f0
             try:
                 figures = noise_figures(folders[corner], blocks, result, SENSOR, log2_periods)
