@@ -1,7 +1,7 @@
 sabcap datasheet
 ================
 
-sabcap converts the capacitance of a 2 to 4 pF humidity sensor into a period that a 16 MHz clock can count. The sensor is the timing capacitor of a two-integrator OTA-C oscillator near 500 kHz, whose amplitude is bounded by the tanh saturation of a weak-inversion limiter OTA (van der Pol limiting) with no automatic gain control loop. A hysteretic comparator squares the oscillation, and the reciprocal counter sabcap_counter measures the time of 2^k periods. The analog part runs from one supply of 1.08 to 1.32 V between -40 and 85 C and draws about 32 uA. It is built on IHP SG13G2 with sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd, and the counter is synthesised onto sg13g2_stdcell.
+sabcap converts the capacitance of a 2 to 4 pF humidity sensor into a period that a 16 MHz clock can count. The sensor is the timing capacitor of a two-integrator OTA-C oscillator near 500 kHz, whose amplitude is bounded by the tanh saturation of a weak-inversion limiter OTA (van der Pol limiting) with no automatic gain control loop. A hysteretic comparator squares the oscillation, and the reciprocal counter sabcap_counter measures the time of 2^k periods. The analog part runs from one supply of 1.08 to 1.32 V between -40 and 85 C and draws about 32 uA at typical (chain testbench, clean-clone CI run of commit ce0c043). It is built on IHP SG13G2 with sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd, and the counter is synthesised onto sg13g2_stdcell.
 
 Block diagram
 -------------
@@ -92,6 +92,8 @@ The counter runs on the logic supply of sg13g2_stdcell. out swings between vdd a
 Theory of operation
 -------------------
 
+Simulated figures in this section come from the run of the electrical table, the clean-clone CI run of commit ce0c043 (2026-12-25). Figures said to be designed are the targets written beside the devices in circuit/.
+
 Oscillator
 ~~~~~~~~~~
 
@@ -142,7 +144,7 @@ The integrators and the damping cell compare with ref. The limiter takes its ref
 Comparator
 ~~~~~~~~~~
 
-The comparator compares n2 with cref. A PMOS input pair drives a cross-coupled NMOS load, which gives a full hysteresis of about 5.5 mV at typical, so that noise on n2 near a crossing gives one edge only. An output stage and an inverter drive out rail to rail. Over the 64 mismatch samples at slow_cold the trip points lie at most 7.9 mV from the mean of n2 and the hysteresis ranges from 2.7 to 10.0 mV (trip testbench, in the run of the electrical table). n2 swings Q times as much as the sensor node, so both trip points stay inside its swing at the 30 mVpp floor.
+The comparator compares n2 with cref. A PMOS input pair drives a cross-coupled NMOS load, which is designed for a full hysteresis of about 5.5 mV at typical, so that noise on n2 near a crossing gives one edge only. An output stage and an inverter drive out rail to rail. Over the 64 mismatch samples at slow_cold the trip points lie at most 7.9 mV from the mean of n2 and the hysteresis ranges from 2.7 to 10.0 mV (trip testbench, in the run of the electrical table). n2 swings Q times as much as the sensor node, so both trip points stay inside its swing at the 30 mVpp floor.
 
 Counting
 ~~~~~~~~
@@ -161,7 +163,7 @@ Special cases
 ~~~~~~~~~~~~~
 
 Start-up
-   The bias has a start-up branch that injects current until the beta multiplier runs at about a tenth of its current and takes none afterwards. The oscillator starts from the displacement of the sensor node and n2 during the supply ramp. During the first 20 to 45 us after the bias starts, the hold block ties ref_lim to the sensor node and cref to n2, so that the followers do not have to slew across their 11 pF. Amplitude reaches 90% of its final value within 41 to 59 cycles of a 10 us supply ramp at 3 pF.
+   The bias has a start-up branch that injects current until the beta multiplier runs at about a tenth of its current and takes none afterwards. The oscillator starts from the displacement of the sensor node and n2 during the supply ramp. For a designed 20 to 45 us after the bias starts, the hold block ties ref_lim to the sensor node and cref to n2, so that the followers do not have to slew across their 11 pF. Amplitude reaches 90% of its final value within 41 to 59 cycles of a 10 us supply ramp at 3 pF.
 
 First result
    The first result after reset is dropped, so the first valid comes two conversions after the first synchronised rising edge of osc. A high osc at the release of rst_n is not taken as an edge.
