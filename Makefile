@@ -107,7 +107,7 @@ plots:
 	$(PYTHON) -m scripts.plots $(RUN) --run "$(LABEL)" --out doc
 
 # drawn blocks; each script writes build/layout/NAME.gds
-DRAWN := mirror_bank bias ota_degen ota_damp ota_limiter follower core
+DRAWN := mirror_bank bias ota_degen ota_limiter follower core
 layout: $(DRAWN:%=build/layout/%.gds)
 
 # the kit's PCell library writes its preprocessed modules into the temporary folder under fixed
@@ -115,13 +115,12 @@ layout: $(DRAWN:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py layout/kit.py
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON) layout/$*.py; status=$$?; rm -rf $$scratch; exit $$status
 
-build/layout/ota_damp.gds: layout/ota_degen.py
 build/layout/mirror_bank.gds: scripts/gen_mirror_bank.py
-build/layout/core.gds: layout/ota_degen.py layout/ota_damp.py layout/ota_limiter.py layout/follower.py
+build/layout/core.gds: layout/ota_degen.py layout/ota_limiter.py layout/follower.py
 
 # Magic's extraction with the drawn source-tied n-wells added, which it leaves out, and its
 # floating nodes tied so that transients keep their pace
-CELLS := ota_degen ota_damp ota_limiter follower
+CELLS := ota_degen ota_limiter follower
 netlists: build/netlists/core.spice build/netlists/bias.spice build/netlists/mirror_bank.spice \
 	$(CELLS:%=build/netlists/%.spice)
 

@@ -11,7 +11,7 @@ xbank pbias ta_a tb_a ta_b tb_b ta_d tb_d t_lim t_fol t_fcmp t_cmp ref vdd mirro
 xref ref 0 reference
 
 * sensor node: damping cell with its inverting input split off by the injection source
-xdamping ref damping_inn sensor ta_d tb_d vdd 0 ota_damp
+xdamping ref damping_inn sensor ta_d tb_d vdd 0 ota_degen
 vinject damping_inn sensor dc 0 ac 0
 iinject 0 sensor dc 0 ac 0
 rx sensor sensor_cap 500

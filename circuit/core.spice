@@ -5,7 +5,7 @@ xint_b ref sensor n2 ta_b tb_b vdd vss ota_degen
 xint_a n2 ref sensor ta_a tb_a vdd vss ota_degen
 
 * damping, unity feedback on the sensor node
-xdamp ref sensor sensor ta_d tb_d vdd vss ota_damp
+xdamp ref sensor sensor ta_d tb_d vdd vss ota_degen
 
 * limiter, referred to the slow mean of the sensor node
 xlim sensor ref_lim sensor t_lim vdd vss ota_limiter

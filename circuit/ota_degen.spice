@@ -7,8 +7,13 @@ xrs tail_a tail_b vss rppd w=1u l=661.2u b=0 ; 170 kohm, 24 segments of 27.55 um
 
 * phase lead across Rs
 * the lead cancels most of the mirror lag at f0 together with the bank's tail capacitance;
-* it is sized to leave a small net lag at every corner, because a lead costs dynamic e
-xcl tail_a tail_b cap_cmim w=4.15u l=4.15u
+* it is sized to leave a small net lag at every corner, because a lead costs dynamic e.
+* two square halves in anti-parallel, so that each tail carries one top and one bottom plate;
+* lead is the side of each (layout/ota_degen.py LEAD), and two of 2.92 um hold the 26.5 fF of
+* the single 4.15 um cap they replace within 0.1%
+.param lead=2.92u
+xcl1 tail_a tail_b cap_cmim w={lead} l={lead}
+xcl2 tail_b tail_a cap_cmim w={lead} l={lead}
 
 * nmos loads, self-cascoded
 * the upper device holds the lower one near 0.1 V, because a plain load at 2 uA gave only

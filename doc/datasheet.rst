@@ -10,7 +10,7 @@ Block diagram
 
                     +------------------------------ core ------------------------------+
    sensor ----------+--> int_b (ota_degen) --> n2 (C2) --> int_a (ota_degen) ----------+--> sensor
-   Cx + Rx to vss   |    damping (ota_damp): -Gm on the sensor node                    |
+   Cx + Rx to vss   |    damping (ota_degen): -Gm on the sensor node                   |
                     |    limiter (ota_limiter): +(1+e) Gm, tanh, against ref_lim       |
                     |    follower: ref_lim = slow mean of the sensor node              |
                     +------------------------------------------------------------------+
@@ -335,7 +335,7 @@ The rows and parts still open are listed in signoff/pending, which every sign-of
 
 - integrator_b_phase misses at fast_hot with 2 and 3 pF (6.17 and 5.45 mrad against 5 mrad). Every chain row holds at that corner, and the dynamic e, which judges the loop as a whole, holds in every sample. Three attempts are recorded in signoff/pending.
 - The THD stretch goal at typical (0.8%) is missed at 0.83%.
-- The damping cell is not identical to the integrators. Its larger mirror bottoms hold the spread of e near 0.9 points at slow_cold, and three attempts at one cell for all three places are recorded in signoff/pending.
+- The figures here come from a run whose damping cell had larger mirror bottoms than the integrators (ota_damp). The damping cell is now the integrators' own cell, and the spread of e with its smaller bottoms has not been run since (signoff/pending).
 - At two crossings of the specification's ranges (ff_hot_low and fs_hot, 1.08 V and 85 C, 2 pF) the integrator B phase is 6.05 and 5.09 mrad (doc/crossings.rst).
 - The dynamic e at slow_cold with 4 pF holds 3.5% in every sample, but by 0.08 points in its worst.
 - The capacitance noise is an estimate from small-signal .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient.

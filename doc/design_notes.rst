@@ -265,6 +265,76 @@ Self-cascode tops wider than a model finger
 
    int_b still lags more than 5 mrad at fast_hot with 2 and 3 pF (6.17 and 5.45 mrad). The new fingers are new instances, so every mismatch sample is drawn anew. On the extracted core the dynamic e at slow_cold with 4 pF is 3.58 to 8.11% with a sigma of 0.92 points, and 6.59 to 9.54% at fast_hot with 2 pF, and the DC e is 6.30 to 10.93% at slow_cold and 5.55 to 8.95% at slow_hot (64 samples each, 2026-12-24).
 
+int_b lagging int_a from one cell
+   One ota_degen cell drawn twice gave int_b about 3.5 mrad more lag than int_a on the extracted core (phase bench: -6.17 against -2.64 mrad at fast_hot with 2 pF, -2.15 against +0.98 at slow_cold). int_a is driven on its inp side, so its moving tail is tail_a (ta_a); int_b is driven on its inn side, so its moving tail is tail_b (tb_b). The table sets each node of the two instances side by side from the core's extraction, with the floating rppd bodies eliminated (their coupling folded into the nets around them): the node's capacitance, and its couplings to the driven input (n2 for int_a, sensor for int_b), to the held output (sensor, n2) and to ref. The bank's wiring on the tail ports is from its own extraction.
+
+   =====================  ===================================  ===================================
+   node                   int_a: total, to n2, to sensor, ref  int_b: total, to sensor, to n2, ref
+   =====================  ===================================  ===================================
+   tail_a                 57.51, 3.35, 0.18, 0.28 fF           57.54, 0.28, 0.18, 3.35 fF
+   tail_b                 54.00, 0.75, 0.09, 3.13 fF           54.00, 3.13, 0.09, 0.75 fF
+   da                     14.56, 0.81, 0.86, 0.10 fF           14.56, 0.10, 0.86, 0.81 fF
+   db                     12.47, 0.05, 0.03, 0.79 fF           12.47, 0.79, 0.03, 0.05 fF
+   dp                     7.66, 0.11, 1.58, 0.03 fF            7.66, 0.03, 1.58, 0.11 fF
+   sd                     6.80, 0.14, 0, 0 fF                  6.80, 0, 0, 0.14 fF
+   bank wiring, tails     ta_a 20.09, tb_a 23.05 fF            ta_b 22.80, tb_b 18.43 fF
+   n2 to sensor           1.79 fF                              1.79 fF
+   =====================  ===================================  ===================================
+
+   The moving tail carried 57.51 + 20.09 fF for int_a and 54.00 + 18.43 fF for int_b, and every other internal node was the same in both instances. Each difference was then taken out of a copy of the extracted netlist by a capacitor added across it (negative where a coupling was removed) and run through the phase deck by hand. The shares of int_b's extra lag, at fast_hot 2 pF, slow_cold 2 pF and typ 3 pF:
+
+   ==================================================================  ===================
+   drawn difference                                                    mrad
+   ==================================================================  ===================
+   moving tail, cell wiring (tail_a 3.51 fF above tail_b)              1.00, 0.92, 0.82
+   moving tail, bank wiring (ta_a 1.66 fF above tb_b)                  0.47, 0.44, 0.39
+   n2 to sensor, 1.79 fF (a lead for int_a, a lag for int_b)           1.42, 1.30, 1.17
+   n2 bus beside the ref_lim bus, 7.41 fF (a lead for int_a)           0.17, 0.12, 0.12
+   sensor to ref, 12.18 fF (moves int_b's inp)                         0.14, 0.10, 0.13
+   driven gate to still tail (inp to tail_b 0.75, inn to tail_a 0.28)  0.14, 0.13, 0.11
+   still tail, cell and bank (int_b's ta_b 3.29 fF above tb_a)         0.10, 0.09, 0.08
+   driven gate to the other internal nodes (sd, dp, pe, pf)            0.03, 0.03, 0.03
+   ==================================================================  ===================
+
+   So the drawing carried about 3.0 to 3.5 mrad of the difference, of which 0.4 to 0.5 mrad is the bank's. A moving tail leads about 0.25 to 0.29 mrad per fF to ground, 0.35 mrad per fF to the other side's drain, and the still tail lags 0.36 mrad per fF to the driven side's drain; the direct n2 to sensor coupling moves each integrator 0.4 mrad per fF. The rest is the circuit's own and is not drawn: on the schematic, with no wiring at all, int_b lags int_a by 0.65 to 0.76 mrad at fast_hot, typ and slow_cold and by 1.74 mrad at slow_hot. With ref held by 1 nF, 0.5 to 0.6 mrad of that goes: ref's 10 pF moves with the sensor drive through the pair devices' own capacitance, and ref is int_b's inp, while in int_a's run the damping cell's output cancels int_a's response to ref. The remainder comes from the two mirror paths of the current-mirror OTA (da through one mirror, db through two), which carry the driven side's tail current differently, and grows with the tail capacitance at slow_hot.
+
+   The redraw removes the drawn part. ota_degen's A and B sides now mirror each other about the middle of the pair (the A gates, ties and inp line below it, the B ones above, four Metal2 bars across all four halves), the tails run as two straight Metal3 lines one rs pitch apart to the middle of Rs, which is two serpentines that end there, and the lead capacitance is two cmim of 2.92 um in anti-parallel, so that each tail carries one top and one bottom plate. int_b is placed as int_a's mirror image, the damping cell is the same cell, and n2 runs in a channel of its own under the row, with C2 under it, while sensor, ref_lim and vdd run above the row; ref and vss are in both. The NMOS row and r1 to r4 are drawn as mirror images, because the sources' stair to r1 to r4 then ran under the pair, where it took 0.14 fF from the inp line into sd (0.06 mrad of lead for int_a alone). The same table on the new core:
+
+   =====================  ===================================  ===================================
+   node                   int_a: total, to n2, to sensor, ref  int_b: total, to sensor, to n2, ref
+   =====================  ===================================  ===================================
+   tail_a                 52.85, 3.11, 0.06, 0.15 fF           52.87, 0.15, 0.07, 3.11 fF
+   tail_b                 52.75, 0.18, 0.01, 3.15 fF           52.75, 3.15, 0.00, 0.18 fF
+   da                     13.83, 1.18, 0.87, 0.07 fF           13.89, 0.07, 0.93, 1.18 fF
+   db                     13.79, 0.08, 0.32, 1.18 fF           13.74, 1.17, 0.27, 0.08 fF
+   dp                     4.74, 0, 0.13, 0.01 fF               4.73, 0, 0.13, 0 fF
+   sd                     4.73, 0.01, 0, 0.01 fF               4.74, 0, 0.02, 0.01 fF
+   n2 to sensor           0.03 fF                              0.03 fF
+   =====================  ===================================  ===================================
+
+   n2 to ref_lim is below 0.01 fF and sensor to ref 0.92 fF. The out drop crosses the drain line of the undriven side in both (int_a's sensor drop over db, int_b's n2 drop over da, 0.05 fF each). Giving int_b every remaining coupling of int_a in a netlist copy moves the difference by 0.05 to 0.06 mrad, so the core's drawing no longer matters. What remains is the bank, 0.38 to 0.47 mrad (ta_a 20.09 against tb_b 18.43 fF, and tb_a 23.05 against ta_b 22.80 fF), and the circuit's own share, 0.5 to 0.6 mrad of it through ref. The tails now carry 52.8 fF each in the cell, 4.7 fF less than tail_a before, and the NMOS source nodes about 5 fF less, so both integrators moved together as well. Phase bench on the extracted core, before and after (2026-12-25; the lead capacitance is the same 26.5 fF):
+
+   =========  ====  ==============  ==============  ==============  ==============  ===========
+   corner     Cx    int_a before    int_b before    int_a after     int_b after     a-b after
+   =========  ====  ==============  ==============  ==============  ==============  ===========
+   fast_hot   2 pF  -2.64 mrad      -6.17 mrad      -3.09 mrad      -4.40 mrad      1.31 mrad
+   fast_hot   3 pF  -2.26 mrad      -5.45 mrad      -2.66 mrad      -3.90 mrad      1.24 mrad
+   fast_hot   4 pF  -2.01 mrad      -4.97 mrad      -2.37 mrad      -3.57 mrad      1.20 mrad
+   slow_cold  2 pF  +0.98 mrad      -2.15 mrad      +0.52 mrad      -0.61 mrad      1.12 mrad
+   slow_cold  3 pF  +0.84 mrad      -1.94 mrad      +0.44 mrad      -0.60 mrad      1.04 mrad
+   slow_cold  4 pF  +0.75 mrad      -1.81 mrad      +0.40 mrad      -0.59 mrad      0.99 mrad
+   typ        2 pF  -0.56 mrad      -3.89 mrad      -1.01 mrad      -2.25 mrad      1.24 mrad
+   typ        3 pF  -0.48 mrad      -3.47 mrad      -0.87 mrad      -2.03 mrad      1.16 mrad
+   typ        4 pF  -0.42 mrad      -3.18 mrad      -0.77 mrad      -1.88 mrad      1.11 mrad
+   slow_hot   2 pF  +1.11 mrad      -4.07 mrad      +0.62 mrad      -2.54 mrad      3.17 mrad
+   slow_hot   3 pF  +0.97 mrad      -3.61 mrad      +0.56 mrad      -2.28 mrad      2.84 mrad
+   slow_hot   4 pF  +0.88 mrad      -3.31 mrad      +0.51 mrad      -2.10 mrad      2.61 mrad
+   =========  ====  ==============  ==============  ==============  ==============  ===========
+
+   Both rows now hold at every corner and Cx. At the crossings int_b lags 5.60 mrad at ff_hot_low with 2 pF, and at most 4.35 mrad elsewhere. The damping cell is now ota_degen with the integrators' small bottoms; core_damping_match is 2.52 to 3.88% (2.13 to 5.59% with ota_damp), the model bench gives a dynamic e of 5.0 to 8.0% with no mismatch, and the spread of e over the mismatch samples has not been run with these bottoms. The drawing also passes DRC and LVS with ota_damp's 4u/2u and 1u/1u bottoms as its defaults.
+
+   The netlist joiner had cut each 7-segment mirror resistor into sections of 4 and 3 from whichever end Magic listed first, which differs between a cell and its mirror image: with the larger bottoms int_b's sb node carried 1.2 fF less than int_a's (0.07 mrad). It now counts sections from the end whose name sorts first, which also moved the bias's and the limiter's sections and both integrator phases by about -0.05 mrad.
+
 Sign-off time
 -------------
 

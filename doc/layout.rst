@@ -1,7 +1,7 @@
 Layout
 ======
 
-The core, the bias and the mirror bank are drawn on SG13G2 by one klayout.db script each in layout/, which places the kit's PCells (nmos, pmos, rppd, cmim, ntap1, ptap1) and wires them with straight metal. The core's script places the cells of four more scripts: ota_degen (int_a and int_b), ota_damp, ota_limiter and follower. ``make layout`` writes every GDS into build/layout/, and no GDS is committed. Each script's ``draw`` returns its cell, its ports and a point in each n-well that is tied to a source, and ``kit.write_block`` labels the ports on metal and names those wells on TEXT (63/0).
+The core, the bias and the mirror bank are drawn on SG13G2 by one klayout.db script each in layout/, which places the kit's PCells (nmos, pmos, rppd, cmim, ntap1, ptap1) and wires them with straight metal. The core's script places the cells of three more scripts: ota_degen (int_a, int_b and the damping cell), ota_limiter and follower. ``make layout`` writes every GDS into build/layout/, and no GDS is committed. Each script's ``draw`` returns its cell, its ports and a point in each n-well that is tied to a source, and ``kit.write_block`` labels the ports on metal and names those wells on TEXT (63/0).
 
 .. list-table::
    :header-rows: 1
@@ -10,11 +10,11 @@ The core, the bias and the mirror bank are drawn on SG13G2 by one klayout.db scr
      - Size (um)
      - Arrangement
    * - core
-     - 267.7 x 204.0
-     - int_a, damping and int_b in one row in the same orientation, then the limiter; a channel of Metal5 buses above them (vss, sensor, ref, n2, ref_lim, vdd); the follower and C2 above the channel
-   * - ota_degen, ota_damp
-     - 62.3 x 93.8, 62.3 x 95.9
-     - input pair as ABBA halves of 24 um, each half in its own n-well tied to its source, with end dummies; Rs of 24 rppd segments of 27.55 um in a serpentine with a dummy at each end; the mirror resistors in interleaved arrays of 7 segments of 27.7 um; the four NMOS self-cascode bottoms in one row in a ptap ring; the PMOS mirror in a vdd well; the lead capacitor in the bottom right corner
+     - 281.7 x 250.8
+     - int_a, int_b as its mirror image, the damping cell as int_a, then the limiter, in one row; two channels of Metal5 buses: above the row sensor, ref_lim and vdd with ref and vss (outwards: ref, vss, sensor, vdd, ref_lim), the follower above them; under the row n2 with ref and vss (outwards: vss, ref, n2), C2 under them. n2 is in no channel with sensor or ref_lim, and no drop of one crosses a bus of the other. ref and vss join their two buses on Metal4 at the left end of the row
+   * - ota_degen
+     - 71.2 x 94.7
+     - input pair as ABBA halves of 24 um, each half in its own n-well tied to its source, with end dummies, drawn so that the A side (inp, tail_a, da) and the B side (inn, tail_b, db) mirror each other about the middle of the active: the A gates, ties and inp line below the pair, the B ones above it, and four Metal2 bars across the whole pair (da, tail_a, tail_b, db from the bottom); two straight Metal3 tail lines one rs pitch apart on the pair's right, through the lead capacitance and up to Rs; the lead capacitance as two cap_cmim halves in anti-parallel, one above the other between the tail lines, so that each tail carries one top and one bottom plate; Rs of 24 rppd segments of 27.55 um as two serpentines of 12 that end side by side over the tail lines, their outer ends joined on Metal2 under the array, with a dummy at each end; the mirror resistors in interleaved arrays of 7 segments of 27.7 um; the four NMOS self-cascode bottoms in one row in a ptap ring, with the PMOS mirror in a vdd well above it; the NMOS row and the r1 to r4 array placed as mirror images, so that the sources' stair to r1 to r4 stays under the NMOS; the NMOS and PMOS bottoms are the draw parameters nmos_bottom and pmos_bottom, and the side of each lead half the parameter lead (LEAD, 2.92 um, the schematic's lead)
    * - ota_limiter
      - 46.8 x 95.2
      - input pair interdigitated finger by finger (ABBA) in its tail well with a dummy finger at each end; NMOS row symmetric about its centre in a ptap ring; six 524 um resistors as interleaved segments of 65.5 um
@@ -68,9 +68,9 @@ Every sign-off simulation of a drawn block uses build/netlists/BLOCK.spice, whic
 
 - Magic extracts no n-well capacitance. Each well named on TEXT (63/0) gets C = 0.07013 fF/um2 x area + 0.4713 fF/um x perimeter, the zero-bias values of the kit's n-well diode (ddnwpsub). The drawn wells give 33.7 fF for each OTA tail (two wells of 45.8 um2), 49.5 fF for the limiter's tail and 386.9 fF for the bias's sp2 well.
 - Magic gives each rppd body a node of its own with no DC path, and ``signoff extract`` ties each to ground through 1e15 ohm. Those ties are 1e11 ohm here, because with 1e15 ohm the first 10 us of the chain at fast_hot with 2 pF took 96 s against 10 s (ngspice run by hand on 2026-12-24), and 1e13 ohm took 97 s.
-- Series rppd segments are joined into devices of up to four segments. Each joint adds 0.269 um of length for its two contact ends, and each capacitor on a joined node is split between the device's ends. The model puts half of a device's body capacitance at each end, so Rs stays a ladder of six sections: one device for all of Rs gave three times the lead of its distributed capacitance.
+- Series rppd segments are joined into devices of up to four segments, counted from the end whose name sorts first (a drawn name before Magic's net_X_Y), so that a cell and its mirror image get the same sections whatever order Magic lists their segments in. Each joint adds 0.269 um of length for its two contact ends, and each capacitor on a joined node is split between the device's ends. The model puts half of a device's body capacitance at each end, so Rs stays a ladder of six sections: one device for all of Rs gave three times the lead of its distributed capacitance.
 - Shorted dummy devices are dropped, and the bank's untied substrate goes to ground.
 
-The core's four cells (ota_degen, ota_damp, ota_limiter and follower) get netlists of their own in the same way, for the benches that place a cell outside the core: the stability bench places all four, and the top level, the bias bench and the trip bench place the comparator's follower. Inside the core, the core's flat extraction holds them with the core's wiring. The follower's input pair sits in a vdd well, so it gets no well capacitor. In these four netlists the parallel fingers of each transistor are joined into one device of ng fingers with the summed junction areas, as in the schematic. The follower's 162 finger devices made the chain at typ 36% slower per microsecond than its 38 schematic devices, and the joined netlist is no slower than the schematic. The core keeps one device a finger, so that its mismatch draws stay those of the recorded runs.
+The core's three cells (ota_degen, ota_limiter and follower) get netlists of their own in the same way, for the benches that place a cell outside the core: the stability bench places all three, and the top level, the bias bench and the trip bench place the comparator's follower. Inside the core, the core's flat extraction holds them with the core's wiring. The follower's input pair sits in a vdd well, so it gets no well capacitor. In these three netlists the parallel fingers of each transistor are joined into one device of ng fingers with the summed junction areas, as in the schematic. The follower's 162 finger devices made the chain at typ 36% slower per microsecond than its 38 schematic devices, and the joined netlist is no slower than the schematic. The core keeps one device a finger, so that its mismatch draws stay those of the recorded runs.
 
-The core's and bias's configurations and signoff/sabcap.toml name these files with ``extracted``, and signoff checks that each still matches its schematic and holds at least half of Magic's capacitance. signoff/sabcap.toml is of kind models, which runs no DRC, so the DRC and LVS of the four cells are those of the core's configuration, which lists them. A cell that is simulated as a schematic brings its children in as schematics too, even where they are drawn, so a deck places drawn cells directly or through the core, never through a listed parent that has no layout.
+The core's and bias's configurations and signoff/sabcap.toml name these files with ``extracted``, and signoff checks that each still matches its schematic and holds at least half of Magic's capacitance. signoff/sabcap.toml is of kind models, which runs no DRC, so the DRC and LVS of the three cells are those of the core's configuration, which lists them. A cell that is simulated as a schematic brings its children in as schematics too, even where they are drawn, so a deck places drawn cells directly or through the core, never through a listed parent that has no layout.

@@ -1,3 +1,4 @@
+import itertools
 import os
 import sys
 
@@ -9,9 +10,16 @@ import kit  # noqa: E402
 SALBLOCK, EXTBLOCK, TOPVIA1 = (28, 0), (111, 0), (125, 0)
 PITCH = 1.42
 RS_SEGMENT = 27.55
+RS_SEGMENTS = 24
 DEGEN_SEGMENT = 27.7
 TRACK = 0.7
 WIRE = 0.3
+# self-cascode bottoms (w, l) of the four NMOS and two PMOS mirror devices, as in circuit/ota_degen.spice
+NMOS_BOTTOM = (1, 0.5)
+PMOS_BOTTOM = (0.5, 0.5)
+# side of each of the two anti-parallel lead caps (um), the schematic's lead parameter; two of
+# 2.92 um hold the capacitance of the single 4.15 um cap they replace within 0.1%
+LEAD = 2.92
 
 
 def snap(value):
@@ -264,108 +272,141 @@ def draw_pmos(ly, name, bottom):
     return cell, terminals, db.DBox(-2.5, exit_y - 0.15, right, p5t.bar + 0.6)
 
 
-def end_dummies(cell, device):
+def end_dummies(cell, device, side):
     # a finger at each end, sharing the outer source strip; gate, source, drain and well all
-    # sit on the well's source net, so LVS drops it
+    # sit on the well's source net, so LVS drops it. Their gates are contacted on the side
+    # away from the device's own gate bar
     for x in (device.active.left - 0.63, device.active.right - 0.3):
         dummy = Mos(cell, "pmos", 6, 0.25, snap(x), 0)
-        bar = dummy.gate_contacts(cell, "top")
-        kit.box(cell, kit.METAL[1], dummy.strips[0] - 0.08, dummy.active.top - 0.1,
-                dummy.strips[-1] + 0.08, bar + 0.15)
+        bar = dummy.gate_contacts(cell, side)
+        if side == "top":
+            low, high = dummy.active.top - 0.1, bar + 0.15
+        else:
+            low, high = bar - 0.15, dummy.active.bottom + 0.1
+        kit.box(cell, kit.METAL[1], dummy.strips[0] - 0.08, low, dummy.strips[-1] + 0.08, high)
+
+
+# Metal2 bars across the whole pair, from the bottom: da, tail_a, tail_b, db. Each bar crosses
+# every strip of all four halves, so the A bars meet the same strips, wells and neighbours as
+# the B bars, mirrored about the middle of the active (PAIR_AXIS); each side's gates, ties and
+# gate line sit on its own side of that axis
+PAIR_BARS = {"da": 1.2, "tail_a": 2.4, "tail_b": 3.6, "db": 4.8}
+PAIR_AXIS = 3.0
 
 
 def draw_pair(ly, name):
-    # A B B A halves of 24u ng=4, each in a well of its own with a tie and end dummies
+    # A B B A halves of 24u ng=4, each in a well of its own with a tie and end dummies;
+    # the A side (inp, tail_a, da) below the axis, the B side (inn, tail_b, db) its mirror above
     cell = ly.create_cell(name)
     span, reach, gap = 2.82, 0.94, 1.8
     tags = ("a1", "b1", "b2", "a2")
     xs = {tag: snap(reach - 0.31 + i * (span + 2 * reach + gap)) for i, tag in enumerate(tags)}
     half = {tag: Mos(cell, "pmos", 24, 0.25, x, 0, ng=4) for tag, x in xs.items()}
-    bars = {tag: device.gate_contacts(cell, "bottom") for tag, device in half.items()}
-    for device in half.values():
-        end_dummies(cell, device)
-    gaps = [snap(xs[tag] + span + reach + gap / 2) for tag in tags[:3]]
+    top = half["a1"].active.top
 
-    # sources and drains on Metal2 bars
-    source_y, drain_y, tail_y, da_y = 1.2, 4.8, 2.4, 3.6
-    for device in half.values():
+    def mirrored(y):
+        return snap(2 * PAIR_AXIS - y)
+
+    def side(tag):
+        return "a" if tag[0] == "a" else "b"
+
+    gate_side = {"a": "bottom", "b": "top"}
+    other = {"bottom": "top", "top": "bottom"}
+    bars = {tag: device.gate_contacts(cell, gate_side[side(tag)]) for tag, device in half.items()}
+    for tag, device in half.items():
+        end_dummies(cell, device, other[gate_side[side(tag)]])
+    assert top == 6 and abs(bars["a1"] - mirrored(bars["b1"])) < 1e-6
+
+    # bars: each strip meets its own side's source or drain bar
+    left, right = half["a1"].strips[0], half["a2"].strips[-1]
+    for net, y in PAIR_BARS.items():
+        hwire(cell, 2, left, right, y)
+    for tag, device in half.items():
+        s = side(tag)
         for i, x in enumerate(device.strips):
-            kit.via(cell, 1, x, source_y if i % 2 == 0 else drain_y)
-    for group in (("a1",), ("b1", "b2"), ("a2",)):
-        first, last = half[group[0]], half[group[-1]]
-        hwire(cell, 2, first.strips[0], last.strips[-1], source_y)
-        hwire(cell, 2, first.strips[1], last.strips[-2], drain_y)
-    left, right = half["a1"], half["a2"]
-    vwire(cell, 2, left.strips[0], source_y, tail_y)
-    vwire(cell, 2, right.strips[-1], source_y, tail_y)
-    hwire(cell, 2, left.strips[0], right.strips[-1], tail_y)
-    vwire(cell, 2, left.strips[1], drain_y, da_y)
-    vwire(cell, 2, right.strips[-2], drain_y, da_y)
-    hwire(cell, 2, left.strips[1], right.strips[-2], da_y)
+            kit.via(cell, 1, x, PAIR_BARS["tail_" + s] if i % 2 == 0 else PAIR_BARS["d" + s])
 
-    # wells, each tie 1 um inside its well so that no nBuLay faces another well (NBL.d)
-    tie_y = -2.7
+    # wells, each tie 1 um inside its well so that no nBuLay faces another well (NBL.d); the A
+    # ties below the pair, the B ties above it, each on Metal3 to its tail bar
+    well_low, well_high, tie_a = -3.44, 6.31, -2.7
     for tag, device in half.items():
         x = xs[tag]
-        kit.box(cell, kit.NWELL, x - reach, -3.44, x + span + reach, 6.31)
+        a = side(tag) == "a"
+        low, high = (well_low, well_high) if a else (mirrored(well_high), mirrored(well_low))
+        kit.box(cell, kit.NWELL, x - reach, low, x + span + reach, high)
+        tie_y = tie_a if a else mirrored(tie_a)
         tie = kit.pcell(ly, "ntap1", w=f"{snap(span + 2 * reach - 2):g}u", l="1u")
         kit.place(cell, tie, x - reach + 1, tie_y - 0.5)
+        bar_y = PAIR_BARS["tail_" + side(tag)]
         kit.via_stack(cell, 1, 3, device.strips[2], tie_y)
-        kit.via(cell, 2, device.strips[2], source_y)
-        vwire(cell, 3, device.strips[2], tie_y, source_y)
+        kit.via(cell, 2, device.strips[2], bar_y)
+        vwire(cell, 3, device.strips[2], tie_y, bar_y)
 
-    # gates: inp on a Metal2 line under the pair, inn on the B bar
-    inp_y = -1.3
-    for tag in ("a1", "a2"):
-        x = half[tag].gate_x(1)
+    # gates: inp on a Metal2 line under the pair, inn on its mirror above, both across the pair
+    line_y = {"a": -1.3, "b": mirrored(-1.3)}
+    # both gate pads on the outer strip of a1, where no well lies over or under the other's
+    pad_x = half["a1"].strips[0]
+    for tag, device in half.items():
+        s = side(tag)
+        x = device.gate_x(1)
         kit.via(cell, 1, x, bars[tag])
-        vwire(cell, 2, x, bars[tag], inp_y)
-    hwire(cell, 2, left.gate_x(1), right.gate_x(1), inp_y)
-    inp = (gaps[2], inp_y)
-    kit.via(cell, 2, *inp)
-    pad(cell, *inp)
-    inn = (gaps[0], bars["b1"])
-    hwire(cell, 1, inn[0], half["b2"].gate_x(-1), bars["b1"])
-    kit.via_stack(cell, 1, 3, *inn)
-    pad(cell, *inn)
+        vwire(cell, 2, x, bars[tag], line_y[s])
+    for s in "ab":
+        hwire(cell, 2, pad_x, half["a2"].gate_x(1), line_y[s])
+    inp, inn = (pad_x, line_y["a"]), (pad_x, line_y["b"])
+    for point in (inp, inn):
+        kit.via(cell, 2, *point)
+        pad(cell, *point)
 
-    # tails: tail_b runs on from the B1 tie line, tail_a has a line of its own between the B wells
-    tail_b = half["b1"].strips[2]
-    tail_a = gaps[1]
-    kit.via(cell, 2, tail_a, tail_y)
-
-    # drains leave to the left on Metal3
-    kit.via(cell, 2, left.strips[1], da_y)
-    kit.via(cell, 2, half["b1"].strips[1], drain_y)
+    # drains leave to the left on Metal3 over the first drain strip, tails to the right
+    exit_x = half["a1"].strips[1]
+    for net in ("da", "db"):
+        kit.via(cell, 2, exit_x, PAIR_BARS[net])
 
     terminals = {
         "inp": inp, "inn": inn,
-        "tail_a": (tail_a, tail_y), "tail_b": (tail_b, source_y),
-        "da": (left.strips[1], da_y), "db": (half["b1"].strips[1], drain_y),
+        "da": (exit_x, PAIR_BARS["da"]), "db": (exit_x, PAIR_BARS["db"]),
+        "tail_a": (right, PAIR_BARS["tail_a"]), "tail_b": (right, PAIR_BARS["tail_b"]),
         "well_a": [(half[tag].strips[2], 3.0) for tag in ("a1", "a2")],
         "well_b": [(half[tag].strips[2], 3.0) for tag in ("b1", "b2")],
     }
-    return cell, terminals, db.DBox(xs["a1"] - reach, -3.44, xs["a2"] + span + reach, 6.6)
+    box = db.DBox(xs["a1"] - reach, well_low, xs["a2"] + span + reach, mirrored(well_low))
+    return cell, terminals, box
 
 
-def draw_lead(ly, name, island_x):
-    # cmim with a Metal5 tab under its bottom plate and a Metal5 island for the top plate on its right
+def draw_leads(ly, name, side, x_a, x_b):
+    """The lead capacitance as two cmim of side `side` in anti-parallel, one above the other and
+    centred between the tail_a line at x_a and the tail_b line at x_b (Metal3, drawn by the
+    caller), so that each tail carries one top and one bottom plate. The upper cap has its top
+    plate on tail_a and the lower one on tail_b; the drawing turns into itself by half a turn
+    about its centre, with the two tails exchanged. Each bottom plate has a Metal5 tab on the
+    far tail's line, in the gap between the caps, and each top plate a TopMetal1 strap to a
+    Metal5 island on the outer side, joined to its tail's line on Metal3."""
     cell = ly.create_cell(name)
-    x0 = snap(island_x - 0.5 - 0.8 - 4.75)
-    y0 = 1.6
-    kit.place(cell, kit.pcell(ly, "cmim", must=kit.MIM, w="4.15u", l="4.15u"), x0, y0)
-    tab_x = snap(x0 + 2.075)
-    kit.box(cell, kit.METAL[5], tab_x - 0.5, y0 - 1.6, tab_x + 0.5, y0 - 0.6)
-    bottom = (tab_x, y0 - 1.1)
-    kit.via_stack(cell, 3, 5, *bottom)
-
-    yc = y0 + 2.075
-    top = (island_x, yc)
-    kit.box(cell, kit.METAL[5], island_x - 0.5, yc - 0.5, island_x + 0.5, yc + 0.5)
-    kit.box(cell, TOPVIA1, island_x - 0.21, yc - 0.21, island_x + 0.21, yc + 0.21)
-    kit.box(cell, kit.METAL[6], x0 + 2.0, yc - 0.82, island_x + 0.82, yc + 0.82)
-    kit.via_stack(cell, 3, 5, *top)
-    return cell, {"tail_a": top, "tail_b": bottom}, db.DBox(x0 - 0.6, y0 - 1.6, island_x + 0.82, y0 + 4.75)
+    middle = snap((x_a + x_b) / 2)
+    lower = 2.4
+    upper = snap(lower + side + 2.5)
+    corner = snap(middle - side / 2)
+    mim = kit.pcell(ly, "cmim", must=kit.MIM, w=f"{side:g}u", l=f"{side:g}u")
+    for y in (lower, upper):
+        kit.place(cell, mim, corner, y)
+    islands = {"tail_b": 0.5, "tail_a": snap(upper + side + 1.9)}
+    tabs = {"tail_a": snap(lower + side + 1.1), "tail_b": snap(upper - 1.1)}
+    line = {"tail_a": x_a, "tail_b": x_b}
+    for net, y in islands.items():
+        plate = upper if net == "tail_a" else lower
+        kit.box(cell, kit.METAL[5], middle - 0.5, y - 0.5, middle + 0.5, y + 0.5)
+        kit.box(cell, TOPVIA1, middle - 0.21, y - 0.21, middle + 0.21, y + 0.21)
+        low, high = sorted((y - 0.82 if net == "tail_b" else y + 0.82, plate + side / 2))
+        kit.box(cell, kit.METAL[6], middle - 0.82, low, middle + 0.82, high)
+        kit.via_stack(cell, 3, 5, middle, y)
+        hwire(cell, 3, middle, line[net], y)
+    for net, y in tabs.items():
+        x = line[net]
+        kit.box(cell, kit.METAL[5], x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+        kit.via_stack(cell, 3, 5, x, y)
+    height = snap(islands["tail_a"] + 0.82)
+    return cell, {"tail_a": [islands["tail_a"], tabs["tail_a"]], "tail_b": [islands["tail_b"], tabs["tail_b"]]}, height
 
 
 def clear(nets):
@@ -387,7 +428,7 @@ def staircase(cell, nets):
         vwire(cell, 2, x2, level, y2)
 
 
-def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
+def draw(ly, name="ota_degen", nmos_bottom=NMOS_BOTTOM, pmos_bottom=PMOS_BOTTOM, lead=LEAD):
     top = ly.create_cell(name)
 
     # resistor arrays: r1 to r4 in groups of r3 r1 r2 r4, every other group mirrored
@@ -395,49 +436,75 @@ def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
     low_order = ["dummy"] + sum((group if i % 2 == 0 else group[::-1] for i in range(7)), []) + ["dummy"]
     couple = ["r5", "r6"]
     high_order = ["dummy"] + sum((couple if i % 2 == 0 else couple[::-1] for i in range(7)), []) + ["dummy"]
+    # rs as two serpentines of 12 that end side by side in the middle of the array, tail_a on the
+    # left one and tail_b on the right one, their outer ends joined under the array
+    half = RS_SEGMENTS // 2
+    assert half % 2 == 0, "each half of rs must end at the bottom of the array"
+    rs_order = ["dummy"] + ["rs1"] * half + ["rs2"] * half + ["dummy"]
     low, low_ends, low_xs, low_levels = draw_resistors(ly, name + "_r1to4", low_order, DEGEN_SEGMENT)
     high, high_ends, high_xs, high_levels = draw_resistors(ly, name + "_r5r6", high_order, DEGEN_SEGMENT)
-    rs, rs_ends, rs_xs, _ = draw_resistors(ly, name + "_rs", ["dummy"] + ["rs"] * 24 + ["dummy"], RS_SEGMENT)
+    rs, rs_ends, rs_xs, rs_levels = draw_resistors(ly, name + "_rs", rs_order, RS_SEGMENT)
+    assert rs_levels == {"top": 0, "bottom": 0}
 
     nmos, nmos_t, nmos_box = draw_nmos(ly, name + "_nmos", nmos_bottom)
     pmos, pmos_t, pmos_box = draw_pmos(ly, name + "_pmos", pmos_bottom)
     pair, pair_t, pair_box = draw_pair(ly, name + "_pair")
 
-    # rows from the bottom: vss rail, r1 to r4 and the lead, transistors, rs and r5 r6, vdd rail
+    # rows from the bottom: vss rail, r1 to r4 beside the lead caps, the nmos with the pmos above
+    # it and the pair to their right, r5 r6 and rs, vdd rail; the two tail lines run straight
+    # up on the right of the pair, through the lead caps, to the middle of rs
     rail = 1.0
     low_x, low_y = 1.0, snap(rail + 0.45 + 0.28 + TRACK * low_levels["bottom"] + 0.3)
     low_top = low_y + DEGEN_SEGMENT + 0.28 + TRACK * low_levels["top"]
     stair = [snap(low_top + TRACK * (k + 1)) for k in range(4)]
     band = stair[-1] + 0.6
 
-    # nmos on the left, the pair beside it, the pmos above the pair's right half
-    nmos_x = snap(1.5 - nmos_box.left)
+    # the nmos and r1 to r4 are placed as mirror images (x to -x), so that n4 n2 n1 n3 run from
+    # the left and the r4 r2 r1 r3 ends of r1 to r4 lie under the nmos in the same order: the
+    # stair to them then stays under the nmos, clear of the pair's gate line and of the n2
+    # drop from inp, which the stair under the pair coupled to sd (0.14 fF, 0.06 mrad of lead)
+    low_w = low_xs[-1] + 1
+    nmos_x = snap(1.5 + nmos_box.right)
     nmos_y = snap(band - nmos_box.bottom)
-    pair_x = snap(nmos_x + nmos_box.right + 1.5 - pair_box.left)
+    nmos_top = nmos_y + nmos_box.top
+    nmos_right = snap(nmos_x - nmos_box.left)
+    # out leaves through the corridor between the nmos and the pair, 2.25 um clear of the wells
+    corridor = 3.0
+    pair_x = snap(nmos_right + corridor - pair_box.left)
     pair_y = snap(nmos_y + 2.0)
-    high_x = snap(low_x + rs_xs[-1] + 1 + 1.5)
-    r5_x = high_x + high_ends["r5"][0][0]
-    pmos_x = snap(max(pair_x + pair_t["tail_a"][0] + 1.5 - pmos_box.left, r5_x - pmos_t["sources"]["pe"][0]))
-    # 1.6 um over the dummy gate contacts keeps the vdd well 1.8 um from the tail wells (NW.b1)
-    pmos_y = snap(pair_y + pair_box.top + 1.6 + pmos_box.top)
-    middle_top = max(nmos_y + nmos_box.top, pmos_y - pmos_box.bottom)
+    # the tail lines 2 um right of the pair, or further if rs, centred on them, would reach r5 r6
+    high_x = 1.0
+    rs_x = snap(max(pair_x + pair_box.right + 2.0 - rs_ends["rs1"][1][0], high_x + high_xs[-1] + 1 + 1.5))
+    line_x = {"tail_a": snap(rs_x + rs_ends["rs1"][1][0]), "tail_b": snap(rs_x + rs_ends["rs2"][0][0])}
+    assert abs(line_x["tail_b"] - line_x["tail_a"] - PITCH) < 1e-6
 
-    # channel under the top row: r5 r6 bottom track, pe and pf, then the two tails
-    high_y = snap(middle_top + 0.6 + 0.28 + TRACK * (high_levels["bottom"] + 4))
-    channel = [snap(high_y - 0.28 - TRACK * (high_levels["bottom"] + k + 1)) for k in range(4)]
-    width = snap(max(high_x + high_xs[-1] + 1, pair_x + pair_box.right, pmos_x + pmos_box.right,
+    r5_x = high_x + high_ends["r5"][0][0]
+    pmos_x = snap(max(1.5 - pmos_box.left, r5_x - pmos_t["sources"]["pe"][0]))
+    out_level = snap(nmos_top + 0.75)
+    dp_level = snap(out_level + 0.8)
+    pmos_y = snap(dp_level + 0.75 + pmos_box.top)
+    assert pmos_x + pmos_box.right + 1.5 < pair_x + pair_box.left
+    middle_top = max(pmos_y - pmos_box.bottom, pair_y + pair_box.top)
+
+    # channel under the top row: the r5 r6 bottom tracks, then pe and pf
+    high_y = snap(middle_top + 0.6 + 0.28 + TRACK * (high_levels["bottom"] + 2))
+    channel = [snap(high_y - 0.28 - TRACK * (high_levels["bottom"] + k + 1)) for k in range(2)]
+    width = snap(max(rs_x + rs_xs[-1] + 1, pair_x + pair_box.right, line_x["tail_b"] + 2.5,
                      low_x + low_xs[-1] + 1) + 1.0)
     height = snap(high_y + DEGEN_SEGMENT + 0.28 + TRACK * 2 + 1.0 + rail)
 
-    for block, x, y in ((low, low_x, low_y), (high, high_x, high_y), (rs, low_x, high_y),
-                        (nmos, nmos_x, nmos_y), (pair, pair_x, pair_y)):
+    for block, x, y in ((high, high_x, high_y), (rs, rs_x, high_y), (pair, pair_x, pair_y)):
         kit.place(top, block, x, y)
+    kit.place(top, low, low_x + low_w, low_y, rot=2, mirror=True)
+    kit.place(top, nmos, nmos_x, nmos_y, rot=2, mirror=True)
     kit.place(top, pmos, pmos_x, pmos_y, mirror=True)
-    low_origin, high_origin, rs_origin = (low_x, low_y), (high_x, high_y), (low_x, high_y)
-    nmos_origin, pair_origin, pmos_origin = (nmos_x, nmos_y), (pair_x, pair_y), (pmos_x, pmos_y)
+    low_origin, high_origin, rs_origin = (low_x + low_w, low_y, -1), (high_x, high_y), (rs_x, high_y)
+    nmos_origin, pair_origin, pmos_origin = (nmos_x, nmos_y, -1), (pair_x, pair_y), (pmos_x, pmos_y)
 
     def at(origin, point, mirror=False):
-        return (snap(origin[0] + point[0]), snap(origin[1] + (-point[1] if mirror else point[1])))
+        # origin (x, y) or (x, y, -1) for a block placed as its mirror image in x
+        sign = origin[2] if len(origin) > 2 else 1
+        return (snap(origin[0] + sign * point[0]), snap(origin[1] + (-point[1] if mirror else point[1])))
 
     # rails
     kit.box(top, kit.METAL[1], 0, 0, width, rail)
@@ -450,11 +517,12 @@ def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
 
     # sa to sd from the nmos sources down to the top ends of r1 to r4
     nets = []
-    for k, (tag, net) in enumerate((("r3", "sc"), ("r1", "sa"), ("r2", "sb"), ("r4", "sd"))):
+    for tag, net in (("r3", "sc"), ("r1", "sa"), ("r2", "sb"), ("r4", "sd")):
         rx, ry = at(low_origin, low_ends[tag][1])
         kit.via(top, 1, rx, ry)
-        nets.append((at(nmos_origin, nmos_t["sources"][net]), (rx, ry), stair[k]))
-    assert clear(nets)
+        nets.append((at(nmos_origin, nmos_t["sources"][net]), (rx, ry)))
+    nets = next(placed for placed in ([(start, end, level) for (start, end), level in zip(nets, order)]
+                                      for order in itertools.permutations(stair)) if clear(placed))
     staircase(top, nets)
 
     # nmos ring to the vss rail
@@ -465,38 +533,36 @@ def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
     # da and db from the pair into the nmos gate links
     for net in ("da", "db"):
         px, py = at(pair_origin, pair_t[net])
-        lx = snap(nmos_x + nmos_t[net][0])
+        lx, _ = at(nmos_origin, (nmos_t[net][0], 0))
         assert nmos_y + nmos_t[net][1] < py < nmos_y + nmos_t[net][2], net
         hwire(top, 3, lx, px, py)
         kit.via(top, 2, lx, py)
 
-    # out and dp from the nmos drains to the pmos: Metal2 up out of the nmos, Metal3 to the
-    # right, Metal2 under the tails, out back on Metal3 across the pmos dp link
+    # out and dp from the nmos drains up to the pmos: out on Metal3 at out_level, dp on Metal2 at
+    # dp_level into the lower end of the pmos dp link; out also down to its pad in the corridor,
+    # halfway between the pair's two gate lines
+    nx, ny = at(nmos_origin, nmos_t["out"])
     px_out, *p_out = pmos_t["out"]
-    px_dp, *p_dp = pmos_t["dp"]
-    out_y = snap(pmos_y - (p_out[0] + p_out[1]) / 2)
-    dp_y = snap(out_y - 1.0)
+    out_x, out_y = snap(pmos_x + px_out), snap(pmos_y - (p_out[0] + p_out[1]) / 2)
     assert pmos_y - p_out[1] < out_y < pmos_y - p_out[0]
-    assert pmos_y - p_dp[1] < dp_y < pmos_y - p_dp[0]
-    assert out_y - 1.0 > pair_y + pair_box.top
-    hop = snap(nmos_x + nmos_box.right + 0.75)
-    into_pmos = snap(pmos_x + pmos_box.left - 0.6)
-    for net, y in (("out", out_y), ("dp", dp_y)):
-        nx, ny = at(nmos_origin, nmos_t[net])
-        assert ny < y, net
-        kit.via(top, 1, nx, ny)
-        vwire(top, 2, nx, ny, y)
-        kit.via(top, 2, nx, y)
-        hwire(top, 3, nx, hop, y)
-        kit.via(top, 2, hop, y)
-    hwire(top, 2, hop, into_pmos, out_y)
-    kit.via(top, 2, into_pmos, out_y)
-    out_x = snap(pmos_x + px_out)
-    hwire(top, 3, into_pmos, out_x, out_y)
+    out_pad = (snap(nmos_right + 0.75), snap(pair_y + PAIR_AXIS))
+    kit.via(top, 1, nx, ny)
+    vwire(top, 2, nx, ny, out_level)
+    kit.via(top, 2, nx, out_level)
+    hwire(top, 3, min(nx, out_x), out_pad[0], out_level)
+    vwire(top, 3, out_x, out_level, out_y)
     kit.via_stack(top, 1, 3, out_x, out_y)
-    hwire(top, 2, hop, snap(pmos_x + px_dp), dp_y)
-    out_pad = (hop, out_y)
+    kit.via(top, 2, out_pad[0], out_level)
+    vwire(top, 2, out_pad[0], out_level, out_pad[1])
+    kit.via(top, 2, *out_pad)
     pad(top, *out_pad)
+    dx, dy = at(nmos_origin, nmos_t["dp"])
+    link_x, *link = pmos_t["dp"]
+    link_x, link_low = snap(pmos_x + link_x), snap(pmos_y - max(link))
+    kit.via(top, 1, dx, dy)
+    vwire(top, 2, dx, dy, dp_level)
+    hwire(top, 2, dx, link_x, dp_level)
+    vwire(top, 2, link_x, dp_level, link_low)
 
     # pe and pf up to r5 and r6
     nets = []
@@ -537,34 +603,32 @@ def draw(ly, name="ota_degen", nmos_bottom=(1, 0.5), pmos_bottom=(0.5, 0.5)):
     vss_pad = (edge_x, snap(rail + 1.0))
     pad(top, *vss_pad)
 
-    # rs ends to the tails, under pe and pf
-    tail_x = {net: snap(pair_x + pair_t[net][0]) for net in ("tail_a", "tail_b")}
-    rs_start, rs_end = rs_ends["rs"]
-    for net, point, level in (("tail_a", rs_start, channel[2]), ("tail_b", rs_end, channel[3])):
-        x, y = at(rs_origin, point)
-        vwire(top, 1, x, y, level)
-        kit.via(top, 1, x, level)
-        hwire(top, 2, x, tail_x[net], level)
-        kit.via(top, 2, tail_x[net], level)
-        for other in nets:
-            assert not min(x, tail_x[net]) - 0.7 < other[1][0] < max(x, tail_x[net]) + 0.7 or other[2] > level
-            assert not min(x, tail_x[net]) - 0.7 < other[0][0] < max(x, tail_x[net]) + 0.7
+    # outer ends of rs1 and rs2 joined on Metal2 under the array
+    joint = [at(rs_origin, rs_ends["rs1"][0]), at(rs_origin, rs_ends["rs2"][1])]
+    joint_y = snap(joint[0][1] - TRACK)
+    for x, y in joint:
+        kit.via(top, 1, x, y)
+        vwire(top, 2, x, y, joint_y)
+    hwire(top, 2, joint[0][0], joint[1][0], joint_y)
 
-    # lead capacitor in the bottom right corner, tails jogging right to it
-    island_x = snap(width - 0.5 - 0.82)
-    lead, lead_t, lead_box = draw_lead(ly, name + "_lead", island_x)
-    kit.place(top, lead, 0, rail + 0.6)
-    assert tail_x["tail_b"] < tail_x["tail_a"] < lead_t["tail_b"][0] < island_x
-    assert lead_box.left > low_x + low_xs[-1] + 1.5
-    top_of_lead = rail + 0.6 + lead_box.top
-    jog = {"tail_b": snap(top_of_lead + 1.0), "tail_a": snap(top_of_lead + 1.0 + TRACK)}
+    # the lead caps under the pair, between the tail lines; the tail pads under them
+    leads, _, lead_height = draw_leads(ly, name + "_lead", lead, line_x["tail_a"], line_x["tail_b"])
+    lead_y = snap(pair_y + pair_box.bottom - 1.5 - lead_height)
+    kit.place(top, leads, 0, lead_y)
+    pad_y = snap(lead_y - 1.0)
+    assert pad_y - 0.45 > rail + 0.5 and lead_y > low_y
+    heads = {"tail_a": at(rs_origin, rs_ends["rs1"][1]), "tail_b": at(rs_origin, rs_ends["rs2"][0])}
     tails = {}
-    for net, level in (("tail_a", channel[2]), ("tail_b", channel[3])):
-        lead_x, lead_y = lead_t[net][0], snap(rail + 0.6 + lead_t[net][1])
-        vwire(top, 3, tail_x[net], jog[net], level)
-        hwire(top, 3, tail_x[net], lead_x, jog[net])
-        vwire(top, 3, lead_x, jog[net], lead_y)
-        tails[net] = (tail_x[net], snap(pair_y + pair_box.bottom - 1.5))
+    for net, x in line_x.items():
+        head_x, head_y = heads[net]
+        assert abs(head_x - x) < 1e-6
+        # each tail bar runs on to the far line, so both bars have the same length
+        bar_y = snap(pair_y + PAIR_BARS[net])
+        hwire(top, 2, pair_x + pair_t[net][0], line_x["tail_b"], bar_y)
+        kit.via(top, 2, x, bar_y)
+        vwire(top, 3, x, pad_y, head_y)
+        kit.via_stack(top, 1, 3, x, head_y)
+        tails[net] = (x, pad_y)
         pad(top, *tails[net])
 
     vdd_pad = (snap(width / 2), snap(height - rail / 2))

@@ -59,6 +59,11 @@ def value(text):
     return float(match.group(1)) * scale[suffix]
 
 
+def end_order(net):
+    """Sort key of a chain's end: names the drawing gave first, then Magic's net_X_Y names."""
+    return (net.startswith("net_"), net)
+
+
 def simplify(text, resistor="rppd"):
     """The netlist with dummies dropped and series `resistor` segments joined into one device each.
 
@@ -132,6 +137,12 @@ def simplify(text, resistor="rppd"):
             if nodes[-1] not in joints:
                 break
             current = next(i for i, _ in touches[nodes[-1]] if i != current)
+        # sections run from the end whose name sorts first, a drawn name before Magic's
+        # net_X_Y, so that two drawings of one cell (int_a and int_b, one the mirror image of the
+        # other) get the same sections whatever order Magic lists their segments in
+        if end_order(nodes[-1]) < end_order(nodes[0]):
+            chain.reverse()
+            nodes.reverse()
         for first in range(0, len(chain), SECTION):
             section = chain[first:first + SECTION]
             start, end = nodes[first], nodes[first + len(section)]

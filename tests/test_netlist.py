@@ -103,6 +103,20 @@ def test_long_chain_keeps_sections_of_four_segments():
     assert ends == {"a", "b", "j4", "j8"}
 
 
+def test_a_chain_gets_the_same_sections_whichever_end_is_listed_first():
+    # a cell and its mirror image: Magic lists the same seven segments from either end
+    lines = [f"X{k} {'x1_s' if k == 0 else f'net_{k}_1'} {'vss' if k == 6 else f'net_{k + 1}_1'} vss rppd l=10u w=1u b=0"
+             for k in range(7)]
+    for order in (lines, lines[::-1]):
+        text = "\n".join([".subckt block x1_s vss"] + order + ["Cw1 net_4_1 vss 2e-15", ".ends block"]) + "\n"
+        out = devices(netlist.simplify(text))
+        joint = netlist.JOINT_LENGTH * 1e6
+        assert sorted(round(float(d[5][2:-1]), 3) for d in out) == [round(30 + 2 * joint, 3), round(40 + 3 * joint, 3)]
+        # four segments from vss, whose name sorts before x1_s, then three to x1_s
+        assert {(d[1], d[2]) for d in out} == {("vss", "net_3_1"), ("net_3_1", "x1_s")}
+        assert caps(netlist.simplify(text)) == pytest.approx({("net_3_1", "vss"): 1e-15})
+
+
 def test_an_instance_with_no_parameters_is_read_and_one_with_no_model_fails():
     plain = CHAIN.replace("X4 b g vss vss sg13_lv_nmos w=1u l=1u", "X4 b g vss vss inverter")
     assert ["X4", "b", "g", "vss", "vss", "inverter"] in devices(netlist.simplify(plain))

@@ -2,14 +2,14 @@
 
 sabcap is a capacitance-to-frequency front end on IHP SG13G2 for a sub-GHz sensor-node radio. A 2 to 4 pF humidity sensor sets the frequency of a near-sinusoidal two-integrator OTA-C oscillator near 500 kHz. The amplitude is bounded by the tanh saturation of a weak-inversion limiter OTA (van der Pol limiting), with no automatic gain control loop. A hysteretic comparator squares the oscillation, and a SystemVerilog reciprocal counter measures 2^k periods against a 16 MHz clock.
 
-Every block is transistors on sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd. The core, the bias and the mirror bank are drawn (doc/layout.rst), and every simulation uses their extracted netlists with the drawn n-wells added. The core's four cells have extracted netlists of their own, which the stability bench and the comparator's follower use. The comparator, the reference and the hold block are simulated as schematics with estimated wire loads. A numpy and scipy model (model/, doc/model.rst) predicts the frequency, swing, distortion and capacitance noise from small-signal block runs at each corner. The counter is synthesised, placed and routed on sg13g2_stdcell by OpenROAD's stock flow (flow/). The datasheet (doc/datasheet.rst) gives the ports, the theory of operation, the electrical characteristics and the typical curves.
+Every block is transistors on sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd. The core, the bias and the mirror bank are drawn (doc/layout.rst), and every simulation uses their extracted netlists with the drawn n-wells added. The core's three cells have extracted netlists of their own, which the stability bench and the comparator's follower use. The comparator, the reference and the hold block are simulated as schematics with estimated wire loads. A numpy and scipy model (model/, doc/model.rst) predicts the frequency, swing, distortion and capacitance noise from small-signal block runs at each corner. The counter is synthesised, placed and routed on sg13g2_stdcell by OpenROAD's stock flow (flow/). The datasheet (doc/datasheet.rst) gives the ports, the theory of operation, the electrical characteristics and the typical curves.
 
 ## Block diagram
 
 ```
                  +---------------------------- core ----------------------------+
    sensor -------+-- int_b (ota_degen) --> n2 (C2 2.5 pF) -- int_a (ota_degen) --+--> sensor
-   (Cx + 500 ohm)|   damping (ota_damp, unity feedback on sensor)                |
+   (Cx + 500 ohm)|   damping (ota_degen, unity feedback on sensor)               |
                  |   limiter (ota_limiter, +(1+e) Gm, against ref_lim)           |
                  |   follower: ref_lim = slow mean of sensor (11 pF)             |
                  +---------------------------------------------------------------+
@@ -22,8 +22,7 @@ Every block is transistors on sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd. The
 
 | block | file | function |
 |---|---|---|
-| ota_degen | circuit/ota_degen.spice | source-degenerated current-mirror OTA, Gm about 10 uS, 8 uA |
-| ota_damp | circuit/ota_damp.spice | the damping cell, ota_degen with larger mirror bottoms for matching |
+| ota_degen | circuit/ota_degen.spice | source-degenerated current-mirror OTA, Gm about 10 uS, 8 uA; int_a, int_b and the damping cell |
 | ota_limiter | circuit/ota_limiter.spice | nine-transistor weak-inversion OTA, 0.75 uA tail |
 | follower | circuit/follower.spice | gm-C follower with 4:1 output mirrors and an 11 pF cap_cmim load |
 | comparator | circuit/comparator.spice | cascoded PMOS preamp with cross-coupled load, output stage and inverter |
@@ -74,7 +73,7 @@ The table is written by scripts/results_table.py from that run's values.csv. Eac
 
 integrator_b_phase misses at fast_hot with 2 and 3 pF (6.17 and 5.45 mrad against 5), and the THD stretch goal misses at typical by 0.03 points. dynamic_epsilon holds in every sample, but by 0.08 points in its worst (sample 7), and that margin comes from a new draw of the samples when the self-cascode tops became two fingers, not from a design change. The routed counter has no violation, 10.17 ns of setup slack and 0.116 ns of hold slack at the worse of the slow and fast corners with a 5% derate, 607 cells in 9348 um2, and an estimated 175 uW at 16 MHz.
 
-The open rows and cells are in signoff/pending, which every sign-off run prints. The damping cell is not identical to the integrators, as the specification asks, because its larger mirror bottoms hold sigma(e) near 0.9 points at slow_cold, and three attempts at one cell for all three places are listed there. The runs of each block's shortest bench and of the chain at the crossings of the specification's ranges are recorded in doc/crossings.rst.
+The open rows and cells are in signoff/pending, which every sign-off run prints. That run's damping cell was ota_damp, with larger mirror bottoms than the integrators. The damping cell is now ota_degen, identical to the integrators as the specification asks, with their 1u/0.5u and 0.5u/0.5u bottoms, and the spread of e with those bottoms has not been run since; the open item in signoff/pending says so. The runs of each block's shortest bench and of the chain at the crossings of the specification's ranges are recorded in doc/crossings.rst.
 
 ## Sign-off time
 
@@ -113,7 +112,7 @@ The project needs ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with Op
 | `make lint` | Verilator lint of the counter |
 | `make bank` | writes circuit/mirror_bank.spice again from its script |
 | `make layout` | writes the GDS of every drawn block into build/layout/ |
-| `make netlists` | extracts the core, bias, bank and the core's four cells and writes their simulated netlists into build/netlists/ |
+| `make netlists` | extracts the core, bias, bank and the core's three cells and writes their simulated netlists into build/netlists/ |
 | `make rules` | the project's measure of the LU.b tie distance and the wide-line space on the drawn blocks |
 | `make crossings` | each block's shortest bench at the crossings in bench/crossings.toml, outside the sign-off |
 | `make -k -j4 crossings-chain` | the chain at each crossing with 2 and 4 pF |
