@@ -6,7 +6,7 @@ RTL := rtl/sabcap_counter.sv
 WRAPPER := bench/counter_cosim.sv
 
 .PHONY: all cosim lint bank test chain sim signoff check clean crossings crossings-chain chain-mismatch \
-	layout netlists rules model-records plots flow
+	layout netlists rules model-records plots flow shares
 
 all: cosim
 
@@ -88,6 +88,13 @@ crossing-chain-%: cosim layout netlists
 chain-mismatch: cosim layout netlists
 	signoff sim $(CROSSING_CONFIG) chain --corner slow_cold --at cx=4p --at vdd=1.08 --at temp=-40 \
 	    --at tstop=800u --samples 16 -j $(JOBS) --out build/chain-mismatch
+
+# the spread of the DC e at slow_cold by device group, mismatch drawn in one group at a time
+# over 32 samples (about 40 CPU minutes); the table goes to build/shares/groups/shares.txt
+shares: layout netlists
+	signoff sim $(CONFIG) conductance --corner slow_cold --samples 2 -j $(JOBS) --out build/shares/run
+	$(PYTHON) scripts/mismatch_shares.py build/shares/run/spec/conductance/slow_cold_sample_1 \
+	    --out build/shares/groups --samples 32 --jobs $(JOBS)
 
 # the model bench at every corner, then its records from those runs into doc/model_records.rst,
 # failures included; kept out of the sign-off
