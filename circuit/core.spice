@@ -11,6 +11,6 @@ xdamp ref sensor sensor ta_d tb_d vdd vss ota_degen
 xlim sensor ref_lim sensor t_lim vdd vss ota_limiter
 xfol sensor ref_lim t_fol vdd vss follower
 
-xc2 n2 vss cap_cmim w=40u l=40u ; 2.4 pF, n2 carries about 60 fF of drawn wiring besides, and node 1 0.8 pF besides the sensor
+xc2 n2 vss cap_cmim w=36.0u l=36.0u ; 1.95 pF for f0 near 500 kHz with 3 pF at typ, n2 carries about 60 fF of drawn wiring besides, and node 1 0.8 pF besides the sensor
 
 .ends core

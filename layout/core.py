@@ -11,6 +11,7 @@ import ota_limiter  # noqa: E402
 from ota_limiter import Wires, grid  # noqa: E402
 
 GAP = 6.0
+C2_SIDE = 36.0
 # Two channels of Metal5 buses, so that n2 never runs beside the sensor net or a net on its side
 # (ref_lim), nor crosses one: n2 is only in the lower channel, under the row, with C2 below it;
 # sensor, ref_lim and vdd only in the upper one, with the follower above it. Each list runs
@@ -115,17 +116,17 @@ def draw(ly):
     # C2 under the lower channel, below int_a and int_b, its top plate lead up to the n2 bus and
     # its bottom plate up to the vss bus
     n2_drops = [px for net, px, _, channel in drops if net == "n2"]
-    cap = kit.pcell(ly, "cmim", must=kit.MIM, w="40u", l="40u")
+    cap = kit.pcell(ly, "cmim", must=kit.MIM, w=f"{C2_SIDE}u", l=f"{C2_SIDE}u")
     cap_top = grid(bus_y["lower"][LOWER[-1]] - 4.0)
-    cx = grid((min(n2_drops) + max(n2_drops)) / 2 - 20.0)
-    kit.place(cell, cap, cx, cap_top - 40.0)
+    cx = grid((min(n2_drops) + max(n2_drops)) / 2 - C2_SIDE / 2)
+    kit.place(cell, cap, cx, cap_top - C2_SIDE)
     lead = grid(cx + 10.0)
     # TopMetal1 from the top plate up to a Metal5 island above it (follower.top_plate_lead turned over)
     wires.box("n2", 6, lead - 1.0, cap_top - 1.0, lead + 1.0, cap_top + 4.0)
     wires.box("n2", 5, lead - 0.5, cap_top + 2.0, lead + 0.5, cap_top + 3.2)
     kit.box(cell, follower.TOPVIA1, lead - 0.21, cap_top + 2.39, lead + 0.21, cap_top + 2.81)
     wires.via("n2", 4, 5, lead, cap_top + 2.6)
-    ground = grid(cx + 30.0)
+    ground = grid(cx + C2_SIDE - 10.0)
     wires.box("vss", 5, ground - 0.5, cap_top, ground + 0.5, cap_top + 3.2)
     wires.via("vss", 4, 5, ground, cap_top + 2.6)
     for net, px in (("n2", lead), ("vss", ground)):

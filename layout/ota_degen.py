@@ -1,4 +1,5 @@
 import itertools
+import math
 import os
 import sys
 
@@ -9,17 +10,17 @@ import kit  # noqa: E402
 
 SALBLOCK, EXTBLOCK, TOPVIA1 = (28, 0), (111, 0), (125, 0)
 PITCH = 1.42
-RS_SEGMENT = 27.55
+RS_SEGMENT = 27.9
 RS_SEGMENTS = 24
 DEGEN_SEGMENT = 27.7
 TRACK = 0.7
 WIRE = 0.3
-# self-cascode bottoms (w, l) of the four NMOS and two PMOS mirror devices, as in circuit/ota_degen.spice
-NMOS_BOTTOM = (1, 0.5)
-PMOS_BOTTOM = (0.5, 0.5)
-# side of each of the two anti-parallel lead caps (um), the schematic's lead parameter; two of
-# 2.92 um hold the capacitance of the single 4.15 um cap they replace within 0.1%
-LEAD = 2.92
+# self-cascode bottoms and NMOS top (w, l), as in circuit/ota_degen.spice
+NMOS_BOTTOM = (1.4, 1)
+NMOS_TOP = (12, 0.8)
+PMOS_BOTTOM = (1, 1)
+# side of each of the two anti-parallel lead caps (um), the schematic's lead parameter
+LEAD = 3.97
 
 
 def snap(value):
@@ -179,10 +180,11 @@ def draw_nmos(ly, name, bottom):
     # bottoms in one row (dummy n3 n1 n2 n4 dummy), each top above its bottom, ptap ring around
     cell = ly.create_cell(name)
     width = 0.68 + bottom[1]
-    pitch = snap(width + 1.9)
+    # a longer two-finger top reaches further right over the next column
+    pitch = snap(width + 1.9 + 2 * max(0.0, NMOS_TOP[1] - 0.4))
     columns = {}
     for i, tag in enumerate(("n3", "n1", "n2", "n4")):
-        columns[tag] = cascode(cell, "nmos", bottom, (12, 0.4), (i + 1) * pitch, top_fingers=2)
+        columns[tag] = cascode(cell, "nmos", bottom, NMOS_TOP, (i + 1) * pitch, top_fingers=2)
     (n3b, n3t), (n1b, n1t), (n2b, n2t), (n4b, n4t) = (columns[t] for t in ("n3", "n1", "n2", "n4"))
 
     # gates and diodes
@@ -200,6 +202,10 @@ def draw_nmos(ly, name, bottom):
     top_edge = n3t.bar + 1.2
     ring_bottom, ring_top = -2.6, snap(top_edge + 1)
     left, right = -2.0, snap(5 * pitch + width + 2)
+    # each side grows by whole 0.34 um contact pitches from a size whose corner contacts clear
+    # Cnt.b, because the strips centre their contacts and other lengths bring them too close
+    right = snap(left + 20.58 + math.ceil((right - left - 20.58) / 0.34 - 1e-6) * 0.34)
+    ring_top = snap(ring_bottom + 12.81 + math.ceil((ring_top - ring_bottom - 12.81) / 0.34 - 1e-6) * 0.34)
 
     # dummies tied to the ring
     for x in (0, 5 * pitch):
