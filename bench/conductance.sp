@@ -28,6 +28,9 @@ chold_l ref_lim hold_l 1
 vhold_l hold_l 0 dc 0 ac 0
 
 .control
+* ngspice's own sparse solver for these AC runs, because KLU found no operating point in one
+* mismatch sample of the drawn core where the sparse solver finds it
+option sparse
 op
 let v_lim_off = abs(v(ref_lim) - v(sensor))
 

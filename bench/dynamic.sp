@@ -35,6 +35,9 @@ but ut 0 v = 8.617333e-5*(temper + 273.15)
 rut ut 0 1meg
 
 .control
+* ngspice's own sparse solver for these AC runs, because KLU found no operating point in one
+* mismatch sample of the drawn core where the sparse solver finds it
+option sparse
 op
 let v_sensor = v(sensor)
 let v_n2 = v(n2)
