@@ -4,12 +4,13 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 
 import kit  # noqa: E402
-from gen_mirror_bank import COLUMNS, OUTPUTS, ROWS, placement  # noqa: E402
+from gen_mirror_bank import COLUMNS, ROWS, members, placement, terminals  # noqa: E402
 
 # rows inside one unit pitch, relative to a unit's Activ corner: the tie row below the unit,
 # the pbias strip over the channel, the gate contacts above it, then the output tracks
 PITCH_X = 8.98
 DRAIN_X = 8.53
+SOURCE_X = 0.15
 PBIAS_Y = 0.75
 GATE_Y = 1.87
 TRACK_Y0 = 2.45
@@ -29,9 +30,12 @@ PAIR_TRACKS = 2
 # tails of one pair are never neighbours
 TRUNK_METAL = 5
 TRUNKS = [
-    ("t_fol", 6.5), ("ta_a", 29.3), ("ta_b", 32.9), ("tb_d", 36.5), ("t_ref", 40.1), ("t_lim", 43.7),
-    ("ta_d", 47.3), ("pbias", 50.9), ("tb_a", 54.5), ("tb_b", 58.1), ("t_cmp", 61.7), ("t_fcmp", 78.5),
+    ("t_fol", 6.5), ("t_ref", 32.1), ("ta_a", 35.7), ("ta_d", 39.3), ("tb_b", 42.9), ("t_lim_1", 46.5),
+    ("t_lim_2", 50.1), ("pbias", 53.7), ("t_lim_3", 57.3), ("t_lim", 60.9), ("ta_b", 64.5),
+    ("tb_d", 68.1), ("tb_a", 71.7), ("t_cmp", 75.3), ("t_fcmp", 100.1),
 ]
+# the ports sit on the trunks at the top edge; ranks inside a composite output have none
+INNER = {"t_lim_1", "t_lim_2", "t_lim_3"}
 TRUNK_HALF = 0.15
 PAIRS = [("ta_a", "tb_a"), ("ta_b", "tb_b"), ("ta_d", "tb_d")]
 
@@ -76,17 +80,22 @@ def draw(ly):
     m1, m2, m3 = kit.METAL[1], kit.METAL[2], kit.METAL[3]
     trunk = kit.METAL[TRUNK_METAL]
     trunk_x = {net: PITCH_X + x for net, x in TRUNKS}
-    assert sorted(trunk_x) == sorted(["pbias"] + [name for name, _ in OUTPUTS])
+    nets = {net for member, _ in members() for net in terminals(member)} - {"vdd"}
+    assert sorted(trunk_x) == sorted(nets | {"pbias"})
 
-    # one segment per output and row, from its drains to its trunk
+    # one segment per net and row, from its drains and inner sources to its trunk
     rows = {}
     for row in range(ROWS):
-        drains = {}
+        pins = {}
         for column in range(COLUMNS):
             owner = grid[(row, column)]
-            if owner != "dummy":
-                drains.setdefault(owner, []).append((column + 1) * PITCH_X + DRAIN_X)
-        segments = [(net, min(xs + [trunk_x[net]]), max(xs + [trunk_x[net]])) for net, xs in drains.items()]
+            if owner == "dummy":
+                continue
+            drain, source = terminals(owner)
+            pins.setdefault(drain, []).append((column + 1) * PITCH_X + DRAIN_X)
+            if source != "vdd":
+                pins.setdefault(source, []).append((column + 1) * PITCH_X + SOURCE_X)
+        segments = [(net, min(xs + [trunk_x[net]]), max(xs + [trunk_x[net]])) for net, xs in pins.items()]
         rows[row] = assign_tracks(segments)
     track_count = 1 + max(index for tracks in rows.values() for index, _, _ in tracks.values())
     track_y = [TRACK_Y0 + TRACK_PITCH * k for k in range(track_count)]
@@ -108,8 +117,16 @@ def draw(ly):
             for step in (4, 5):
                 kit.contact(top, x + 0.74 + 0.9 * step, y + GATE_Y, poly=True)
 
-            # source down to the tie row; a dummy's drain and gate go there too
-            kit.box(top, m1, x + 0.07, y - TIE_GAP, x + 0.23, y + 1.5)
+            # source down to the tie row, or an inner rank's up to its own track; a dummy's drain
+            # and gate go to the tie row too
+            drain, source = terminals(owner)
+            if source == "vdd":
+                kit.box(top, m1, x + 0.07, y - TIE_GAP, x + 0.23, y + 1.5)
+            else:
+                index = rows[row][source][0]
+                source_y = y + track_y[index]
+                kit.box(top, m1, x + 0.02, y, x + 0.28, source_y + 0.15)
+                kit.cut_stack(top, 1, SEGMENT_METALS[index % len(SEGMENT_METALS)], x + SOURCE_X, source_y)
             if owner == "dummy":
                 kit.box(top, m1, x + 4.04, y + GATE_Y - 0.15, x + 8.66, y + GATE_Y + 0.15)
                 kit.box(top, m1, x + 8.40, y - TIE_GAP, x + 8.66, y + GATE_Y + 0.15)
@@ -121,7 +138,7 @@ def draw(ly):
             kit.box(top, m3, x + 4.64, y + PBIAS_Y - 0.15, x + 4.94, y + GATE_Y + 0.2)
 
             # drain up to its own track
-            index = rows[row][owner][0]
+            index = rows[row][drain][0]
             drain_y = y + track_y[index]
             kit.box(top, m1, x + 8.40, y, x + 8.66, drain_y + 0.15)
             kit.cut_stack(top, 1, SEGMENT_METALS[index % len(SEGMENT_METALS)], x + DRAIN_X, drain_y)
@@ -160,16 +177,17 @@ def draw(ly):
     kit.box(top, m1, right + 0.3, bottom, spine_right, ceiling)
     kit.box(top, kit.NWELL, spine_left - 0.5, bottom - 0.5, spine_right + 0.5, ceiling + 0.5)
 
-    # trunks from their lowest row up to the top edge, where the ports sit
+    # trunks from their lowest row up to the top edge, where the ports sit, or to their highest row
     ports = {}
     for net, x in trunk_x.items():
         if net == "pbias":
-            low_y = origin(ROWS - 1, 0)[1] + PBIAS_Y
+            levels = [origin(ROWS - 1, 0)[1] + PBIAS_Y]
         else:
-            low_y = min(origin(row, 0)[1] + track_y[tracks[net][0]]
-                        for row, tracks in rows.items() if net in tracks)
-        kit.box(top, trunk, x - TRUNK_HALF, low_y - 0.2, x + TRUNK_HALF, ceiling)
-        ports[net] = (TRUNK_METAL, x, ceiling - 0.2)
+            levels = [origin(row, 0)[1] + track_y[tracks[net][0]] for row, tracks in rows.items() if net in tracks]
+        high_y = max(levels) + 0.2 if net in INNER else ceiling
+        kit.box(top, trunk, x - TRUNK_HALF, min(levels) - 0.2, x + TRUNK_HALF, high_y)
+        if net not in INNER:
+            ports[net] = (TRUNK_METAL, x, ceiling - 0.2)
     ports["vdd"] = (1, spine_left + SPINE_WIDTH / 2, (bottom + ceiling) / 2)
     return top, ports, {}
 
