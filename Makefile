@@ -123,6 +123,7 @@ build/layout/%.gds: layout/%.py layout/kit.py
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON) layout/$*.py; status=$$?; rm -rf $$scratch; exit $$status
 
 build/layout/mirror_bank.gds: scripts/gen_mirror_bank.py
+build/layout/bias.gds: layout/mirror_bank.py scripts/gen_mirror_bank.py
 build/layout/core.gds: layout/ota_degen.py layout/ota_limiter.py layout/follower.py
 
 # Magic's extraction with the drawn source-tied n-wells added, which it leaves out, and its

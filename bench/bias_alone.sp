@@ -9,7 +9,8 @@ vwindow window_length 0 {window}
 xbias pbias vdd 0 bias
 
 * one bank unit into 0.6 V
-xunit unit pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
+xunit_s unit_middle pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xunit_d unit pbias unit_middle vdd sg13_lv_pmos w=1.5u l=4u ng=1
 vm_unit unit hold 0
 vhold hold 0 0.6
 

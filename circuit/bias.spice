@@ -41,8 +41,8 @@ xn2_4 n2_3 gn sn2 vss sg13_lv_nmos w=8u l=8u ng=1
 xr1 sn1 vss vss rppd w=1u l=578.55u b=0 ; 0.15 V of degeneration, 21 segments of 27.55 um
 xr2 sn2 vss vss rppd w=1u l=578.55u b=0 ; 21 segments of 27.55 um
 
-* four times iref into the diodes; their gate is pbias
-* the doubled feed keeps pbias's slew after power-up with twice the diode area of the first cut
+* twice iref into the diodes; their gate is pbias
+* two stacks, not four: the nmos gate area on gn sets how slowly the core settles after start-up
 xn3a_1 pbias gn n3a_1 vss sg13_lv_nmos w=8u l=8u ng=1
 xn3a_2 n3a_1 gn n3a_2 vss sg13_lv_nmos w=8u l=8u ng=1
 xn3a_3 n3a_2 gn n3a_3 vss sg13_lv_nmos w=8u l=8u ng=1
@@ -51,101 +51,99 @@ xn3b_1 pbias gn n3b_1 vss sg13_lv_nmos w=8u l=8u ng=1
 xn3b_2 n3b_1 gn n3b_2 vss sg13_lv_nmos w=8u l=8u ng=1
 xn3b_3 n3b_2 gn n3b_3 vss sg13_lv_nmos w=8u l=8u ng=1
 xn3b_4 n3b_3 gn sn3b vss sg13_lv_nmos w=8u l=8u ng=1
-xn3c_1 pbias gn n3c_1 vss sg13_lv_nmos w=8u l=8u ng=1
-xn3c_2 n3c_1 gn n3c_2 vss sg13_lv_nmos w=8u l=8u ng=1
-xn3c_3 n3c_2 gn n3c_3 vss sg13_lv_nmos w=8u l=8u ng=1
-xn3c_4 n3c_3 gn sn3c vss sg13_lv_nmos w=8u l=8u ng=1
-xn3d_1 pbias gn n3d_1 vss sg13_lv_nmos w=8u l=8u ng=1
-xn3d_2 n3d_1 gn n3d_2 vss sg13_lv_nmos w=8u l=8u ng=1
-xn3d_3 n3d_2 gn n3d_3 vss sg13_lv_nmos w=8u l=8u ng=1
-xn3d_4 n3d_3 gn sn3d vss sg13_lv_nmos w=8u l=8u ng=1
 xr3a sn3a vss vss rppd w=1u l=578.55u b=0 ; 21 segments of 27.55 um
 xr3b sn3b vss vss rppd w=1u l=578.55u b=0 ; 21 segments of 27.55 um
-xr3c sn3c vss vss rppd w=1u l=578.55u b=0 ; 21 segments of 27.55 um
-xr3d sn3d vss vss rppd w=1u l=578.55u b=0 ; 21 segments of 27.55 um
 
-* diodes, 32 pairs of bank units in series, each pair from vdd to pbias through its own middle
-* node: two pairs carry one unit's current from four times its area
-xd1u pd1 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd1l pbias pbias pd1 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd2u pd2 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd2l pbias pbias pd2 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd3u pd3 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd3l pbias pbias pd3 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd4u pd4 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd4l pbias pbias pd4 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd5u pd5 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd5l pbias pbias pd5 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd6u pd6 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd6l pbias pbias pd6 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd7u pd7 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd7l pbias pbias pd7 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd8u pd8 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd8l pbias pbias pd8 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd9u pd9 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd9l pbias pbias pd9 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd10u pd10 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd10l pbias pbias pd10 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd11u pd11 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd11l pbias pbias pd11 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd12u pd12 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd12l pbias pbias pd12 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd13u pd13 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd13l pbias pbias pd13 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd14u pd14 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd14l pbias pbias pd14 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd15u pd15 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd15l pbias pbias pd15 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd16u pd16 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd16l pbias pbias pd16 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd17u pd17 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd17l pbias pbias pd17 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd18u pd18 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd18l pbias pbias pd18 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd19u pd19 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd19l pbias pbias pd19 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd20u pd20 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd20l pbias pbias pd20 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd21u pd21 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd21l pbias pbias pd21 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd22u pd22 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd22l pbias pbias pd22 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd23u pd23 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd23l pbias pbias pd23 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd24u pd24 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd24l pbias pbias pd24 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd25u pd25 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd25l pbias pbias pd25 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd26u pd26 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd26l pbias pbias pd26 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd27u pd27 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd27l pbias pbias pd27 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd28u pd28 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd28l pbias pbias pd28 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd29u pd29 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd29l pbias pbias pd29 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd30u pd30 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd30l pbias pbias pd30 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd31u pd31 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd31l pbias pbias pd31 vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd32u pd32 pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd32l pbias pbias pd32 vdd sg13_lv_pmos w=1.5u l=8u ng=1
+* diodes, 16 pairs of bank units in series from vdd to pbias, each pair through its own middle
+* node; a bank unit is two 1.5u/4u in series, so two pairs carry one unit's current from four
+* times its area as the same stack the limiter's bank units use
+xd1u_s du1 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd1u_d pd1 pbias du1 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd1l_s dl1 pbias pd1 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd1l_d pbias pbias dl1 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd2u_s du2 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd2u_d pd2 pbias du2 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd2l_s dl2 pbias pd2 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd2l_d pbias pbias dl2 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd3u_s du3 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd3u_d pd3 pbias du3 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd3l_s dl3 pbias pd3 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd3l_d pbias pbias dl3 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd4u_s du4 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd4u_d pd4 pbias du4 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd4l_s dl4 pbias pd4 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd4l_d pbias pbias dl4 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd5u_s du5 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd5u_d pd5 pbias du5 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd5l_s dl5 pbias pd5 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd5l_d pbias pbias dl5 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd6u_s du6 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd6u_d pd6 pbias du6 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd6l_s dl6 pbias pd6 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd6l_d pbias pbias dl6 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd7u_s du7 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd7u_d pd7 pbias du7 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd7l_s dl7 pbias pd7 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd7l_d pbias pbias dl7 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd8u_s du8 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd8u_d pd8 pbias du8 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd8l_s dl8 pbias pd8 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd8l_d pbias pbias dl8 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd9u_s du9 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd9u_d pd9 pbias du9 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd9l_s dl9 pbias pd9 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd9l_d pbias pbias dl9 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd10u_s du10 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd10u_d pd10 pbias du10 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd10l_s dl10 pbias pd10 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd10l_d pbias pbias dl10 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd11u_s du11 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd11u_d pd11 pbias du11 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd11l_s dl11 pbias pd11 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd11l_d pbias pbias dl11 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd12u_s du12 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd12u_d pd12 pbias du12 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd12l_s dl12 pbias pd12 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd12l_d pbias pbias dl12 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd13u_s du13 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd13u_d pd13 pbias du13 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd13l_s dl13 pbias pd13 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd13l_d pbias pbias dl13 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd14u_s du14 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd14u_d pd14 pbias du14 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd14l_s dl14 pbias pd14 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd14l_d pbias pbias dl14 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd15u_s du15 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd15u_d pd15 pbias du15 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd15l_s dl15 pbias pd15 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd15l_d pbias pbias dl15 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd16u_s du16 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd16u_d pd16 pbias du16 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd16l_s dl16 pbias pd16 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd16l_d pbias pbias dl16 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+
+* a dummy bank unit at each end of the two diode rows, off, its middle node left floating
+xdd1_s dd1 vdd vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xdd1_d vdd vdd dd1 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xdd2_s dd2 vdd vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xdd2_d vdd vdd dd2 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xdd3_s dd3 vdd vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xdd3_d vdd vdd dd3 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xdd4_s dd4 vdd vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xdd4_d vdd vdd dd4 vdd sg13_lv_pmos w=1.5u l=4u ng=1
 
 * start-up
-* xs1 pulls gp low while the core mirror xs2 sinks less than the pull-up current,
-* so it trips near a tenth of iref; once the core runs, sense sits near vss and xs1 is off
+* xs1 pulls gp low while xs2, xn2's w/l without its resistor, sinks less than the pull-up
+* current, so it lets go near 40% of iref; once the core runs, xs2 sinks about four times the
+* pull-up current, sense sits within 50 mV of vss and xs1 is off
 xs1 gp sense vss vss sg13_lv_nmos w=0.5u l=5u ng=1 ; long to keep its leakage into gp small when hot
-xs2 sense gn s2 vss sg13_lv_nmos w=8u l=8u ng=1 ; twice xn2, so the trip is half the pull-up current
-xs2s s2 gn vss vss sg13_lv_nmos w=8u l=8u ng=1
+xs2 sense gn s2 vss sg13_lv_nmos w=4u l=8u ng=1
+xs2s s2 gn vss vss sg13_lv_nmos w=4u l=8u ng=1
 
-* pull-up, eight 0.5u/10u in series
-xs3 sense vss su1 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ; 0.2 uA at typ
-xs3b su1 vss su2 vdd sg13_lv_pmos w=0.5u l=10u ng=1
-xs3c su2 vss su3 vdd sg13_lv_pmos w=0.5u l=10u ng=1
-xs3d su3 vss su4 vdd sg13_lv_pmos w=0.5u l=10u ng=1
-xs4 su4 vss su5 vdd sg13_lv_pmos w=0.5u l=10u ng=1
-xs4b su5 vss su6 vdd sg13_lv_pmos w=0.5u l=10u ng=1
-xs4c su6 vss su7 vdd sg13_lv_pmos w=0.5u l=10u ng=1
-xs4d su7 vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
+* pull-up, two 0.5u/10u in series
+* 0.84 uA at typ: with the 0.2 uA of eight in series the start-up let go near a tenth of iref,
+* and the large mirror then took 11 us to settle
+xs3 sense vss su1 vdd sg13_lv_pmos w=0.5u l=10u ng=1
+xs4 su1 vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
 
 .ends bias

@@ -1,6 +1,7 @@
 import klayout.db as db
 
 import kit
+from mirror_bank import DRAIN_X, GATE_X, PITCH_X as UNIT_PITCH, UNIT_LENGTH, unit_cell
 
 M1, M2, M3, M4 = (kit.METAL[n] for n in (1, 2, 3, 4))
 
@@ -27,24 +28,23 @@ FINGER = 4.38
 # the nmos stacks, four devices each: 1 and 2 in the upper row, 3 and 4 below them, each row
 # mirrored about its centre so that every stack has its centroid at the middle of the two rows
 NMOS_PITCH = 9.2
-NMOS_COLUMNS = 12
-STACKS = [("n1", "gp", "sn1"), ("n2", "gn", "sn2"), ("n3a", "pbias", "sn3a"), ("n3b", "pbias", "sn3b"),
-          ("n3c", "pbias", "sn3c"), ("n3d", "pbias", "sn3d")]
+NMOS_COLUMNS = 8
+STACKS = [("n1", "gp", "sn1"), ("n2", "gn", "sn2"), ("n3a", "pbias", "sn3a"), ("n3b", "pbias", "sn3b")]
 LEVEL_PITCH = 0.45
-UPPER_LEVELS = ["n1_1", "n2_1", "n3a_1", "n3b_1", "n3c_1", "n3d_1", "gp", "pbias", "sense"]
-LOWER_LEVELS = ["n1_3", "n2_3", "n3a_3", "n3b_3", "n3c_3", "n3d_3", "sn1", "sn2", "sn3a", "sn3b", "sn3c",
-                "sn3d"]
+UPPER_LEVELS = ["n1_1", "n2_1", "n3a_1", "n3b_1", "gp", "pbias", "sense"]
+LOWER_LEVELS = ["n1_3", "n2_3", "n3a_3", "n3b_3", "sn1", "sn2", "sn3a", "sn3b"]
 GP_RIGHT_LEVEL = 5.8
 
-# degeneration resistors interleaved; the six leftover segments sit in the middle
-DEGENERATION = {"A": "sn1", "B": "sn2", "C": "sn3a", "D": "sn3b", "E": "sn3c", "F": "sn3d"}
-HALF = "ABCDEFFEDCBA" * 5
-RES_ORDER = ["dummy"] + ["rb"] * 17 + ["dummy"] + list(HALF + "ABCDEF" + HALF) + ["dummy"]
+# degeneration resistors interleaved; the four leftover segments sit in the middle
+DEGENERATION = {"A": "sn1", "B": "sn2", "C": "sn3a", "D": "sn3b"}
+HALF = "ABCDDCBA" * 5
+RES_ORDER = ["dummy"] + ["rb"] * 17 + ["dummy"] + list(HALF + "ABCD" + HALF) + ["dummy"]
 
-# diodes: rows of (upper, lower) pairs between end dummies, the pair turned in every other row
-DIODE_ROWS = 4
+# diodes: rows of (upper, lower) pairs of bank units between end dummies, the pair turned in
+# every other row
+DIODE_ROWS = 2
 DIODE_PAIRS = 8
-UNIT_PITCH = 8.98
+CHAIN_FINGERS = 2
 DIODE_ROW_PITCH = 4.5
 DIODE_GATE_Y = 1.87
 BRIDGE_Y = 2.3
@@ -141,7 +141,7 @@ def resistors(top, ly):
 
 def nmos_rows(top, ly, sn):
     unit = kit.pcell(ly, "nmos", w="8u", l="8u", ng=1)
-    startup = kit.pcell(ly, "nmos", w="16u", l="8u", ng=2)
+    startup = kit.pcell(ly, "nmos", w="8u", l="8u", ng=2)
     xs1 = kit.pcell(ly, "nmos", w="0.5u", l="5u", ng=1)
     lower_y, upper_y = NMOS_Y, NMOS_Y + ROW_PITCH
     level = {net: lower_y + 8.5 + LEVEL_PITCH * k for k, net in enumerate(LOWER_LEVELS)}
@@ -262,8 +262,8 @@ def nmos_rows(top, ly, sn):
 def diodes_and_pullup(top, ly):
     x0 = DIODE_X
     width = UNIT_PITCH * (2 * DIODE_PAIRS + 2) + 2.0
-    unit = kit.pcell(ly, "pmos", w="1.5u", l="8u", ng=1)
-    chain = kit.pcell(ly, "pmos", w="4u", l="10u", ng=8)
+    unit = unit_cell(ly)
+    chain = kit.pcell(ly, "pmos", w=f"{0.5 * CHAIN_FINGERS}u", l="10u", ng=CHAIN_FINGERS)
     tie = kit.pcell(ly, "ntap1", w=f"{width}u", l="1u")
     rows_y = [DIODE_Y + DIODE_ROW_PITCH * row for row in range(DIODE_ROWS)]
     ties = [CHAIN_Y + 0.85] + [y - TIE_GAP - TIE_HEIGHT for y in rows_y[1:]] + [rows_y[-1] + 2.95]
@@ -276,21 +276,22 @@ def diodes_and_pullup(top, ly):
     # pull-up chain, vdd on the left finger and sense on the right one
     cx, cy = x0 + 3.0, CHAIN_Y
     kit.place(top, chain, cx, cy)
-    for finger in range(8):
+    end = 10.38 * CHAIN_FINGERS - 0.04
+    for finger in range(CHAIN_FINGERS):
         left = cx + 0.34 + 10.38 * finger
         kit.box(top, kit.GATPOLY, left, cy - 0.5, left + 10.0, cy - 0.18)
-    kit.box(top, kit.GATPOLY, cx + 0.34, cy - 0.9, cx + 83.0, cy - 0.5)
-    for step in range(41):
+    kit.box(top, kit.GATPOLY, cx + 0.34, cy - 0.9, cx + end, cy - 0.5)
+    for step in range(int((end - 2.0) / 2.0) + 1):
         kit.contact(top, cx + 1.0 + 2.0 * step, cy - 0.7)
-    kit.box(top, M1, cx + 0.34, cy - 0.85, cx + 83.0, cy - 0.55)
-    for step in range(9):
+    kit.box(top, M1, cx + 0.34, cy - 0.85, cx + end, cy - 0.55)
+    for step in range(int((end - 3.0) / 10.0) + 1):
         kit.cut(top, 1, cx + 2.0 + 10.0 * step, cy - 0.7)
     hline(top, M2, cx + 1.5, VSS_X + 0.25, cy - 0.7, 0.12)
     kit.cut_stack(top, 2, 4, VSS_X, cy - 0.7)
-    for strip in range(1, 8):
+    for strip in range(1, CHAIN_FINGERS):
         kit.box(top, M1, cx + 0.02 + 10.38 * strip, cy, cx + 0.28 + 10.38 * strip, cy + 0.5)
     kit.box(top, M1, cx + 0.07, cy, cx + 0.23, ties[0] + 0.2)
-    sense_x = cx + 83.19
+    sense_x = cx + 10.38 * CHAIN_FINGERS + 0.15
     kit.box(top, M1, sense_x - 0.13, cy, sense_x + 0.13, cy + 0.5)
     kit.cut(top, 1, sense_x, cy + 0.25)
     hline(top, M2, sense_x - 0.15, SENSE_X + 0.2, cy + 0.25, 0.12)
@@ -304,32 +305,33 @@ def diodes_and_pullup(top, ly):
         for index in range(last + 1):
             x = x0 + 1.0 + UNIT_PITCH * index
             kit.place(top, unit, x, y)
-            kit.box(top, kit.GATPOLY, x + 4.04, y + 1.68, x + 5.54, y + DIODE_GATE_Y + 0.15)
-            for step in (4, 5):
-                kit.contact(top, x + 0.74 + 0.9 * step, y + DIODE_GATE_Y, poly=True)
+            kit.box(top, kit.GATPOLY, x + 3.5, y + 1.68, x + 5.56, y + DIODE_GATE_Y + 0.15)
+            for offset in (-0.45, 0.45):
+                kit.contact(top, x + GATE_X + offset, y + DIODE_GATE_Y, poly=True)
             if index in (0, last):
                 kit.box(top, M1, x + 0.07, y - TIE_GAP, x + 0.23, y + 1.5)
-                kit.box(top, M1, x + 4.04, y + DIODE_GATE_Y - 0.15, x + 8.66, y + DIODE_GATE_Y + 0.15)
-                kit.box(top, M1, x + 8.40, y - TIE_GAP, x + 8.66, y + DIODE_GATE_Y + 0.15)
+                kit.box(top, M1, x + GATE_X - 0.6, y + DIODE_GATE_Y - 0.15, x + DRAIN_X + 0.13,
+                        y + DIODE_GATE_Y + 0.15)
+                kit.box(top, M1, x + DRAIN_X - 0.13, y - TIE_GAP, x + DRAIN_X + 0.13, y + DIODE_GATE_Y + 0.15)
                 continue
-            kit.box(top, M1, x + 4.04, y + DIODE_GATE_Y - 0.15, x + 5.54, y + DIODE_GATE_Y + 0.15)
-            kit.cut(top, 1, x + 4.79, y + DIODE_GATE_Y)
+            kit.box(top, M1, x + GATE_X - 0.6, y + DIODE_GATE_Y - 0.15, x + GATE_X + 0.6, y + DIODE_GATE_Y + 0.15)
+            kit.cut(top, 1, x + GATE_X, y + DIODE_GATE_Y)
 
             # the strip towards the pair's partner is the middle node; the other goes to the tie
             # row (upper) or up to pbias (lower)
             left_of_pair = index % 2 == 1
             upper = left_of_pair == (row % 2 == 0)
-            inner_x, outer_x = (x + 8.53, x + 0.15) if left_of_pair else (x + 0.15, x + 8.53)
+            inner_x, outer_x = (x + DRAIN_X, x + 0.15) if left_of_pair else (x + 0.15, x + DRAIN_X)
             kit.box(top, M1, inner_x - 0.13, y, inner_x + 0.13, y + BRIDGE_Y + 0.15)
             if left_of_pair:
-                kit.box(top, M1, x + 8.40, y + BRIDGE_Y - 0.15, x + UNIT_PITCH + 0.28, y + BRIDGE_Y + 0.15)
+                kit.box(top, M1, x + DRAIN_X - 0.13, y + BRIDGE_Y - 0.15, x + UNIT_PITCH + 0.28, y + BRIDGE_Y + 0.15)
             if upper:
                 kit.box(top, M1, outer_x - 0.08, y - TIE_GAP, outer_x + 0.08, y + 1.5)
             else:
                 kit.box(top, M1, outer_x - 0.13, y, outer_x + 0.13, y + DIODE_GATE_Y + 0.15)
                 kit.cut(top, 1, outer_x, y + DIODE_GATE_Y)
         first, end = x0 + 1.0 + UNIT_PITCH, x0 + 1.0 + UNIT_PITCH * (last - 1)
-        hline(top, M2, first + 0.0, end + 8.68, y + pbias_y, 0.12)
+        hline(top, M2, first, end + UNIT_LENGTH, y + pbias_y, 0.12)
         kit.cut_stack(top, 2, 4, PBIAS_X, y + pbias_y)
     return rows_y[-1] + pbias_y, CHAIN_Y + 0.25, ties[-1]
 

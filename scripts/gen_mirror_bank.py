@@ -10,14 +10,16 @@ OUTPUTS = [
 ]
 # each unit of these outputs is k units in parallel over k in series: one unit's current from
 # k squared times the area, with the ranks joined at NAME_1 to NAME_(k-1)
-COMPOSITE = {"t_lim": 4}
+COMPOSITE = {"t_lim": 2}
 LABELS = {
     "ta_a": "Aa", "tb_a": "Ab", "ta_b": "Ba", "tb_b": "Bb", "ta_d": "Da", "tb_d": "Db",
     "t_lim": "L", "t_fol": "F", "t_fcmp": "FC", "t_cmp": "C", "t_ref": "R", "dummy": "-",
 }
-ROWS = 9
-COLUMNS = 12
-UNIT = "w=1.5u l=8u ng=1"
+ROWS = 8
+COLUMNS = 9
+# every unit is two devices in series, so that a composite unit is the same stack repeated
+# and matches the plain units without the offset a lone device shows against a stack
+DEVICE = "w=1.5u l=4u ng=1"
 
 
 def members():
@@ -125,28 +127,38 @@ def netlist(grid):
         "",
         f".subckt mirror_bank pbias {ports} vdd",
         "",
-        "* active units; w 1.5u l 8u gives vov near 0.2 v at 0.25 uA and 0.64 mV of dvt",
+        "* active units, each two 1.5u/4u in series; 1.5u/8u in all gives vov near 0.2 v at 0.25 uA",
+        "* and 0.64 mV of dvt",
     ]
     for name, ranks in COMPOSITE.items():
-        lines.append(f"* each unit of {name} is {ranks} in parallel over {ranks} in series, because its dvt "
+        lines.append(f"* each unit of {name} is {ranks} units in parallel over {ranks} in series, because its dvt "
                      "moves e one for one")
     for row in range(ROWS):
         for column in range(COLUMNS):
             owner = grid[(row, column)]
-            drain, source = terminals(owner)
-            name = f"xu_r{row + 1}c{column + 1}_{owner.replace('.', '')}"
-            gate = "vdd" if owner == "dummy" else "pbias"
-            lines.append(f"{name} {drain} {gate} {source} vdd sg13_lv_pmos {UNIT}")
+            lines += unit(row, column, owner)
 
     lines += ["", "* dummy ring"]
     for row in range(-1, ROWS + 1):
         for column in range(-1, COLUMNS + 1):
             if 0 <= row < ROWS and 0 <= column < COLUMNS:
                 continue
-            lines.append(f"xu_r{row + 1}c{column + 1}_dummy vdd vdd vdd vdd sg13_lv_pmos {UNIT}")
+            lines += unit(row, column, "dummy")
 
     lines += ["", ".ends mirror_bank", ""]
     return "\n".join(lines)
+
+
+def unit(row, column, owner):
+    """The two devices of one unit, source side first, joined at the unit's own middle node."""
+    drain, source = terminals(owner)
+    name = f"xu_r{row + 1}c{column + 1}_{owner.replace('.', '')}"
+    middle = f"m_r{row + 1}c{column + 1}"
+    gate = "vdd" if owner == "dummy" else "pbias"
+    return [
+        f"{name}_s {middle} {gate} {source} vdd sg13_lv_pmos {DEVICE}",
+        f"{name}_d {drain} {gate} {middle} vdd sg13_lv_pmos {DEVICE}",
+    ]
 
 
 def wrap(items, width=96):
