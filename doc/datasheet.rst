@@ -16,7 +16,7 @@ Block diagram
                     +------------------------------------------------------------------+
    n2 --> follower --> cref (slow mean of n2)
    n2, cref --> comparator (hysteretic) --> out --> sabcap_counter --> count, count_log2_periods, valid, overflow
-   bias (beta multiplier, K = 8) --> pbias --> mirror_bank --> every tail and the reference
+   bias (beta multiplier, K = 24) --> pbias --> mirror_bank --> every tail and the reference
    reference: four bank units into rppd, with 10 pF --> ref
    hold: ties ref_lim to the sensor node and cref to n2 during start-up
 
@@ -131,7 +131,7 @@ so distortion rises with e and falls with Cx. It binds at fast_hot with 2 pF.
 Bias and reference
 ~~~~~~~~~~~~~~~~~~
 
-The bias is a PMOS beta multiplier in weak inversion with a mirror ratio K = 8 and an rppd Rb of 303 um. Its current
+The bias is a PMOS beta multiplier in weak inversion with a mirror ratio K = 24 and an rppd Rb of 468 um. Its current
 
 .. code-block:: text
 
@@ -163,7 +163,7 @@ Special cases
 ~~~~~~~~~~~~~
 
 Start-up
-   The bias has a start-up branch that injects current until the beta multiplier runs at about a tenth of its current and takes none afterwards. The oscillator starts from the displacement of the sensor node and n2 during the supply ramp. For a designed 20 to 45 us after the bias starts, the hold block ties ref_lim to the sensor node and cref to n2, so that the followers do not have to slew across their 11 pF. Amplitude reaches 90% of its final value within 41 to 59 cycles of a 10 us supply ramp at 3 pF.
+   The bias has a start-up branch that injects current until the beta multiplier runs at about 40% of its current and injects none afterwards. The oscillator starts from the displacement of the sensor node and n2 during the supply ramp. For a designed 20 to 45 us after the bias starts, the hold block ties ref_lim to the sensor node and cref to n2, so that the followers do not have to slew across their 11 pF. Amplitude reaches 90% of its final value within 41 to 59 cycles of a 10 us supply ramp at 3 pF.
 
 First result
    The first result after reset is dropped, so the first valid comes two conversions after the first synchronised rising edge of osc. A high osc at the release of rst_n is not taken as an edge.

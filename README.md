@@ -15,7 +15,7 @@ Every block is transistors on sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd. The
                  +---------------------------------------------------------------+
    n2 --> follower: cref = slow mean of n2 --+
    n2 ---------------------------------------+--> comparator --> out --> sabcap_counter (rtl/)
-   bias (beta multiplier, K = 8) --> pbias --> mirror_bank (62 units of 0.25 uA) --> every tail, ref
+   bias (beta multiplier, K = 24) --> pbias --> mirror_bank (62 units of 0.25 uA) --> every tail, ref
    reference: 4 units into rppd (0.35 V at 27 C) with 10 pF --> ref
    hold: ref_lim tied to sensor and cref to n2 until a timer off pbias lets go
 ```
