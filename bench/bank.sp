@@ -2,31 +2,20 @@ sabcap mirror bank alone: each output's current per unit against the mean unit c
 
 vdd vdd 0 {vdd}
 
-* pbias as the bias block makes it: twice iref into eight unit currents of diodes, each from
-* two stacks of four 1.5u/4u in series
-.subckt diode_pair pbias vdd
-x1 a pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
-x2 b pbias a vdd sg13_lv_pmos w=1.5u l=4u ng=1
-x3 c pbias b vdd sg13_lv_pmos w=1.5u l=4u ng=1
-x4 pbias pbias c vdd sg13_lv_pmos w=1.5u l=4u ng=1
-.ends diode_pair
+* pbias from eight diode units fed twice iref, as the bias block makes it
+.subckt diode_unit pbias vdd
+xs middle pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd pbias pbias middle vdd sg13_lv_pmos w=1.5u l=4u ng=1
+.ends diode_unit
 ibias pbias 0 2u
-xd1 pbias vdd diode_pair
-xd2 pbias vdd diode_pair
-xd3 pbias vdd diode_pair
-xd4 pbias vdd diode_pair
-xd5 pbias vdd diode_pair
-xd6 pbias vdd diode_pair
-xd7 pbias vdd diode_pair
-xd8 pbias vdd diode_pair
-xd9 pbias vdd diode_pair
-xd10 pbias vdd diode_pair
-xd11 pbias vdd diode_pair
-xd12 pbias vdd diode_pair
-xd13 pbias vdd diode_pair
-xd14 pbias vdd diode_pair
-xd15 pbias vdd diode_pair
-xd16 pbias vdd diode_pair
+xd1 pbias vdd diode_unit
+xd2 pbias vdd diode_unit
+xd3 pbias vdd diode_unit
+xd4 pbias vdd diode_unit
+xd5 pbias vdd diode_unit
+xd6 pbias vdd diode_unit
+xd7 pbias vdd diode_unit
+xd8 pbias vdd diode_unit
 
 xbank pbias ta_a tb_a ta_b tb_b ta_d tb_d t_lim t_fol t_fcmp t_cmp t_ref vdd mirror_bank
 

@@ -54,83 +54,32 @@ xn3b_4 n3b_3 gn sn3b vss sg13_lv_nmos w=8u l=8u ng=1
 xr3a sn3a vss vss rppd w=1u l=578.55u b=0 ; 21 segments of 27.55 um
 xr3b sn3b vss vss rppd w=1u l=578.55u b=0 ; 21 segments of 27.55 um
 
-* diodes, 16 pairs of bank units in series from vdd to pbias, each pair through its own middle
-* node; a bank unit is two 1.5u/4u in series, so two pairs carry one unit's current from four
-* times its area as the same stack the limiter's bank units use
-xd1u_s du1 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd1u_d pd1 pbias du1 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd1l_s dl1 pbias pd1 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd1l_d pbias pbias dl1 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd2u_s du2 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd2u_d pd2 pbias du2 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd2l_s dl2 pbias pd2 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd2l_d pbias pbias dl2 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd3u_s du3 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd3u_d pd3 pbias du3 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd3l_s dl3 pbias pd3 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd3l_d pbias pbias dl3 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd4u_s du4 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd4u_d pd4 pbias du4 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd4l_s dl4 pbias pd4 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd4l_d pbias pbias dl4 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd5u_s du5 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd5u_d pd5 pbias du5 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd5l_s dl5 pbias pd5 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd5l_d pbias pbias dl5 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd6u_s du6 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd6u_d pd6 pbias du6 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd6l_s dl6 pbias pd6 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd6l_d pbias pbias dl6 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd7u_s du7 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd7u_d pd7 pbias du7 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd7l_s dl7 pbias pd7 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd7l_d pbias pbias dl7 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd8u_s du8 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd8u_d pd8 pbias du8 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd8l_s dl8 pbias pd8 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd8l_d pbias pbias dl8 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd9u_s du9 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd9u_d pd9 pbias du9 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd9l_s dl9 pbias pd9 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd9l_d pbias pbias dl9 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd10u_s du10 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd10u_d pd10 pbias du10 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd10l_s dl10 pbias pd10 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd10l_d pbias pbias dl10 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd11u_s du11 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd11u_d pd11 pbias du11 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd11l_s dl11 pbias pd11 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd11l_d pbias pbias dl11 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd12u_s du12 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd12u_d pd12 pbias du12 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd12l_s dl12 pbias pd12 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd12l_d pbias pbias dl12 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd13u_s du13 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd13u_d pd13 pbias du13 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd13l_s dl13 pbias pd13 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd13l_d pbias pbias dl13 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd14u_s du14 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd14u_d pd14 pbias du14 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd14l_s dl14 pbias pd14 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd14l_d pbias pbias dl14 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd15u_s du15 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd15u_d pd15 pbias du15 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd15l_s dl15 pbias pd15 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd15l_d pbias pbias dl15 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd16u_s du16 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd16u_d pd16 pbias du16 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd16l_s dl16 pbias pd16 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xd16l_d pbias pbias dl16 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+* diodes, eight bank units; a bank unit is two 1.5u/4u in series
+* one unit per unit current: diodes of four units each, two over two in series, carried the unit
+* current from four times the area, but the operating point of the whole chip then failed at
+* slow_cold in a quarter of the mismatch samples
+xd1_s dm1 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd1_d pbias pbias dm1 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd2_s dm2 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd2_d pbias pbias dm2 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd3_s dm3 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd3_d pbias pbias dm3 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd4_s dm4 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd4_d pbias pbias dm4 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd5_s dm5 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd5_d pbias pbias dm5 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd6_s dm6 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd6_d pbias pbias dm6 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd7_s dm7 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd7_d pbias pbias dm7 vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd8_s dm8 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd8_d pbias pbias dm8 vdd sg13_lv_pmos w=1.5u l=4u ng=1
 
-* a dummy bank unit at each end of the two diode rows, off, its middle node left floating
+* a dummy bank unit at each end of the diode row, off, its middle node left floating
 xdd1_s dd1 vdd vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
 xdd1_d vdd vdd dd1 vdd sg13_lv_pmos w=1.5u l=4u ng=1
 xdd2_s dd2 vdd vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
 xdd2_d vdd vdd dd2 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xdd3_s dd3 vdd vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xdd3_d vdd vdd dd3 vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xdd4_s dd4 vdd vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
-xdd4_d vdd vdd dd4 vdd sg13_lv_pmos w=1.5u l=4u ng=1
 
 * start-up
 * xs1 pulls gp low while xs2, xn2's w/l without its resistor, sinks less than the pull-up

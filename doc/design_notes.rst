@@ -140,10 +140,13 @@ Start-up fault not caught
    A first planted slip (the start-up sense device's gate moved to gp) passed at typ, because the supply ramp alone starts the core. The planted fault now moves the start-up device's drain to gn, which leaves the core at zero current.
 
 Start-up slowed by the larger mirror
-   To cut the bias core's share of sigma(e), K went from 8 to 24 and each NMOS mirror device became four 8/8 um devices in series (256 um2), with four such stacks feeding four times Iref into 32 diode pairs. gn then carried 1536 um2 of NMOS gate, and after the start-up branch let go near a tenth of Iref the core settled with a time constant of about 3 us. bias_alone gave 11.1, 10.9 and 12.1 us at typ, slow_cold and fast_hot against 10 us, and the bias bench of signoff/sabcap.toml 11.6, 11.5 and 12.8 us with the 10 us ramp. The mirror keeps its 256 um2 devices, but two stacks feed twice Iref into 16 diode pairs, which keeps four times a unit's area per unit current in the diodes. The pull-up is two 0.5/10 um devices in series (0.84 uA at typ instead of 0.21 uA), and xs2 has xn2's w/l without the resistor, so the start-up holds gp down until the core carries about 40% of Iref. bias_alone now gives 4.7, 5.3 and 4.5 us, and the bias bench 5.0, 5.6 and 4.9 us with the 10 us ramp. With sense at 43 mV instead of 5 mV, xs1's leakage into gp raises the unit current by 0.17% at fast_hot.
+   To cut the bias core's share of sigma(e), K went from 8 to 24 and each NMOS mirror device became four 8/8 um devices in series (256 um2), with four such stacks feeding four times Iref into 32 diode pairs. gn then carried 1536 um2 of NMOS gate, and after the start-up branch let go near a tenth of Iref the core settled with a time constant of about 3 us. bias_alone gave 11.1, 10.9 and 12.1 us at typ, slow_cold and fast_hot against 10 us, and the bias bench of signoff/sabcap.toml 11.6, 11.5 and 12.8 us with the 10 us ramp. The mirror keeps its 256 um2 devices, but two stacks feed twice Iref into the diodes. The pull-up is two 0.5/10 um devices in series (0.84 uA at typ instead of 0.21 uA), and xs2 has xn2's w/l without the resistor, so the start-up holds gp down until the core carries about 40% of Iref. bias_alone now gives 4.5, 5.1 and 4.3 us, and the bias bench 4.9, 5.5 and 4.7 us with the 10 us ramp. With sense at 43 mV instead of 5 mV, xs1's leakage into gp raises the unit current by 0.17% at fast_hot.
+
+Operating point with stacked diodes
+   Diodes of four bank units each, two in parallel over two in series, carried a unit current from four times a unit's area. With a middle node for every pair, the operating point of the whole chip failed at slow_cold in the conductance and phase benches without mismatch (singular matrix, then gmin and source stepping failed). With the two pairs of one unit current sharing all three inner nodes it converged there, but still failed in 2 of 8 mismatch samples of the conductance bench at slow_cold. Diodes of eight single bank units, as before the K change, converge in all 8 samples. The diodes therefore keep their old area, and their share of sigma(e) is that of the K = 8 bias.
 
 Limiter units off the other units
-   The limiter's three bank units were made four units in parallel over four in series, sixteen times a unit's area. With the outputs at 0.6 V such a stack carries 0.70, 0.68 and 0.80% more than a single 1.5/8 um unit at typ, slow_cold and fast_hot, and bank_unit_error was 0.66, 0.65 and 0.76%. The cause is not the body effect (a deck of the stacks alone, fed as in bench/bank.sp): a stack with a common bulk is one long device, and with each device in its own well the offset grows to 12%. It is the single device's higher output conductance, because the offset of a two by two stack grows from 0.34% with the output at 0.3 V to 0.71% at 0.8 V (typ). A single 3/16 um device is beyond the model's 10 um, and a 3 um wide device carries 5.7% less per width than a 1.5 um one. Every bank unit is now two 1.5/4 um devices in series, and each limiter unit two such units in parallel over two in series, four times a unit's area. The diodes are the same stack as the limiter units, so the unit current stays a quarter of Iref. The limiter stack is then 0.05% under, 0.15% under and 0.02% over a unit, and bank_unit_error is 0.05, 0.14 and 0.02%.
+   The limiter's three bank units were made four units in parallel over four in series, sixteen times a unit's area. With the outputs at 0.6 V such a stack carries 0.70, 0.68 and 0.80% more than a single 1.5/8 um unit at typ, slow_cold and fast_hot, and bank_unit_error was 0.66, 0.65 and 0.76%. The cause is not the body effect (a deck of the stacks alone, fed as in bench/bank.sp): a stack with a common bulk is one long device, and with each device in its own well the offset grows to 12%. It is the single device's higher output conductance, because the offset of a two by two stack grows from 0.34% with the output at 0.3 V to 0.71% at 0.8 V (typ). A single 3/16 um device is beyond the model's 10 um, and a 3 um wide device carries 5.7% less per width than a 1.5 um one. Every bank unit is now two 1.5/4 um devices in series, and each limiter unit two such units in parallel over two in series, four times a unit's area. The diodes are bank units, so the unit current stays a quarter of Iref. The limiter stack is then 0.05% under, 0.15% under and 0.02% over a unit, and bank_unit_error is 0.05, 0.14 and 0.02%.
 
 Follower and comparator
 -----------------------
@@ -249,7 +252,7 @@ Bank spacing at the composite units
    The first drawing of the composite limiter units failed M2.b and M3.b in three places and M4.d once. A drain and the inner source of the next unit on the same track stand 0.6 um apart, so their 0.4 um via pads on Metal2 and Metal3 were 0.2 um apart. A pin 0.23 um from its trunk left a Metal4 segment of 0.127 um2. Pads closer than 1 um on one track are now joined, and every segment is at least 0.6 um long.
 
 Bias diode dummies in LVS
-   The dummy units at the ends of the diode rows became two devices in series with a floating middle diffusion, which netgen cannot drop as shorted devices, so LVS found four devices and four nets more in the layout. The schematic now holds the four dummy units.
+   The dummy units at the ends of the diode row became two devices in series with a floating middle diffusion, which netgen cannot drop as shorted devices, so LVS found more devices and nets in the layout than in the schematic. The schematic now holds the dummy units.
 
 Unequal tail capacitance in the bank
    With the units in the 8 by 9 array the six tails of the degenerated pairs carried 24.28, 20.93, 20.03, 25.57, 26.09 and 20.70 fF (ta_a, tb_a, ta_b, tb_b, ta_d, tb_d), because their segments to the trunks summed to between 94 and 175 um. A least-squares fit of those figures to segment and trunk length chose a trunk order with no pair's tails side by side, and a 12 um stub below ta_a's lowest row adds the rest. The tails now carry 23.71, 24.06, 24.11, 23.87, 24.02 and 24.19 fF.

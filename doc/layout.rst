@@ -22,8 +22,8 @@ The core, the bias and the mirror bank are drawn on SG13G2 by one klayout.db scr
      - 221.1 x 98.0
      - input pair AABBBBAA with end dummies in a vdd well; matched NMOS stacks side by side in a ptap ring; the two 62 um cap_cmim loads to one side
    * - bias
-     - 210.5 x 151.8
-     - the 25 40/4 um PMOS units in a 5 by 5 common centroid with xp1 in its own vdd well in a hole of the sp2 well; Rb of 17 segments of 27.55 um; the four degeneration resistors of 21 segments interleaved ABCDDCBA with dummies; the four NMOS mirror stacks of four 8/8 um devices in two rows, each row mirrored about its centre so that every stack has its centroid in the middle; two rows of eight diode pairs of bank units with a dummy unit at each end
+     - 210.5 x 147.3
+     - the 25 40/4 um PMOS units in a 5 by 5 common centroid with xp1 in its own vdd well in a hole of the sp2 well; Rb of 17 segments of 27.55 um; the four degeneration resistors of 21 segments interleaved ABCDDCBA with dummies; the four NMOS mirror stacks of four 8/8 um devices in two rows, each row mirrored about its centre so that every stack has its centroid in the middle; one row of eight diode bank units with a dummy unit at each end
    * - mirror_bank
      - 106.1 x 103.9
      - the generator's 8 by 9 common-centroid placement (scripts/gen_mirror_bank.py) inside a ring of dummy units, one vdd n-well; every unit is two 1.5/4 um devices in series on one active, and each of the limiter's three units is two units in parallel over two in series; each output has one short segment per unit row and one Metal5 trunk, on alternating Metal2 and Metal4 tracks; the trunk order, and a 12 um stub below ta_a's lowest row, put the six tails of the degenerated pairs within 0.5 fF of each other; pbias on Metal3 over the channels

@@ -40,14 +40,12 @@ DEGENERATION = {"A": "sn1", "B": "sn2", "C": "sn3a", "D": "sn3b"}
 HALF = "ABCDDCBA" * 5
 RES_ORDER = ["dummy"] + ["rb"] * 17 + ["dummy"] + list(HALF + "ABCD" + HALF) + ["dummy"]
 
-# diodes: rows of (upper, lower) pairs of bank units between end dummies, the pair turned in
-# every other row
-DIODE_ROWS = 2
-DIODE_PAIRS = 8
+# diodes: one row of bank units between end dummies
+DIODE_ROWS = 1
+DIODE_UNITS = 8
 CHAIN_FINGERS = 2
 DIODE_ROW_PITCH = 4.5
 DIODE_GATE_Y = 1.87
-BRIDGE_Y = 2.3
 TIE_GAP, TIE_HEIGHT = 0.74, 1.0
 
 
@@ -261,7 +259,7 @@ def nmos_rows(top, ly, sn):
 
 def diodes_and_pullup(top, ly):
     x0 = DIODE_X
-    width = UNIT_PITCH * (2 * DIODE_PAIRS + 2) + 2.0
+    width = UNIT_PITCH * (DIODE_UNITS + 2) + 2.0
     unit = unit_cell(ly)
     chain = kit.pcell(ly, "pmos", w=f"{0.5 * CHAIN_FINGERS}u", l="10u", ng=CHAIN_FINGERS)
     tie = kit.pcell(ly, "ntap1", w=f"{width}u", l="1u")
@@ -297,10 +295,9 @@ def diodes_and_pullup(top, ly):
     hline(top, M2, sense_x - 0.15, SENSE_X + 0.2, cy + 0.25, 0.12)
     kit.cut_stack(top, 2, 4, SENSE_X, cy + 0.25)
 
-    # each pair is an upper unit from vdd to its own middle node and a lower unit from there to
-    # pbias; the pair is turned in every other row, so the uppers sit on alternating sides
+    # diode units from vdd to pbias between two dummies
     pbias_y = DIODE_GATE_Y
-    last = 2 * DIODE_PAIRS + 1
+    last = DIODE_UNITS + 1
     for row, y in enumerate(rows_y):
         for index in range(last + 1):
             x = x0 + 1.0 + UNIT_PITCH * index
@@ -308,28 +305,16 @@ def diodes_and_pullup(top, ly):
             kit.box(top, kit.GATPOLY, x + 3.5, y + 1.68, x + 5.56, y + DIODE_GATE_Y + 0.15)
             for offset in (-0.45, 0.45):
                 kit.contact(top, x + GATE_X + offset, y + DIODE_GATE_Y, poly=True)
+            kit.box(top, M1, x + 0.07, y - TIE_GAP, x + 0.23, y + 1.5)
             if index in (0, last):
-                kit.box(top, M1, x + 0.07, y - TIE_GAP, x + 0.23, y + 1.5)
                 kit.box(top, M1, x + GATE_X - 0.6, y + DIODE_GATE_Y - 0.15, x + DRAIN_X + 0.13,
                         y + DIODE_GATE_Y + 0.15)
                 kit.box(top, M1, x + DRAIN_X - 0.13, y - TIE_GAP, x + DRAIN_X + 0.13, y + DIODE_GATE_Y + 0.15)
                 continue
             kit.box(top, M1, x + GATE_X - 0.6, y + DIODE_GATE_Y - 0.15, x + GATE_X + 0.6, y + DIODE_GATE_Y + 0.15)
             kit.cut(top, 1, x + GATE_X, y + DIODE_GATE_Y)
-
-            # the strip towards the pair's partner is the middle node; the other goes to the tie
-            # row (upper) or up to pbias (lower)
-            left_of_pair = index % 2 == 1
-            upper = left_of_pair == (row % 2 == 0)
-            inner_x, outer_x = (x + DRAIN_X, x + 0.15) if left_of_pair else (x + 0.15, x + DRAIN_X)
-            kit.box(top, M1, inner_x - 0.13, y, inner_x + 0.13, y + BRIDGE_Y + 0.15)
-            if left_of_pair:
-                kit.box(top, M1, x + DRAIN_X - 0.13, y + BRIDGE_Y - 0.15, x + UNIT_PITCH + 0.28, y + BRIDGE_Y + 0.15)
-            if upper:
-                kit.box(top, M1, outer_x - 0.08, y - TIE_GAP, outer_x + 0.08, y + 1.5)
-            else:
-                kit.box(top, M1, outer_x - 0.13, y, outer_x + 0.13, y + DIODE_GATE_Y + 0.15)
-                kit.cut(top, 1, outer_x, y + DIODE_GATE_Y)
+            kit.box(top, M1, x + DRAIN_X - 0.13, y, x + DRAIN_X + 0.13, y + DIODE_GATE_Y + 0.15)
+            kit.cut(top, 1, x + DRAIN_X, y + DIODE_GATE_Y)
         first, end = x0 + 1.0 + UNIT_PITCH, x0 + 1.0 + UNIT_PITCH * (last - 1)
         hline(top, M2, first, end + UNIT_LENGTH, y + pbias_y, 0.12)
         kit.cut_stack(top, 2, 4, PBIAS_X, y + pbias_y)
