@@ -55,9 +55,9 @@ xr3a sn3a vss vss rppd w=1u l=578.55u b=0 ; 21 segments of 27.55 um
 xr3b sn3b vss vss rppd w=1u l=578.55u b=0 ; 21 segments of 27.55 um
 
 * diodes, eight bank units; a bank unit is two 1.5u/4u in series
-* one unit per unit current: diodes of four units each, two over two in series, carried the unit
-* current from four times the area, but the operating point of the whole chip then failed at
-* slow_cold in a quarter of the mismatch samples
+* one unit per unit current: with diodes of four units each, two over two in series for four
+* times the area, the operating point of the whole chip failed at slow_cold in the conductance
+* and phase benches
 xd1_s dm1 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
 xd1_d pbias pbias dm1 vdd sg13_lv_pmos w=1.5u l=4u ng=1
 xd2_s dm2 pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
