@@ -146,7 +146,7 @@ Operating point with stacked diodes
    Diodes of four bank units each, two in parallel over two in series, carried a unit current from four times a unit's area. With a middle node for every pair, the operating point of the whole chip failed at slow_cold in the conductance and phase benches without mismatch (singular matrix, then gmin and source stepping failed). With the two pairs of one unit current sharing all three inner nodes it converged there, but still failed in 2 of 8 mismatch samples of the conductance bench at slow_cold. Diodes of eight single bank units, as before the K change, converge in all 8 samples. The diodes therefore keep their old area, and their share of sigma(e) is that of the K = 8 bias.
 
 e off centre with K = 24
-   The conductance and dynamic benches at slow_cold with 4 pF give a DC e of 9.10% and a dynamic e of 5.97% with K = 8, 4.57% and 0.98% on the first cut with K = 24, and 4.20% and 0.99% with the bias and bank as they are now (nominal, extracted). Rb grew with ln K to keep Iref at 1 uA, so Rs/Rb, which sets e together with ln K, fell by the same 1.55 times. The dynamic_epsilon row (at least 3.5%) fails until Rs in the core is scaled to match, which is not done here.
+   The conductance and dynamic benches at slow_cold with 4 pF give a DC e of 9.10% and a dynamic e of 5.97% with K = 8, 4.57% and 0.98% on the first cut with K = 24, and 4.20% and 0.99% with the bias and bank as they are now (nominal, extracted). Rb grew by 1.545 times for ln 24 / ln 8 = 1.528, but the bias_alone bench gives a unit current of 244.6 nA at typ and 168.1 nA at slow_cold with K = 8 against 227.8 and 158.3 nA on the first cut (229.3 and 158.7 nA now), so Iref fell by 6 to 7%. g_lim fell with it from 9.57 to 9.07 uS at slow_cold while g_damp moved from 8.78 to 8.68 uS. Iref was kept as the first cut set it, so the dynamic_epsilon row (at least 3.5%) fails at slow_cold. An Rb of 16 segments would raise Iref by about 6%, or Rs can follow.
 
 Limiter units off the other units
    The limiter's three bank units were made four units in parallel over four in series, sixteen times a unit's area. With the outputs at 0.6 V such a stack carries 0.70, 0.68 and 0.80% more than a single 1.5/8 um unit at typ, slow_cold and fast_hot, and bank_unit_error was 0.66, 0.65 and 0.76%. The cause is not the body effect (a deck of the stacks alone, fed as in bench/bank.sp): a stack with a common bulk is one long device, and with each device in its own well the offset grows to 12%. It is the single device's higher output conductance, because the offset of a two by two stack grows from 0.34% with the output at 0.3 V to 0.71% at 0.8 V (typ). A single 3/16 um device is beyond the model's 10 um, and a 3 um wide device carries 5.7% less per width than a 1.5 um one. Every bank unit is now two 1.5/4 um devices in series, and each limiter unit two such units in parallel over two in series, four times a unit's area. The diodes are bank units, so the unit current stays a quarter of Iref. The limiter stack is then 0.05% under, 0.15% under and 0.02% over a unit, and bank_unit_error is 0.05, 0.14 and 0.02%.
