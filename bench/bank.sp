@@ -3,15 +3,19 @@ sabcap mirror bank alone: each output's current per unit against the mean unit c
 vdd vdd 0 {vdd}
 
 * pbias from eight diode units fed twice iref, as the bias block makes it
+.subckt diode_unit pbias vdd
+xs middle pbias vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1
+xd pbias pbias middle vdd sg13_lv_pmos w=1.5u l=4u ng=1
+.ends diode_unit
 ibias pbias 0 2u
-xd1 pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd2 pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd3 pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd4 pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd5 pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd6 pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd7 pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
-xd8 pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=8u ng=1
+xd1 pbias vdd diode_unit
+xd2 pbias vdd diode_unit
+xd3 pbias vdd diode_unit
+xd4 pbias vdd diode_unit
+xd5 pbias vdd diode_unit
+xd6 pbias vdd diode_unit
+xd7 pbias vdd diode_unit
+xd8 pbias vdd diode_unit
 
 xbank pbias ta_a tb_a ta_b tb_b ta_d tb_d t_lim t_fol t_fcmp t_cmp t_ref vdd mirror_bank
 
