@@ -26,7 +26,7 @@ xp2u gn gp sp2 sp2 sg13_lv_pmos w=40u l=4u ng=8
 xp2v gn gp sp2 sp2 sg13_lv_pmos w=40u l=4u ng=8
 xp2w gn gp sp2 sp2 sg13_lv_pmos w=40u l=4u ng=8
 xp2x gn gp sp2 sp2 sg13_lv_pmos w=40u l=4u ng=8
-xrb vdd sp2 vss rppd w=1u l=468.35u b=0 ; n ut ln 24 over 1 uA, 17 segments of 27.55 um
+xrb vdd sp2 vss rppd w=1u l=440.81u b=0 ; n ut ln 24 over 1 uA, 17 segments of 25.93 um; 16 segments' length, because the drop on rb runs 6% over n ut ln 24
 
 * nmos mirror, degenerated so that its error is a resistor ratio; each device is four in series
 * four times the area of the first cut, because xn2's dvt reaches e through both iref and the feed
@@ -38,8 +38,8 @@ xn2_1 gn gn n2_1 vss sg13_lv_nmos w=8u l=8u ng=1
 xn2_2 n2_1 gn n2_2 vss sg13_lv_nmos w=8u l=8u ng=1
 xn2_3 n2_2 gn n2_3 vss sg13_lv_nmos w=8u l=8u ng=1
 xn2_4 n2_3 gn sn2 vss sg13_lv_nmos w=8u l=8u ng=1
-xr1 sn1 vss vss rppd w=1u l=578.55u b=0 ; 0.15 V of degeneration, 21 segments of 27.55 um
-xr2 sn2 vss vss rppd w=1u l=578.55u b=0 ; 21 segments of 27.55 um
+xr1 sn1 vss vss rppd w=1u l=544.53u b=0 ; 0.15 V of degeneration, 21 segments of 25.93 um
+xr2 sn2 vss vss rppd w=1u l=544.53u b=0 ; 21 segments of 25.93 um
 
 * twice iref into the diodes; their gate is pbias
 * two stacks, not four: the nmos gate area on gn sets how slowly the core settles after start-up
@@ -51,8 +51,8 @@ xn3b_1 pbias gn n3b_1 vss sg13_lv_nmos w=8u l=8u ng=1
 xn3b_2 n3b_1 gn n3b_2 vss sg13_lv_nmos w=8u l=8u ng=1
 xn3b_3 n3b_2 gn n3b_3 vss sg13_lv_nmos w=8u l=8u ng=1
 xn3b_4 n3b_3 gn sn3b vss sg13_lv_nmos w=8u l=8u ng=1
-xr3a sn3a vss vss rppd w=1u l=578.55u b=0 ; 21 segments of 27.55 um
-xr3b sn3b vss vss rppd w=1u l=578.55u b=0 ; 21 segments of 27.55 um
+xr3a sn3a vss vss rppd w=1u l=544.53u b=0 ; 21 segments of 25.93 um
+xr3b sn3b vss vss rppd w=1u l=544.53u b=0 ; 21 segments of 25.93 um
 
 * diodes, eight bank units; a bank unit is two 1.5u/4u in series
 * one unit per unit current: with diodes of four units each, two over two in series for four

@@ -8,7 +8,7 @@ M1, M2, M3, M4 = (kit.METAL[n] for n in (1, 2, 3, 4))
 # floorplan, bottom to top: resistors, two nmos rows in a ptap ring, diodes with the pull-up,
 # beta-multiplier pmos
 RES_PITCH = 1.36
-RES_LENGTH = 27.55
+RES_LENGTH = 25.93
 NMOS_X, NMOS_Y = 12.0, 36.5
 ROW_PITCH = 15.0
 DIODE_X, CHAIN_Y = 20.0, 82.0
