@@ -7,15 +7,16 @@ from pathlib import Path
 import numpy as np
 
 from .vcd import counter_results, read_vcd
-from .waveform import (WaveformError, amplitude_pp, cycle_swings, falling_crossings, read_wrdata,
-                       running_mean, startup_cycles, steady_cycles, thd_percent, window_mean)
+from .waveform import (WaveformError, amplitude_pp, cycle_swings, falling_crossings, hd2_percent,
+                       read_wrdata, running_mean, startup_cycles, steady_cycles, thd_percent,
+                       window_mean)
 
 CLOCK_HZ = 16e6
 LOG2_PERIODS = 3
 STEADY_PERIODS = 20
 SWING_FLOOR = 1e-3
 TIE_THRESHOLD = 0.5
-NAMES = ["startup_cycles", "amplitude_mvpp", "thd_pct", "frequency_khz", "idd_ua",
+NAMES = ["startup_cycles", "amplitude_mvpp", "thd_pct", "hd2_pct", "frequency_khz", "idd_ua",
          "count_error_lsb", "ref_lim_lag_mv"]
 
 
@@ -89,6 +90,7 @@ def oscillator_figures(time, sensor, supply, ref_lim, tie, results):
         "startup_cycles": lambda: startup_cycles(time, sensor, STEADY_PERIODS),
         "amplitude_mvpp": lambda: 1e3 * amplitude_pp(time, sensor, STEADY_PERIODS),
         "thd_pct": lambda: thd_percent(time, sensor, STEADY_PERIODS),
+        "hd2_pct": lambda: hd2_percent(time, sensor, STEADY_PERIODS),
         "frequency_khz": lambda: 1e-3 / period,
         "idd_ua": lambda: 1e6 * abs(window_mean(time, supply, edges[0], edges[-1])),
         "count_error_lsb": lambda: count_error(results, period, edges[0]),

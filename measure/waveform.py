@@ -89,9 +89,12 @@ def amplitude_pp(time, value, periods=20):
     return cycle_swings(time, value, edges).mean()
 
 
-def thd_percent(time, value, periods=20, harmonics=range(2, 11), points_per_period=256):
-    """Distortion over whole periods: rms of the harmonics over the fundamental."""
-    edges, _ = steady_cycles(time, value, periods)
+def harmonic_spectrum(time, value, edges, points_per_period=256):
+    """Complex Fourier amplitudes over the whole periods between edges[0] and edges[-1].
+
+    Entry k * periods is harmonic k, scaled so that its magnitude is the peak of that harmonic.
+    """
+    periods = len(edges) - 1
     samples = periods * points_per_period
     grid = np.linspace(edges[0], edges[-1], samples, endpoint=False)
     # a cubic spline, because linear interpolation on the simulator's own
@@ -99,12 +102,23 @@ def thd_percent(time, value, periods=20, harmonics=range(2, 11), points_per_peri
     first = max(np.searchsorted(time, edges[0]) - 1, 0)
     last = min(np.searchsorted(time, edges[-1]) + 1, len(time))
     spline = CubicSpline(time[first:last], value[first:last])
-    spectrum = np.abs(np.fft.rfft(spline(grid)))
+    return 2.0 * np.fft.rfft(spline(grid)) / samples
+
+
+def thd_percent(time, value, periods=20, harmonics=range(2, 11), points_per_period=256):
+    """Distortion over whole periods: rms of the harmonics over the fundamental."""
+    edges, _ = steady_cycles(time, value, periods)
+    spectrum = np.abs(harmonic_spectrum(time, value, edges, points_per_period))
     fundamental = spectrum[periods]
     if fundamental <= 0:
         raise WaveformError("no fundamental")
     power = sum(spectrum[harmonic * periods] ** 2 for harmonic in harmonics)
     return 100.0 * np.sqrt(power) / fundamental
+
+
+def hd2_percent(time, value, periods=20):
+    """Second harmonic over the fundamental, over the same periods as thd_percent."""
+    return thd_percent(time, value, periods, harmonics=[2])
 
 
 def startup_cycles(time, value, periods=20, fraction=0.9, start=0.0):

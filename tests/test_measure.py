@@ -4,7 +4,8 @@ import pytest
 from measure.chain import count_error
 from measure.vcd import counter_results, read_vcd
 from measure.waveform import (WaveformError, amplitude_pp, frequency, read_wrdata,
-                              rising_crossings, startup_cycles, thd_percent, window_mean)
+                              rising_crossings, startup_cycles, thd_percent, hd2_percent,
+                              window_mean)
 
 CASES = "tests/cases"
 F0 = 500e3
@@ -38,6 +39,36 @@ def test_thd_counts_harmonics_two_to_ten_only():
     assert thd_percent(time, value) == pytest.approx(5.0, rel=1e-3)
     time, value = sine(harmonics={11: 0.05})
     assert thd_percent(time, value) < 0.01
+
+
+def cosine(amplitude=0.05, harmonics=None, periods=60, points=200, offset=0.35):
+    time = np.arange(periods * points) / (points * F0)
+    value = offset + amplitude * np.cos(2 * np.pi * F0 * time)
+    for order, share in (harmonics or {}).items():
+        value += share * amplitude * np.cos(2 * np.pi * order * F0 * time)
+    return time, value
+
+
+def test_hd2_takes_the_second_harmonic_alone():
+    time, value = cosine(harmonics={2: 0.004, 3: 0.007})
+    assert hd2_percent(time, value) == pytest.approx(0.4, rel=1e-3)
+    time, value = cosine(harmonics={2: 0.007, 3: 0.004})
+    assert hd2_percent(time, value) == pytest.approx(0.7, rel=1e-3)
+    time, value = cosine(harmonics={3: 0.02, 4: 0.01})
+    assert hd2_percent(time, value) < 1e-3
+
+
+def test_hd2_of_a_garbled_or_flat_waveform_fails(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 0.35\n1e-9 0.36\n2e-9 inf\n")
+    with pytest.raises(WaveformError):
+        read_wrdata(garbled, 1)
+    time = np.linspace(0, 100e-6, 1000)
+    with pytest.raises(WaveformError):
+        hd2_percent(time, np.full_like(time, 0.35))
+    time, value = cosine(periods=10)
+    with pytest.raises(WaveformError):
+        hd2_percent(time, value)
 
 
 def test_rising_crossings_take_the_rising_edge():
@@ -169,7 +200,7 @@ def test_a_decaying_oscillation_gives_its_swing_alone():
     values, missing = oscillator_figures(time, *vectors, results=[])
     assert list(values) == ["amplitude_mvpp"]
     assert values["amplitude_mvpp"] < 1e-3
-    for name in ("startup_cycles", "thd_pct", "frequency_khz"):
+    for name in ("startup_cycles", "thd_pct", "hd2_pct", "frequency_khz"):
         assert "floor" in missing[name]
 
 
@@ -178,13 +209,14 @@ def test_swing_floor_sits_at_one_millivolt():
     time, *vectors = chain_inputs(0.95e-3)
     values, missing = oscillator_figures(time, *vectors, results=[])
     assert values["amplitude_mvpp"] == pytest.approx(0.95, rel=1e-2)
-    assert {"startup_cycles", "thd_pct", "frequency_khz"} <= set(missing)
+    assert {"startup_cycles", "thd_pct", "hd2_pct", "frequency_khz"} <= set(missing)
 
     time, *vectors = chain_inputs(1.05e-3)
     values, missing = oscillator_figures(time, *vectors, results=[])
     assert values["amplitude_mvpp"] == pytest.approx(1.05, rel=1e-2)
     assert values["frequency_khz"] == pytest.approx(500, rel=1e-3)
     assert values["thd_pct"] < 0.01
+    assert values["hd2_pct"] < 0.01
     assert values["startup_cycles"] <= 2
     assert "count_error_lsb" in missing
 
