@@ -6,7 +6,7 @@ RTL := rtl/sabcap_counter.sv
 WRAPPER := bench/counter_cosim.sv
 
 .PHONY: all cosim lint bank test chain sim signoff check clean crossings crossings-chain chain-mismatch \
-	layout netlists rules model-records plots flow shares
+	layout netlists rules model-records plots flow shares harmonics
 
 all: cosim
 
@@ -88,6 +88,15 @@ crossing-chain-%: cosim layout netlists
 chain-mismatch: cosim layout netlists
 	signoff sim $(CROSSING_CONFIG) chain --corner slow_cold --at cx=4p --at vdd=1.08 --at temp=-40 \
 	    --at tstop=800u --samples 16 -j $(JOBS) --out build/chain-mismatch
+
+# each cell's current into the sensor node and n2 with its harmonics, at one corner and Cx;
+# `make harmonics CORNER=sf_cold CX=4p TSTOP=600u` runs the crossing where the second harmonic is
+# largest, as long as the crossings' chain
+CX ?= 3p
+TSTOP ?= 280u
+harmonics: layout netlists
+	signoff sim $(CROSSING_CONFIG) harmonics --corner $(CORNER) --at cx=$(CX) --at tstop=$(TSTOP) \
+	    --samples 0 -j 1 --out build/harmonics/$(CORNER)_$(CX)
 
 # the spread of the DC e at slow_cold by device group, mismatch drawn in one group at a time
 # over 32 samples (about 40 CPU minutes); the table goes to build/shares/groups/shares.txt

@@ -117,6 +117,7 @@ The project needs ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with Op
 | `make crossings` | each block's shortest bench at the crossings in bench/crossings.toml, outside the sign-off |
 | `make -k -j4 crossings-chain` | the chain at each crossing with 2 and 4 pF |
 | `make chain-mismatch` | the chain at slow_cold with 4 pF over the first 16 mismatch samples |
+| `make harmonics CORNER=sf_cold CX=4p` | the harmonics bench at one corner and Cx: each cell's second-harmonic current into the sensor node and n2, its share of the sensor node's second harmonic, and the room left in each ota_degen |
 | `make model-records` | the model bench at every corner, and its records against Cx, conversion time and the spread of e in doc/model_records.rst |
 | `make flow` | the counter through OpenROAD-flow-scripts on sg13g2_stdcell into build/flow, with its slack, violations, power and area |
 | `make plots RUN=... LABEL=...` | the datasheet's plots in doc/ from a recorded sign-off run |
