@@ -123,7 +123,8 @@ def node_sum(rows, leave_out=()):
 def report(folder):
     result = analyse(folder)
     edges = result["edges"]
-    lines = [f"window {1e6 * edges[0]:.2f} to {1e6 * edges[-1]:.2f} us, f0 {1e-3 * result['f0']:.3f} kHz",
+    lines = [f"window {1e6 * edges[0]:.2f} to {1e6 * edges[-1]:.2f} us, "
+             f"f0 {1e-3 * result['f0']:.3f} kHz",
              "harmonics 1, 2, 3 as magnitude (peak) and phase against the sensor node's fundamental",
              "nodes"]
     for name, components in result["nodes"].items():
@@ -136,17 +137,21 @@ def report(folder):
         lines.append(format_row("sum", node_sum(result[key], leave_out), 1e9, "nA"))
     rows = sources(result)
     total, parts = shares(rows)
-    lines.append("second-harmonic sources: own current, the same into the sensor node, share of the sum")
+    lines.append("second-harmonic sources: own current, the same into the sensor node, "
+                 "share of the sum")
     for (node, pin), (own, equivalent) in rows.items():
-        lines.append(f"{pin + ' (' + node + ')':20s} {1e9 * abs(own):8.3f} nA {np.degrees(np.angle(own)):7.1f} deg"
+        label = f"{pin} ({node})"
+        lines.append(f"{label:20s} {1e9 * abs(own):8.3f} nA {np.degrees(np.angle(own)):7.1f} deg"
                      f"  {1e9 * abs(equivalent):8.3f} nA {np.degrees(np.angle(equivalent)):7.1f} deg"
                      f"  {100 * parts[(node, pin)]:6.1f} %")
     lead = np.degrees(np.angle(total / result["nodes"]["sensor"][2]))
     lines.append(f"sum {1e9 * abs(total):.3f} nA, leading the sensor node's second harmonic by "
                  f"{lead:.1f} deg (90 for the tank alone at 2 f0)")
-    lines.append("least room over the window: bank tail sources, input pair, output nmos and pmos tops")
+    lines.append("least room over the window: bank tail sources, input pair, "
+                 "output nmos and pmos tops")
     for cell, room in result["headroom"].items():
-        lines.append(f"{cell:12s}" + "".join(f"  {name} {1e3 * value:6.1f} mV" for name, value in room.items()))
+        cells = "".join(f"  {name} {1e3 * value:6.1f} mV" for name, value in room.items())
+        lines.append(f"{cell:12s}{cells}")
 
     sensor, n2 = result["nodes"]["sensor"], result["nodes"]["n2"]
     figures = {

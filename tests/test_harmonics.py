@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.harmonics import (LEVELS, N2_PINS, NODES, SENSOR_PINS, analyse, main, shares,
-                               sources,                                report)
+from measure.harmonics import (LEVELS, N2_PINS, NODES, SENSOR_PINS, analyse, main, report,
+                               shares, sources)
 from measure.waveform import WaveformError
 
 F0 = 460e3
@@ -85,8 +85,9 @@ def test_report_sums_the_currents_into_n2_and_prints_figures(tmp_path):
     assert float(figures["sensor_hd2_pct"]) == pytest.approx(0.4, rel=1e-3)
     assert float(figures["n2_hd2_pct"]) < 1e-3
     parts = shares(sources(analyse(tmp_path)))[1]
-    assert float(figures["int_a_share_pct"]) == pytest.approx(100 * parts[("sensor", "int_a_out")], rel=1e-3)
-    assert float(figures["int_b_share_pct"]) == pytest.approx(100 * parts[("n2", "int_b_out")], rel=1e-3)
+    int_a, int_b = parts[("sensor", "int_a_out")], parts[("n2", "int_b_out")]
+    assert float(figures["int_a_share_pct"]) == pytest.approx(100 * int_a, rel=1e-3)
+    assert float(figures["int_b_share_pct"]) == pytest.approx(100 * int_b, rel=1e-3)
     assert float(figures["int_b_nmos_room_mv"]) == pytest.approx(10, abs=0.1)
     assert float(figures["least_pair_room_mv"]) == pytest.approx(100, abs=0.1)
 
@@ -97,7 +98,8 @@ def test_sources_take_out_the_input_s_own_second_harmonic(tmp_path):
     own, equivalent = rows[("n2", "int_b_out")]
     expected = 30e-9 * np.exp(0.5j) - 2e-6 / 0.035 * 0.14e-3 * np.exp(-1.0j)
     assert abs(own - expected) < 1e-3 * abs(expected)
-    assert abs(equivalent - expected * 0.5 * 0.05 / 0.035 * np.exp(-0.5j * np.pi)) < 1e-3 * abs(expected)
+    referred = expected * 0.5 * 0.05 / 0.035 * np.exp(-0.5j * np.pi)
+    assert abs(equivalent - referred) < 1e-3 * abs(expected)
 
     own, equivalent = rows[("sensor", "int_a_out")]
     expected = 4e-9 * np.exp(-2.0j)
