@@ -118,6 +118,36 @@ Chain with mismatch at slow_cold
 Integrator lead at slow_cold
    After the changes above the phase bench gave a lead at slow_cold (int_a 1.68 mrad and int_b 0.91 mrad with 2 pF), which costs dynamic e where it is smallest. The lead capacitor across Rs went from 4.4 um to 4.15 um on a side. slow_cold with 2 pF then gives -0.01 and -0.77 mrad, and fast_hot with 2 pF -3.74 and -4.61 mrad, against the 5 mrad rows (phase bench, 2026-12-24). The spread of about 4.6 mrad between those two corners leaves little room either way.
 
+Second harmonic from the integrator pairs at sf_cold
+   The chain at the sf_cold crossing (slow NMOS, fast PMOS, 1.08 V, -40 C, typical passives) with 4 pF gave 2.12% THD, of which 1.88% is the second harmonic, against 0.87% and 0.43% at typ with 3 pF (chain, 2026-12-25). The harmonics bench (``make harmonics``) takes each pin's own second-harmonic current, which is its current at 2 f0 less the part that its input's own second harmonic explains, and refers it to the sensor node. In every run the sum of the sources leads the sensor node's second harmonic by 90 degrees within 0.2, which is the tank's own phase at 2 f0. The table gives each source's share of the sum, with the least room left to the ota_degen input pairs (a tail less its own NMOS diode, da or db) over the window.
+
+   =========  ====  ======  =====  =======  =====  =======  ==========  =========
+   corner     Cx    HD2     int_a  damping  int_b  limiter  comparator  pair room
+   =========  ====  ======  =====  =======  =====  =======  ==========  =========
+   typ        3 pF  0.38 %  18 %   12 %     -15 %  88 %     -14 %       123 mV
+   slow_cold  4 pF  0.25 %  20 %   11 %     -17 %  96 %     -20 %       107 mV
+   sf_cold    4 pF  1.70 %  75 %   28 %     0 %    3 %      -7 %        46 mV
+   =========  ====  ======  =====  =======  =====  =======  ==========  =========
+
+   At sf_cold the slow NMOS hold the pair's drains (the NMOS diodes da and db) near 0.49 V, while the fast PMOS bring the tails down to 0.59 V. The pair keeps 100 mV at rest, little above the four UT (80 mV at -40 C) that a weak-inversion device needs to stay saturated, and 46 mV at the low peak of n2 in int_a, so the transconductance of each ota_degen rises with its input's common-mode level. A Gm that depends on the common mode gives a second harmonic whose sign follows the driven input, and so it does here: in phase with the square of n2 in int_a, which is driven on inp, and in opposite phase to the square of the sensor node in the damping cell and int_b, which are driven on inn. The three cells give 1.1 to 1.7% of Gm for every 10 mV of common mode. int_a carries the most because n2 swings 43 mV against the sensor node's 32.5 mV, and n2's swing grows as Cx lowers f0. int_b's NMOS output tops keep 53 mV at sf_cold and 64 mV at slow_cold, and int_b makes 0.4% of the sum at sf_cold, so int_b's output stack is not the cause. The comparator and the follower inputs take part of the second harmonic back, and the hold block gives none. At typ and slow_cold, where the pairs have room, the limiter makes most of what is left. Its pair is driven from the sensor node alone, so its tail swings 2.2 mV at 2 f0, and the gate's capacitance to its source and its n-well, both on the tail, couples that into the sensor node (54% of the sum at typ, another 34% from its output).
+
+   More room for the pairs removes the second harmonic. A reference with a fifth rppd segment raises ref from 0.263 to 0.329 V at sf_cold and the pair room to 115 mV, and a half segment to 81 mV. The harmonics bench then gives 0.30% and 0.46% at sf_cold with 4 pF, and halving the NMOS degeneration of ota_degen (104 mV of pair room) gives 0.25%, but with 31% less swing. The chain gives (2026-12-25):
+
+   ===============  ==============  ======  ======  =========  =========
+   reference        corner          HD2     THD     f0         swing
+   ===============  ==============  ======  ======  =========  =========
+   four segments    typ, 3 pF       0.43 %  0.87 %  458.4 kHz  74.9 mVpp
+   four and a half  typ, 3 pF       0.41 %  0.85 %  461.5 kHz  74.6 mVpp
+   five segments    typ, 3 pF       0.42 %  0.85 %  463.1 kHz  74.9 mVpp
+   four segments    sf_cold, 4 pF   1.88 %  2.12 %  396.0 kHz  68.9 mVpp
+   four and a half  sf_cold, 4 pF   0.51 %  0.93 %  408.0 kHz  62.4 mVpp
+   five segments    sf_cold, 4 pF   0.35 %  0.81 %  411.6 kHz  60.4 mVpp
+   four segments    fast_hot, 2 pF  0.67 %  1.17 %  609.4 kHz  99.0 mVpp
+   four and a half  fast_hot, 2 pF  0.60 %  1.12 %  615.1 kHz  98.2 mVpp
+   ===============  ==============  ======  ======  =========  =========
+
+   The pairs' Gm recovers with the room, so f0 rises, and the swing at sf_cold falls by 9 to 12%. The room has an upper end as well. ref is PTAT, so a higher ref takes the room from the bank's tail sources at slow_hot: with five segments the bank keeps 226 mV against 309 mV, the nominal DC e at slow_hot falls from 8.74 to 7.50% and the dynamic e with 4 pF from 4.95 to 3.71%. With four and a half segments the bank keeps 267 mV and the two e figures are 8.23 and 4.50%, the dynamic e at slow_cold with 4 pF is unchanged (5.97 and 5.96%), and both integrator phases stay within 4.2 mrad at slow_cold, slow_hot and fast_hot (conductance, dynamic and phase benches without mismatch, 2026-12-25). At fast_hot with 2 pF, where the pairs keep 132 mV, the limiter makes 78% of the second harmonic. The reference is not changed yet, because the mirror bottoms of ota_degen, which are being resized, set da and with it the pair room. Whatever the bottoms, the pair should keep about 100 mV at sf_cold with 4 pF.
+
 Bias and mirror bank
 --------------------
 
@@ -199,6 +229,9 @@ Phase wrap
 
 Chain time-out
    The chain ran 800 us of whole-circuit transient (600 us since the start-up fix), and the sign-off runs its 16 corner and sensor cases beside the 192 mismatch runs of the other benches. Under that load the fast_hot run with 2 pF (the highest frequency, so the most time points) once passed the 10-minute limit set for the bench, while it had finished inside it in the two runs before. The bench's limit is now 30 minutes, the most that a run may take.
+
+Harmonics bench after the identical damping cell
+   The harmonics bench still placed ota_damp, which the core no longer has, so it did not run. Its probe source on the bench capacitor ran from the sensor node to the far side of Rx, so Rx was shorted. The bench now places ota_degen as the core does and has the probe in series with Rx and Cx. Its wiring capacitors are the extracted core's capacitors on each node less those of the cells' own extractions (72 fF on the sensor node, 26 fF on n2 and 28 fF on ref_lim, where the bench had 67, 40 and 30 fF). The cells come from their own extractions with fingers joined, so at typ with 3 pF the bench runs at 461.6 kHz and 70.1 mVpp against the chain's 458.4 kHz and 74.9 mVpp, and gives 0.38% second harmonic against the chain's 0.43%.
 
 Counter
 -------
