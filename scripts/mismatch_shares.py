@@ -145,7 +145,8 @@ def classify(devices):
                 group = "startup"
             elif device.model == "sg13_lv_pmos" and device.gate == "gp":
                 group = "bias_core"
-            elif device.model == "sg13_lv_pmos" and device.gate == "pbias":
+            elif device.model == "sg13_lv_pmos" and device.gate in ("pbias", "vdd"):
+                # the diode row's dummy units are off, with their gates on vdd
                 group = "bias_diodes"
             elif device.model == "sg13_lv_nmos" and device.gate == "gn":
                 ends = [net for net in (device.nodes[0], device.nodes[2]) if net not in ("vss", "gn", "0")]

@@ -17,6 +17,7 @@ X4 pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=8u
 X5 gp sense vss vss sg13_lv_nmos w=0.5u l=5u
 X6 su3 vss su4 vdd sg13_lv_pmos w=0.5u l=10u
 X7 net_2 vss vss rppd l=111u w=1u b=0
+X8 vdd vdd net_3 vdd sg13_lv_pmos w=1.5u l=4u
 .ends bias
 .subckt mirror_bank pbias t_lim ta_d vdd
 X0 t_lim pbias net_9 vdd sg13_lv_pmos w=1.5u l=8u
@@ -38,7 +39,7 @@ X7 ref_lim vss cap_cmim l=62u w=62u
 EXPECTED = {
     ("bias", "X0"): "bias_core", ("bias", "X1"): "bias_feed", ("bias", "X2"): "bias_feed",
     ("bias", "X3"): "bias_mirror", ("bias", "X4"): "bias_diodes", ("bias", "X5"): "startup",
-    ("bias", "X6"): "startup", ("bias", "X7"): "rppd",
+    ("bias", "X6"): "startup", ("bias", "X7"): "rppd", ("bias", "X8"): "bias_diodes",
     ("mirror_bank", "X0"): "bank_lim", ("mirror_bank", "X1"): "bank_rest", ("mirror_bank", "X2"): "bank_lim",
     ("core", "X0"): "damp_nmos_bottoms", ("core", "X1"): "damp_pmos_bottoms", ("core", "X2"): "damp_pair_tops",
     ("core", "X3"): "lim_nmos", ("core", "X4"): "lim_pair", ("core", "X5"): "lim_pmos", ("core", "X6"): "int_a",
