@@ -3,7 +3,7 @@
 * input pair, each device in its own n-well tied to its source
 xp1 da inp tail_a tail_a sg13_lv_pmos w=48u l=0.25u ng=8 ; gm/id 28 at 2 uA, gm0 Rs near 9
 xp2 db inn tail_b tail_b sg13_lv_pmos w=48u l=0.25u ng=8
-xrs tail_a tail_b vss rppd w=1u l=669.6u b=0 ; 172 kohm, 24 segments of 27.9 um; e follows this Rs against Rb in bias (11 segments of 27.55 um), and the 1.3% longer segment sets e between the limiter's tail steps
+xrs tail_a tail_b vss rppd w=1u l=666.24u b=0 ; 172 kohm, 24 segments of 27.76 um; e follows this Rs against Rb in bias (17 segments of 25.93 um), and the segment length sets e between the limiter's tail steps
 
 * phase lead across Rs
 * the lead cancels the mirror lag at f0 together with the tails' own capacitance; it is sized to
@@ -11,7 +11,7 @@ xrs tail_a tail_b vss rppd w=1u l=669.6u b=0 ; 172 kohm, 24 segments of 27.9 um;
 * because a lead costs dynamic e at slow_cold and a lag adds it at fast_hot
 * two square halves in anti-parallel, so that each tail carries one top and one bottom plate;
 * lead is the side of each (layout/ota_degen.py LEAD), about 48 fF in all
-.param lead=3.97u
+.param lead=3.84u
 xcl1 tail_a tail_b cap_cmim w={lead} l={lead}
 xcl2 tail_b tail_a cap_cmim w={lead} l={lead}
 

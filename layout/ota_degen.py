@@ -10,7 +10,7 @@ import kit  # noqa: E402
 
 SALBLOCK, EXTBLOCK, TOPVIA1 = (28, 0), (111, 0), (125, 0)
 PITCH = 1.42
-RS_SEGMENT = 27.9
+RS_SEGMENT = 27.76
 RS_SEGMENTS = 24
 DEGEN_SEGMENT = 27.7
 TRACK = 0.7
@@ -20,7 +20,7 @@ NMOS_BOTTOM = (1.4, 1)
 NMOS_TOP = (12, 0.8)
 PMOS_BOTTOM = (1, 1)
 # side of each of the two anti-parallel lead caps (um), the schematic's lead parameter
-LEAD = 3.97
+LEAD = 3.84
 
 
 def snap(value):
