@@ -146,7 +146,74 @@ Second harmonic from the integrator pairs at sf_cold
    four and a half  fast_hot, 2 pF  0.60 %  1.12 %  615.1 kHz  98.2 mVpp
    ===============  ==============  ======  ======  =========  =========
 
-   The pairs' Gm recovers with the room, so f0 rises, and the swing at sf_cold falls by 9 to 12%. The room has an upper end as well. ref is PTAT, so a higher ref takes the room from the bank's tail sources at slow_hot: with five segments the bank keeps 226 mV against 309 mV, the nominal DC e at slow_hot falls from 8.74 to 7.50% and the dynamic e with 4 pF from 4.95 to 3.71%. With four and a half segments the bank keeps 267 mV and the two e figures are 8.23 and 4.50%, the dynamic e at slow_cold with 4 pF is unchanged (5.97 and 5.96%), and both integrator phases stay within 4.2 mrad at slow_cold, slow_hot and fast_hot (conductance, dynamic and phase benches without mismatch, 2026-12-25). At fast_hot with 2 pF, where the pairs keep 132 mV, the limiter makes 78% of the second harmonic. The reference is not changed yet, because the mirror bottoms of ota_degen, which are being resized, set da and with it the pair room. Whatever the bottoms, the pair should keep about 100 mV at sf_cold with 4 pF.
+   The pairs' Gm recovers with the room, so f0 rises, and the swing at sf_cold falls by 9 to 12%. The room has an upper end as well. ref is PTAT, so a higher ref takes the room from the bank's tail sources at slow_hot: with five segments the bank keeps 226 mV against 309 mV, the nominal DC e at slow_hot falls from 8.74 to 7.50% and the dynamic e with 4 pF from 4.95 to 3.71%. With four and a half segments the bank keeps 267 mV and the two e figures are 8.23 and 4.50%, the dynamic e at slow_cold with 4 pF is unchanged (5.97 and 5.96%), and both integrator phases stay within 4.2 mrad at slow_cold, slow_hot and fast_hot (conductance, dynamic and phase benches without mismatch, 2026-12-25). At fast_hot with 2 pF, where the pairs keep 132 mV, the limiter makes 78% of the second harmonic. The reference now has four segments of 426.25 um, the length of five old ones, because the larger bottoms and longer tops of ota_degen raise da, and because the same step also brings the DC e at slow_hot down to that at slow_cold (see Temperature slope of e with the stacked bank).
+
+Margin on e
+-----------
+
+Loss between the DC and the dynamic e
+   With ota_degen in all three places, 1.4u/1u NMOS and 1u/1u PMOS bottoms, the 12u/0.4u NMOS tops and a lead pair of 3.6 um, the dynamic e at slow_cold with 4 pF was 4.72% against a DC e of 10.78% (Rs segments of 28.4 um, extracted core, no mismatch, 2026-12-25). The 6.1 points were taken apart in copies of the dynamic deck. n2's own conductance, 0.107 uS at 400 kHz with the sensor node and ref_lim held, reaches the sensor node through the loop as C1 over C2 times itself (2.14 with 4 pF), which is 2.65 points. The sensor node's own conductance rises by 0.12 uS from 10 Hz to f0, 0.05 uS of it Rx. The lead that the phase rows need costs the rest, because with the lead caps taken out the dynamic e is 9.44%. Lengthening int_b's PMOS top from 1 to 2 um left n2's conductance at 0.110 uS, while NMOS tops of 0.8 um brought it to 0.064 uS. With 12u/0.8u tops in every ota_degen the dynamic e rose by 2.95 points at slow_cold with 4 pF and by 2.4 points at fast_hot with 2 pF, and the DC e by 0.5 points, because node 1 loses less through int_a's and the damping cell's outputs too. Tops of 1.2 um add so much mirror lag that int_b lagged 9.5 mrad at slow_hot and 9.3 mrad at fast_hot with a 4.3 um lead, and tops of 6u/0.8u, with half the gate on da and db, lost 5.3 and 6.2 points between the DC and the dynamic e at slow_cold and slow_hot. The tops are 12u/0.8u. The longer tops widen the NMOS row, so its ptap ring is sized in whole 0.34 um contact pitches from a ring known to pass Cnt.b, because the strips centre their contacts and other lengths put the corner contacts 0.165 um apart.
+
+Lead and phase across the corners
+   The lead pair follows the passives, while the mirror lag follows the MOS corner and the temperature, so one lead cannot hold both integrators at zero everywhere. With the lead at 3.84 um the phase bench gives +4.08 and +4.54 mrad (int_a, int_b) at slow_cold with 2 pF and -3.57 and -3.20 mrad at fast_hot with 2 pF, and every sign-off corner lies between (phase bench, extracted core, 2026-12-25). A lead at 3.97 um put int_b at +6.63 mrad at slow_cold. At the crossings int_b lags 5.41 mrad at ff_hot_low with 2 pF, so the lead that centres the sign-off corners leaves ff_hot_low out by 0.4 mrad, and moving it there would put slow_cold over 5 mrad. A lead costs dynamic e at slow_cold, where it leads, about 0.15 point for every mrad of the two integrators together. int_a and int_b now differ by at most 0.5 mrad at slow_cold and fast_hot, because the bank's six tails carry the same 24 fF, while at slow_hot int_b still lags int_a by 3.6 mrad.
+
+e against the supply
+   The nominal DC e at typ was 8.92, 10.43 and 11.73% at 1.08, 1.2 and 1.32 V on the K = 8 bias (conductance bench, extracted core, 2026-12-25), so the slow corners at 1.08 V and fast_hot at 1.32 V sat 2.8 points apart before process and temperature. With the bias and the bank on a fixed 1.2 V and the core alone on the swept supply the span was 0.77 points, which is the limiter's own gm over current. The rest is Iref, 1.8% over the 0.24 V. Holding xn1's drain at a fixed voltage took a third of it, so the channel-length modulation of the NMOS mirror devices whose drains follow vdd (xn1 at gp, the pbias feed) is the cause, while longer beta-multiplier PMOS (8 um) or longer mirror NMOS (16 um) changed the slope little. Wide, short upper devices (16u/2u) in every NMOS stack of the K = 8 bias cut the slope of Iref to 0.45% and the DC e at fast_hot by 1.45 points, at slow_cold by 0.56 and at slow_hot by 0.08. On the K = 24 bias, whose mirror devices are four 8u/8u in series, the span from 1.08 to 1.32 V is 2.15 points and the same upper devices bring it to 1.78. They are not drawn, because the stacks form a common-centroid array of one unit and the dynamic e at fast_hot with 2 pF holds its row without them.
+
+Temperature slope of e with the stacked bank
+   With the K = 24 bias and the stacked bank units, the DC e at slow_hot sat 1.7 points over slow_cold (11.15 against 12.89% with the bias on the schematic), against 0.1 point with the K = 8 bias and single units. The limiter's tail against a damping tail moved by 0.53% from slow_cold to slow_hot, and the unit current at slow_hot by 1% against slow_cold. A higher ref takes room from the bank's tails at slow_hot, where the tails run highest, and so lowers e there more than at slow_cold. With the reference's four segments at 426.25 um (ref 0.44 V at typ) the two slow corners are 0.34 point apart, the bank keeps 218 mV at slow_hot, and the pairs of ota_degen keep their room at sf_cold (see Second harmonic from the integrator pairs at sf_cold).
+
+Twice the limiter's mirror area
+   Limiter mirrors at twice the area and the same W/L (2.8u/2.8u NMOS, 1.4u/2.8u PMOS, each drawn as two halves in a common-centroid row) cut the limiter's share of sigma(e) from 0.385 and 0.203 to 0.291 and 0.118 points on the earlier core (shares run, slow_cold, 32 samples, 2026-12-25). On the final core they raised the DC e at slow_hot from 10.19 to 11.09% and lowered the dynamic e at slow_cold with 4 pF from 5.57 to 5.22%, because the slower mirrors lower f0 and take more real conductance at f0 than the cosine of their lag (nominal, extracted, 2026-12-25). The DC e ceiling at slow_hot and the dynamic e floor at slow_cold then no longer fit around the samples' spread, so the limiter keeps its 2u/2u and 1u/2u mirrors.
+
+sigma(e) by device group
+   ``make shares`` reruns the conductance deck at slow_cold over 32 samples with mismatch drawn in one group of devices at a time. Before is the signed-off design of commit c4491f2 (ota_damp with 4u/2u and 1u/1u bottoms, K = 8, single bank units), after is this revision (ota_degen in all three places, K = 24 with four-device NMOS stacks, every bank unit two 1.5u/4u in series and the limiter's units four of them, ref at 0.44 V). Both runs are from 2026-12-25. A 32-sample sigma is good to about 13%, and switching groups off changes the draw of the others, so the groups' root sum of squares and the sigma with every group on differ by more than that.
+
+   ====================================  ========  ========  ========  ========
+   group                                 devices   before    devices   after   
+   ====================================  ========  ========  ========  ========
+   damping NMOS self-cascode bottoms     4         0.193     4         0.755
+   damping PMOS self-cascode bottoms     2         0.190     2         0.179
+   damping pair and self-cascode tops    26        0.173     26        0.096
+   int_a                                 32        0.076     32        0.050
+   int_b                                 32        0.032     32        0.015
+   limiter pair                          16        0.013     16        0.025
+   limiter NMOS mirrors                  4         0.385     4         0.313
+   limiter PMOS mirror                   2         0.203     2         0.174
+   ref_lim follower                      162       0.026     162       0.018
+   bank units of the limiter tail        3         0.485     24        0.314
+   the other bank units                  59        0.049     196       0.043
+   bias beta-multiplier PMOS             72        0.300     200       0.203
+   bias NMOS mirror                      4         0.380     8         0.207
+   bias pbias feed                       4         0.152     8         0.089
+   bias pbias diode units                8         0.290     20        0.356
+   rppd (Rs, Rb and degeneration)        93        0.200     95        0.221
+   bias start-up                         11        0.000     5         0.000
+   reference and bench loads             6         0.001     6         0.000
+   root sum of squares                             0.959               1.054
+   all groups at once                              0.936               0.850
+   ====================================  ========  ========  ========  ========
+
+   The damping cell's NMOS bottoms are now the largest term by far. At 1.4u/1u they carry a quarter of ota_damp's 8 um2, and a larger bottom needs more lead across Rs, which widens the phase spread between slow_cold and fast_hot. The bias diodes stay single bank units (see Operating point with stacked diodes), the limiter's own mirrors are unchanged (see Twice the limiter's mirror area), and the bias and bank terms together fell from 0.76 to 0.57 points.
+
+Attempts at the e rows
+   The rows need the DC e at both slow corners inside 3 to 12% and the dynamic e at slow_cold with 4 pF at 3.5% or more in every one of 64 samples, with 4.0% aimed at. The attempts of this revision, on the extracted blocks:
+
+   ==  ==========================================================  ===================================================================
+   #   change                                                      result
+   ==  ==========================================================  ===================================================================
+   1   ota_degen everywhere with 1.4u/1u and 1u/1u bottoms,        DC e 10.78% and dynamic e 4.72% at slow_cold with 4 pF, nominal;
+       0.4 um tops, 3.6 um lead, Rs segments of 28.4 um            the loss from DC to dynamic e is 6.1 points
+   2   12u/0.8u tops, 3.97 um lead, Rs of 27.9 um, C2 of 36 um,    DC e 7.54 to 11.82% (sigma 1.02), dynamic e 2.99 to 7.26% (sigma
+       K = 8 bias and single bank units                            1.02, 63 samples) at slow_cold with 4 pF
+   3   K = 24 bias, stacked bank units, 25.93 um bias segments,    DC e 6.81 to 11.73% (sigma 0.86) at slow_cold and 7.80 to 14.22%
+       ref at 0.44 V, Rs of 27.76 um, 3.84 um lead                 (sigma 1.17) at slow_hot; dynamic e 2.45 to 7.33% (sigma 0.84) at
+                                                                   slow_cold with 4 pF and 6.99 to 10.33% at fast_hot with 2 pF
+   4   3 with limiter mirrors of twice the area                    DC e at slow_hot 11.09% against 10.19%, dynamic e at slow_cold
+                                                                   5.22% against 5.57%, nominal; not kept
+   ==  ==========================================================  ===================================================================
+
+   Attempt 2 comes from 64-sample runs of ``signoff sim`` on 2026-12-25, attempt 3 the clean-clone sign-off run of the same day. In attempt 3 the loss from the DC to the dynamic e is 4.40 points with a spread of 0.13 point over the 64 samples, so the dynamic e follows the DC e one for one, and sample 51, whose DC e is the lowest (6.81%), gives the lowest dynamic e (2.45%, 3.9 sigma under the mean). The DC e ceiling at slow_hot and the dynamic e floor at slow_cold are 8.5 points apart, and the samples need 2.3 sigma on each side of both centres plus the 4.4 points of loss, which the slow_hot spread of 1.17 points does not leave. The DC e row misses at slow_hot in 2 samples and dynamic_epsilon in 1, both on signoff/pending. The 4.0% margin is reached in 62 of 64 samples.
 
 Bias and mirror bank
 --------------------
@@ -176,7 +243,7 @@ Operating point with stacked diodes
    Diodes of four bank units each, two in parallel over two in series, carried a unit current from four times a unit's area. With a middle node for every pair, the operating point of the whole chip failed at slow_cold in the conductance and phase benches without mismatch (singular matrix, then gmin and source stepping failed). With the two pairs of one unit current sharing all three inner nodes it converged there, but still failed in 2 of 8 mismatch samples of the conductance bench at slow_cold. Diodes of eight single bank units, as before the K change, converge in all 8 samples. The diodes therefore keep their old area, and their share of sigma(e) is that of the K = 8 bias.
 
 e off centre with K = 24
-   The conductance and dynamic benches at slow_cold with 4 pF give a DC e of 9.10% and a dynamic e of 5.97% with K = 8, 4.57% and 0.98% on the first cut with K = 24, and 4.20% and 0.99% with the bias and bank as they are now (nominal, extracted). Rb grew by 1.545 times for ln 24 / ln 8 = 1.528, but the bias_alone bench gives a unit current of 244.6 nA at typ and 168.1 nA at slow_cold with K = 8 against 227.8 and 158.3 nA on the first cut (229.3 and 158.7 nA now), so Iref fell by 6 to 7%. g_lim fell with it from 9.57 to 9.07 uS at slow_cold while g_damp moved from 8.78 to 8.68 uS. Iref was kept as the first cut set it, so the dynamic_epsilon row (at least 3.5%) fails at slow_cold. An Rb of 16 segments would raise Iref by about 6%, or Rs can follow.
+   The conductance and dynamic benches at slow_cold with 4 pF give a DC e of 9.10% and a dynamic e of 5.97% with K = 8, 4.57% and 0.98% on the first cut with K = 24, and 4.20% and 0.99% with the bias and bank as they are now (nominal, extracted). Rb grew by 1.545 times for ln 24 / ln 8 = 1.528, but the bias_alone bench gives a unit current of 244.6 nA at typ and 168.1 nA at slow_cold with K = 8 against 227.8 and 158.3 nA on the first cut (229.3 and 158.7 nA now), so Iref fell by 6 to 7%. g_lim fell with it from 9.57 to 9.07 uS at slow_cold while g_damp moved from 8.78 to 8.68 uS. An Rb of 16 segments would raise Iref by about 6%, but the drawn Rb must have an odd count to end on the far side of its array. Every resistor of the bias is therefore drawn with segments of 25.93 um, so that Rb keeps its 17 segments at the length of 16 old ones and the NMOS degeneration keeps its ratio to Rb.
 
 Limiter units off the other units
    The limiter's three bank units were made four units in parallel over four in series, sixteen times a unit's area. With the outputs at 0.6 V such a stack carries 0.70, 0.68 and 0.80% more than a single 1.5/8 um unit at typ, slow_cold and fast_hot, and bank_unit_error was 0.66, 0.65 and 0.76%. The cause is not the body effect (a deck of the stacks alone, fed as in bench/bank.sp): a stack with a common bulk is one long device, and with each device in its own well the offset grows to 12%. It is the single device's higher output conductance, because the offset of a two by two stack grows from 0.34% with the output at 0.3 V to 0.71% at 0.8 V (typ). A single 3/16 um device is beyond the model's 10 um, and a 3 um wide device carries 5.7% less per width than a 1.5 um one. Every bank unit is now two 1.5/4 um devices in series, and each limiter unit two such units in parallel over two in series, four times a unit's area. The diodes are bank units, so the unit current stays a quarter of Iref. The limiter stack is then 0.05% under, 0.15% under and 0.02% over a unit, and bank_unit_error is 0.05, 0.14 and 0.02%.
@@ -244,6 +311,12 @@ Chain time-out
 
 Harmonics bench after the identical damping cell
    The harmonics bench still placed ota_damp, which the core no longer has, so it did not run. Its probe source on the bench capacitor ran from the sensor node to the far side of Rx, so Rx was shorted. The bench now places ota_degen as the core does and has the probe in series with Rx and Cx. Its wiring capacitors are the extracted core's capacitors on each node less those of the cells' own extractions (72 fF on the sensor node, 26 fF on n2 and 28 fF on ref_lim, where the bench had 67, 40 and 30 fF). The cells come from their own extractions with fingers joined, so at typ with 3 pF the bench runs at 461.6 kHz and 70.1 mVpp against the chain's 458.4 kHz and 74.9 mVpp, and gives 0.38% second harmonic against the chain's 0.43%.
+
+No operating point with KLU in one sample
+   The dynamic bench found no operating point in sample 46 of 64 at slow_cold with 4 pF on the new core (singular matrix, then gmin and source stepping failed), so the row was not measured. The same deck converges on ngspice's own sparse solver and gives the nominal figure of the KLU run within 0.05%, and with more gmin steps it converged to a state with the bias off (-42.6%). The conductance and dynamic decks now switch to the sparse solver for their AC runs, while the chain keeps KLU for its transient.
+
+Damping fault no longer seen by the model
+   The planted fault that draws the damping cell's Rs with 48 segments was caught by the model_frequency row, because at a dynamic e near 90% the transistor oscillation ran 3 to 11% under the model's f0. On this revision the model follows it within 1.7% (frequency_error_pct 0.20 to 1.71% at the four corners in the sign-off's fault run, 2026-12-25), so the fault passed. The fault is now judged by dynamic_epsilon_high, which it takes to 93.4% at fast_hot with 2 pF against 10.5%.
 
 Counter
 -------

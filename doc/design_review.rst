@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading it against the specification, the locked rows and the reference paper, and working each case by hand from the kit's model files. A second review of the plan followed with four more cases (S1 to S4). The first cut was then reviewed with its own benches (C1 to C9), the revised plan once more (D1 to D7), the drawn blocks by their extracted netlists (L1 to L9), and the drawn blocks once more in the sign-off on a clean clone (E1 to E5). Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. A row marked pending is on signoff/pending and is printed by every sign-off run.
+The plan was reviewed before any design work by reading it against the specification, the locked rows and the reference paper, and working each case by hand from the kit's model files. A second review of the plan followed with four more cases (S1 to S4). The first cut was then reviewed with its own benches (C1 to C9), the revised plan once more (D1 to D7), the drawn blocks by their extracted netlists (L1 to L9), the drawn blocks once more in the sign-off on a clean clone (E1 to E5), and the signed-off design by its netlists, pending entries and plots (F1 to F6, F4 with the work on the model). Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. A row marked pending is on signoff/pending and is printed by every sign-off run.
 
 First review
 ------------
@@ -329,6 +329,46 @@ The landed drawn blocks were run through the whole sign-off on a clean clone, th
    * - E5
      - The damping cell differs from the integrators, where the specification names a third identical cell.
      - minor
-     - Not closed. Attempts 2 and 3 with one cell for all three places kept sigma(e) near 0.9 points but put 24 and 64 of 64 samples of the dynamic e at slow_cold under 3.5%.
-     - damping_identical (pending)
+     - Closed by ota_degen in all three places (F2).
+     - the core's netlist and LVS; the epsilon and dynamic rows
+
+Review of the signed-off design
+-------------------------------
+
+The signed-off design was read as netlists, pending entries, benches and datasheet plots, and a clean clone was run through ``.ci/run``. The figures under Covered by come from the clean-clone sign-off run of 2026-12-25 on the revision that answers these findings, unless a bench run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The dynamic e met its row by a redraw of the samples, not by design: sample 7 gave 3.575% against 3.5% at slow_cold with 4 pF, and with sigma(e) of 0.92 point about half of all draws of 64 samples would miss.
+     - serious
+     - Not closed. The bias went to K = 24 with larger mirrors, every bank unit became a stack and the limiter's tail units four times the area, the damping cell's bottoms grew, and the loss from the DC to the dynamic e fell by 1.6 points with longer NMOS tops. sigma(e) is 0.86 point at slow_cold and 1.17 at slow_hot, and sample 51 lies 3.9 sigma under the mean. The 4.0% margin is not reached.
+     - dynamic_epsilon (pending: 2.45 to 7.33%, one sample under 3.5%); epsilon (pending at slow_hot); the shares table in doc/design_notes.rst; ``make chain-mismatch``
+   * - F2
+     - The attempts at one cell in all three places left e off centre by about 2.2 points of DC e.
+     - serious
+     - ota_degen is the damping cell and ota_damp is removed. e is centred with Rs segments of 27.76 um against Rb's 17 of 25.93 um, and ref at 0.44 V brings slow_hot to slow_cold.
+     - epsilon (6.81 to 11.73% at slow_cold, 7.80 to 14.22% at slow_hot, pending), dynamic_epsilon_high (6.99 to 10.33%)
+   * - F3
+     - int_b lagged int_a by about 3.5 mrad from one cell, because of where it was drawn.
+     - serious
+     - int_a and int_b are drawn as mirror images, the bank's six tails carry 23.7 to 24.2 fF, and one lead pair of 3.84 um serves both. The node-by-node comparison of the two extractions is in doc/design_notes.rst.
+     - integrator_a_phase (0.52 to 4.08 mrad), integrator_b_phase (0.68 to 4.54 mrad); crossings (pending: int_b 5.41 mrad at ff_hot_low with 2 pF)
+   * - F5
+     - f0 at typical with 3 pF was 459 kHz, 2% inside the row's lower end, and the THD there 0.83% against the 0.8% stretch goal.
+     - minor
+     - C2 of 36 um (1.95 pF) and the longer NMOS tops raise f0 and Q together.
+     - frequency (504.9 kHz), thd_typical (0.795%)
+   * - F6
+     - The second harmonic was 0.41% at typical with 3 pF and 1.39% at sf_cold with 4 pF, which van der Pol limiting does not make.
+     - serious
+     - The ota_degen pairs were short of room between their tails and NMOS diodes at sf_cold, so each cell's Gm moved with its input's common mode. ref rose from 0.35 to 0.44 V at typ. At typ the limiter's tail coupling through its gate capacitance makes most of what is left. The chain prints hd2_pct.
+     - thd (at most 1.12%), thd_typical, the harmonics bench (``make harmonics``), the crossings' chain runs
 
