@@ -10,11 +10,11 @@ The core, the bias and the mirror bank are drawn on SG13G2 by one klayout.db scr
      - Size (um)
      - Arrangement
    * - core
-     - 281.7 x 250.8
-     - int_a, int_b as its mirror image, the damping cell as int_a, then the limiter, in one row; two channels of Metal5 buses: above the row sensor, ref_lim and vdd with ref and vss (outwards: ref, vss, sensor, vdd, ref_lim), the follower above them; under the row n2 with ref and vss (outwards: vss, ref, n2), C2 under them. n2 is in no channel with sensor or ref_lim, and no drop of one crosses a bus of the other. ref and vss join their two buses on Metal4 at the left end of the row
+     - 303.1 x 247.5
+     - int_a, int_b as its mirror image, the damping cell as int_a, then the limiter, in one row; two channels of Metal5 buses: above the row sensor, ref_lim and vdd with ref and vss (outwards: ref, vss, sensor, vdd, ref_lim), the follower above them; under the row n2 with ref and vss (outwards: vss, ref, n2), C2 (36 um square) under them. n2 is in no channel with sensor or ref_lim, and no drop of one crosses a bus of the other. ref and vss join their two buses on Metal4 at the left end of the row
    * - ota_degen
-     - 71.2 x 94.7
-     - input pair as ABBA halves of 24 um, each half in its own n-well tied to its source, with end dummies, drawn so that the A side (inp, tail_a, da) and the B side (inn, tail_b, db) mirror each other about the middle of the active: the A gates, ties and inp line below the pair, the B ones above it, and four Metal2 bars across the whole pair (da, tail_a, tail_b, db from the bottom); two straight Metal3 tail lines one rs pitch apart on the pair's right, through the lead capacitance and up to Rs; the lead capacitance as two cap_cmim halves in anti-parallel, one above the other between the tail lines, so that each tail carries one top and one bottom plate; Rs of 24 rppd segments of 27.55 um as two serpentines of 12 that end side by side over the tail lines, their outer ends joined on Metal2 under the array, with a dummy at each end; the mirror resistors in interleaved arrays of 7 segments of 27.7 um; the four NMOS self-cascode bottoms in one row in a ptap ring, with the PMOS mirror in a vdd well above it; the NMOS row and the r1 to r4 array placed as mirror images, so that the sources' stair to r1 to r4 stays under the NMOS; the NMOS and PMOS bottoms are the draw parameters nmos_bottom and pmos_bottom, and the side of each lead half the parameter lead (LEAD, 2.92 um, the schematic's lead)
+     - 78.4 x 95.9
+     - input pair as ABBA halves of 24 um, each half in its own n-well tied to its source, with end dummies, drawn so that the A side (inp, tail_a, da) and the B side (inn, tail_b, db) mirror each other about the middle of the active: the A gates, ties and inp line below the pair, the B ones above it, and four Metal2 bars across the whole pair (da, tail_a, tail_b, db from the bottom); two straight Metal3 tail lines one rs pitch apart on the pair's right, through the lead capacitance and up to Rs; the lead capacitance as two cap_cmim halves in anti-parallel, one above the other between the tail lines, so that each tail carries one top and one bottom plate; Rs of 24 rppd segments of 27.76 um as two serpentines of 12 that end side by side over the tail lines, their outer ends joined on Metal2 under the array, with a dummy at each end; the mirror resistors in interleaved arrays of 7 segments of 27.7 um; the four NMOS self-cascodes (1.4/1 um bottoms under 12/0.8 um tops in two fingers) in one row in a ptap ring sized in whole contact pitches, with the PMOS mirror in a vdd well above it; the NMOS row and the r1 to r4 array placed as mirror images, so that the sources' stair to r1 to r4 stays under the NMOS; the NMOS and PMOS bottoms are the draw parameters nmos_bottom and pmos_bottom (NMOS_BOTTOM, PMOS_BOTTOM), the NMOS top the constant NMOS_TOP, and the side of each lead half the parameter lead (LEAD, 3.84 um, the schematic's lead)
    * - ota_limiter
      - 46.8 x 95.2
      - input pair interdigitated finger by finger (ABBA) in its tail well with a dummy finger at each end; NMOS row symmetric about its centre in a ptap ring; six 524 um resistors as interleaved segments of 65.5 um
@@ -23,12 +23,12 @@ The core, the bias and the mirror bank are drawn on SG13G2 by one klayout.db scr
      - input pair AABBBBAA with end dummies in a vdd well; matched NMOS stacks side by side in a ptap ring; the two 62 um cap_cmim loads to one side
    * - bias
      - 210.5 x 147.3
-     - the 25 40/4 um PMOS units in a 5 by 5 common centroid with xp1 in its own vdd well in a hole of the sp2 well; Rb of 17 segments of 27.55 um; the four degeneration resistors of 21 segments interleaved ABCDDCBA with dummies; the four NMOS mirror stacks of four 8/8 um devices in two rows, each row mirrored about its centre so that every stack has its centroid in the middle; one row of eight diode bank units with a dummy unit at each end
+     - the 25 40/4 um PMOS units in a 5 by 5 common centroid with xp1 in its own vdd well in a hole of the sp2 well; Rb of 17 segments of 25.93 um; the four degeneration resistors of 21 segments interleaved ABCDDCBA with dummies; the four NMOS mirror stacks of four 8/8 um devices in two rows, each row mirrored about its centre so that every stack has its centroid in the middle; one row of eight diode bank units with a dummy unit at each end
    * - mirror_bank
      - 106.1 x 103.9
      - the generator's 8 by 9 common-centroid placement (scripts/gen_mirror_bank.py) inside a ring of dummy units, one vdd n-well; every unit is two 1.5/4 um devices in series on one active, and each of the limiter's three units is two units in parallel over two in series; each output has one short segment per unit row and one Metal5 trunk, on alternating Metal2 and Metal4 tracks; the trunk order, and a 12 um stub below ta_a's lowest row, put the six tails of the degenerated pairs within 0.5 fF of each other; pbias on Metal3 over the channels
 
-Rs (core) and Rb (bias) use the same 27.55 um segment, 24 and 17 of them, so that the contact and end resistance of each segment cancels in the ratio Rs/Rb that sets e. The two resistors are in different blocks and cannot be interleaved, so their ratio rests on the unit segment and the die-level gradient between the blocks.
+Rs (core) is 24 segments of 27.76 um and Rb (bias) 17 segments of 25.93 um, every bias resistor sharing that length. Each segment's contact and end resistance, about 1% of it, then differs between the two by 0.06% of the ratio Rs/Rb that sets e. The two resistors are in different blocks and cannot be interleaved, so their ratio rests on the unit segment and the die-level gradient between the blocks.
 
 .. image:: layout_core.png
 .. image:: layout_bias.png
@@ -66,7 +66,7 @@ Simulated netlists
 
 Every sign-off simulation of a drawn block uses build/netlists/BLOCK.spice, which ``make netlists`` writes from Magic's extraction with measure/extracted.py:
 
-- Magic extracts no n-well capacitance. Each well named on TEXT (63/0) gets C = 0.07013 fF/um2 x area + 0.4713 fF/um x perimeter, the zero-bias values of the kit's n-well diode (ddnwpsub). The drawn wells give 33.7 fF for each OTA tail (two wells of 45.8 um2), 49.5 fF for the limiter's tail and 386.9 fF for the bias's sp2 well.
+- Magic extracts no n-well capacitance. Each well named on TEXT (63/0) gets C = 0.07013 fF/um2 x area + 0.4713 fF/um x perimeter, the zero-bias values of the kit's n-well diode (ddnwpsub). The drawn wells give 33.7 fF for each OTA tail (two wells of 45.8 um2), 49.5 fF for the limiter's tail and 919.4 fF for the bias's sp2 well.
 - Magic gives each rppd body a node of its own with no DC path, and ``signoff extract`` ties each to ground through 1e15 ohm. Those ties are 1e11 ohm here, because with 1e15 ohm the first 10 us of the chain at fast_hot with 2 pF took 96 s against 10 s (ngspice run by hand on 2026-12-24), and 1e13 ohm took 97 s.
 - Series rppd segments are joined into devices of up to four segments, counted from the end whose name sorts first (a drawn name before Magic's net_X_Y), so that a cell and its mirror image get the same sections whatever order Magic lists their segments in. Each joint adds 0.269 um of length for its two contact ends, and each capacitor on a joined node is split between the device's ends. The model puts half of a device's body capacitance at each end, so Rs stays a ladder of six sections: one device for all of Rs gave three times the lead of its distributed capacitance.
 - Shorted dummy devices are dropped, and the bank's untied substrate goes to ground.
