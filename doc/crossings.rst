@@ -45,6 +45,59 @@ The sign-off corners pair slow transistors with low supply and worst-case passiv
 Runs
 ----
 
+On this revision (ota_degen in all three places with 12u/0.8u tops and a 3.84 um lead pair, the K = 24 bias, the stacked bank and ref at 0.44 V) only the phase bench was run at the crossings (``signoff sim bench/crossings.toml phase`` with 2 and 4 pF, extracted core, 2026-12-25). int_b lags 5.41 mrad at ff_hot_low with 2 pF, over the 5 mrad of the integrator phase rows, and 4.37 mrad with 4 pF. Every other crossing lies within 4.85 mrad (int_b at fs_hot with 2 pF), with the highest lead at ff_wcs (3.67 mrad) and ss_cold (1.46 mrad). ff_hot_low stays on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - int_a, 2 pF
+     - int_b, 2 pF
+     - int_a, 4 pF
+     - int_b, 4 pF
+   * - ss_cold
+     - +1.05 mrad
+     - +1.46 mrad
+     - +0.81 mrad
+     - +0.97 mrad
+   * - ff_hot_low
+     - -4.63 mrad
+     - -5.41 mrad
+     - -3.53 mrad
+     - -4.37 mrad
+   * - ss_bcs
+     - -2.40 mrad
+     - -2.06 mrad
+     - -1.84 mrad
+     - -1.77 mrad
+   * - ff_wcs
+     - +3.16 mrad
+     - +3.67 mrad
+     - +2.43 mrad
+     - +2.69 mrad
+   * - sf_cold
+     - -0.33 mrad
+     - +0.19 mrad
+     - -0.24 mrad
+     - -0.01 mrad
+   * - sf_hot
+     - -0.81 mrad
+     - -1.52 mrad
+     - -0.60 mrad
+     - -1.34 mrad
+   * - fs_cold
+     - +0.64 mrad
+     - +1.08 mrad
+     - +0.50 mrad
+     - +0.67 mrad
+   * - fs_hot
+     - -1.50 mrad
+     - -4.85 mrad
+     - -1.10 mrad
+     - -3.96 mrad
+
+``make crossings`` and ``make crossings-chain`` were not run through on this revision. The larger bias and bank made each transistor run three to four times slower (see Sign-off time in the README), a chain at a crossing now takes about 20 CPU minutes, and the runs were stopped to leave the machine to the clean-clone sign-off. The table that follows is the record of the earlier design and has not been repeated.
+
 Every crossing was run once on 2026-12-24 with ``make crossings`` and ``make -k -j4 crossings-chain`` on the schematic, nominal with no mismatch. The chain ran at each crossing's own supply and temperature. The table below is written by scripts/crossings_table.py from the sign-off tables of those runs, and from the run logs for the two rows that need mismatch samples. The frequency, supply_current and thd_typical rows hold at their own conditions only, so their status at a crossing means nothing. int_b's net lag passes the 5 mrad of the integrator phase rows at two hot crossings with 2 pF (6.05 mrad at ff_hot_low and 5.09 mrad at fs_hot). A lag adds to the dynamic e, and the chain at those crossings gives a THD of 0.90% and 0.82% with 2 pF. A larger lead capacitor across Rs would move slow_cold, where int_a sits at -0.01 mrad, into a lead, which costs dynamic e where it is smallest, so both cases are listed in signoff/pending.
 
 .. list-table::

@@ -1,7 +1,7 @@
 sabcap datasheet
 ================
 
-sabcap converts the capacitance of a 2 to 4 pF humidity sensor into a period that a 16 MHz clock can count. The sensor is the timing capacitor of a two-integrator OTA-C oscillator near 500 kHz, whose amplitude is bounded by the tanh saturation of a weak-inversion limiter OTA (van der Pol limiting) with no automatic gain control loop. A hysteretic comparator squares the oscillation, and the reciprocal counter sabcap_counter measures the time of 2^k periods. The analog part runs from one supply of 1.08 to 1.32 V between -40 and 85 C and draws about 32 uA at typical (chain testbench, clean-clone CI run of commit ce0c043). It is built on IHP SG13G2 with sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd, and the counter is synthesised onto sg13g2_stdcell.
+sabcap converts the capacitance of a 2 to 4 pF humidity sensor into a period that a 16 MHz clock can count. The sensor is the timing capacitor of a two-integrator OTA-C oscillator near 500 kHz, whose amplitude is bounded by the tanh saturation of a weak-inversion limiter OTA (van der Pol limiting) with no automatic gain control loop. A hysteretic comparator squares the oscillation, and the reciprocal counter sabcap_counter measures the time of 2^k periods. The analog part runs from one supply of 1.08 to 1.32 V between -40 and 85 C and draws about 33 uA at typical (chain testbench, clean-clone CI run of commit ad9853b). It is built on IHP SG13G2 with sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd, and the counter is synthesised onto sg13g2_stdcell.
 
 Block diagram
 -------------
@@ -92,24 +92,24 @@ The counter runs on the logic supply of sg13g2_stdcell. out swings between vdd a
 Theory of operation
 -------------------
 
-Simulated figures in this section come from the run of the electrical table, the clean-clone CI run of commit ce0c043 (2026-12-25). Figures said to be designed are the targets written beside the devices in circuit/.
+Simulated figures in this section come from the run of the electrical table, the clean-clone CI run of commit ad9853b (2026-12-25). Figures said to be designed are the targets written beside the devices in circuit/.
 
 Oscillator
 ~~~~~~~~~~
 
-Integrator B drives n2 from the sensor node with a sign inversion, and integrator A drives the sensor node from n2. With C1 the sensor's capacitance plus that of the sensor node, and C2 the capacitance of n2 (2.4 pF of cap_cmim, with the wiring and the inputs on n2 about 2.8 pF), the loop oscillates at
+Integrator B drives n2 from the sensor node with a sign inversion, and integrator A drives the sensor node from n2. With C1 the sensor's capacitance plus that of the sensor node, and C2 the capacitance of n2 (1.95 pF of cap_cmim, plus the wiring and the inputs on n2), the loop oscillates at
 
 .. code-block:: text
 
    f0 = Gm / (2 pi sqrt(C1 C2))
 
-where Gm is the integrators' transconductance, about 9.3 uS at typical. The damping cell is an ota_degen-type cell in unity feedback, so it loads the sensor node with a conductance g_damp close to Gm, and the tank has
+where Gm is the integrators' transconductance, about 9.6 uS at typical. The damping cell is an ota_degen-type cell in unity feedback, so it loads the sensor node with a conductance g_damp close to Gm, and the tank has
 
 .. code-block:: text
 
    Q = 2 pi f0 C1 / g_damp = sqrt(C1 / C2)      (near 1)
 
-The limiter adds a negative conductance of (1 + e) g_damp, so e g_damp is left at small signal and the oscillation grows. e is set by the bank ratio, the resistor ratio Rs/Rb and ln K, and not by any absolute value. Its DC value lies near 8%. The dynamic e, the net conductance of the sensor node at f0 with every loop closed and the sensor's Rx included, is about 2 points lower, and it is this value that sets the amplitude and the distortion.
+The limiter adds a negative conductance of (1 + e) g_damp, so e g_damp is left at small signal and the oscillation grows. e is set by the bank ratio, the resistor ratio Rs/Rb and ln K, and not by any absolute value. Its DC value lies near 10% at the slow corners. The dynamic e, the net conductance of the sensor node at f0 with every loop closed and the sensor's Rx included, is about 4.4 points lower at slow_cold with 4 pF, and it is this value that sets the amplitude and the distortion.
 
 Amplitude and distortion
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -120,7 +120,7 @@ The limiter is a PMOS pair in weak inversion, whose output current goes as tanh(
 
    A = 4 n UT sqrt(e)       (peak, or 8 n UT sqrt(e) peak to peak)
 
-The model takes the limiter's measured transfer curve in place of the tanh and gives 71.5 mVpp at typical with 3 pF, where the chain gives 72.2 mVpp (both in the run of the electrical table). The swing grows with absolute temperature, and the 30 mVpp floor binds at slow_cold with 4 pF, where UT is smallest and the dynamic e lowest. The third harmonic of a van der Pol oscillator gives a sensor-node THD of
+The model takes the limiter's measured transfer curve in place of the tanh and gives 72.9 mVpp at typical with 3 pF, where the chain gives 73.9 mVpp (both in the run of the electrical table). The swing grows with absolute temperature, and the 30 mVpp floor binds at slow_cold with 4 pF, where UT is smallest and the dynamic e lowest. The third harmonic of a van der Pol oscillator gives a sensor-node THD of
 
 .. code-block:: text
 
@@ -131,20 +131,20 @@ so distortion rises with e and falls with Cx. It binds at fast_hot with 2 pF.
 Bias and reference
 ~~~~~~~~~~~~~~~~~~
 
-The bias is a PMOS beta multiplier in weak inversion with a mirror ratio K = 24 and an rppd Rb of 468 um. Its current
+The bias is a PMOS beta multiplier in weak inversion with a mirror ratio K = 24 and an rppd Rb of 441 um (17 segments of 25.93 um). Its current
 
 .. code-block:: text
 
    Iref = n UT ln K / Rb
 
-is about 1 uA at 27 C and rises with temperature as UT / Rb does. The mirror bank gives every tail a whole number of 0.25 uA units from one common-centroid array. Four units into 1364 um of rppd, with 10 pF across it, make ref, near 0.35 V at 27 C. The OTA inputs sit at ref.
+is about 1 uA at 27 C and rises with temperature as UT / Rb does. The mirror bank gives every tail a whole number of 0.25 uA units from one common-centroid array. Four units into 1705 um of rppd, with 10 pF across it, make ref, near 0.44 V at 27 C, which leaves the ota_degen input pairs about 100 mV at the cold crossing with slow NMOS and fast PMOS. The OTA inputs sit at ref.
 
 The integrators and the damping cell compare with ref. The limiter takes its reference from the slow mean of the sensor node (ref_lim), and the comparator from the slow mean of n2 (cref), each through a gm-C follower with an 11 pF load. The offsets of the degenerated OTAs, which move the DC levels of the sensor node and n2 by some tens of mV, therefore reach neither the limiter nor the comparator.
 
 Comparator
 ~~~~~~~~~~
 
-The comparator compares n2 with cref. A PMOS input pair drives a cross-coupled NMOS load, which is designed for a full hysteresis of about 5.5 mV at typical, so that noise on n2 near a crossing gives one edge only. An output stage and an inverter drive out rail to rail. Over the 64 mismatch samples at slow_cold the trip points lie at most 7.9 mV from the mean of n2 and the hysteresis ranges from 2.7 to 10.0 mV (trip testbench, in the run of the electrical table). n2 swings Q times as much as the sensor node, so both trip points stay inside its swing at the 30 mVpp floor.
+The comparator compares n2 with cref. A PMOS input pair drives a cross-coupled NMOS load, which is designed for a full hysteresis of about 5.5 mV at typical, so that noise on n2 near a crossing gives one edge only. An output stage and an inverter drive out rail to rail. Over the 64 mismatch samples at slow_cold the trip points lie at most 7.3 mV from the mean of n2 and the hysteresis ranges from 3.7 to 11.5 mV (trip testbench, in the run of the electrical table). n2 swings Q times as much as the sensor node, so both trip points stay inside its swing at the 30 mVpp floor.
 
 Counting
 ~~~~~~~~
@@ -155,15 +155,15 @@ sabcap_counter synchronises osc with two flip-flops and counts clk periods betwe
 
    count = 2^k f_clk / f0    (within one count)
 
-Because f0 goes as C1^(-1/2), count goes as the square root of C1, and a change of capacitance dC gives dcount / count = dC / (2 C1). At 3 pF with k = 9 (1.1 ms) count is about 17,800, and one count is about 0.4 fF. The capacitance error of one conversion is the oscillator's accumulated jitter over the conversion and one clock period of quantization at each end, which the model gives as 0.9 to 1.3 fF rms at 1 ms.
+Because f0 goes as C1^(-1/2), count goes as the square root of C1, and a change of capacitance dC gives dcount / count = dC / (2 C1). At 3 pF with k = 9 (1.0 ms) count is about 16,200, and one count is about 0.5 fF. The capacitance error of one conversion is the oscillator's accumulated jitter over the conversion and one clock period of quantization at each end, which the model gives as 0.8 to 1.2 fF rms at 1 ms.
 
-count has 21 bits, so k = 15 fits down to 250 kHz. f0 and count move with process and temperature as Gm does (343 to 611 kHz over the corners and sensor range), so the sensor's capacitance is found from count by a calibration of the system in which sabcap is placed. C1 is proportional to count squared.
+count has 21 bits, so k = 15 fits down to 250 kHz. f0 and count move with process and temperature as Gm does (380 to 672 kHz over the corners and sensor range), so the sensor's capacitance is found from count by a calibration of the system in which sabcap is placed. C1 is proportional to count squared.
 
 Special cases
 ~~~~~~~~~~~~~
 
 Start-up
-   The bias has a start-up branch that injects current until the beta multiplier runs at about 40% of its current and injects none afterwards. The oscillator starts from the displacement of the sensor node and n2 during the supply ramp. For a designed 20 to 45 us after the bias starts, the hold block ties ref_lim to the sensor node and cref to n2, so that the followers do not have to slew across their 11 pF. Amplitude reaches 90% of its final value within 41 to 59 cycles of a 10 us supply ramp at 3 pF.
+   The bias has a start-up branch that injects current until the beta multiplier runs at about 40% of its current and injects none afterwards. The oscillator starts from the displacement of the sensor node and n2 during the supply ramp. For a designed 20 to 45 us after the bias starts, the hold block ties ref_lim to the sensor node and cref to n2, so that the followers do not have to slew across their 11 pF. Amplitude reaches 90% of its final value within 40 to 60 cycles of a 10 us supply ramp at 3 pF.
 
 First result
    The first result after reset is dropped, so the first valid comes two conversions after the first synchronised rising edge of osc. A high osc at the release of rst_n is not taken as an edge.
@@ -240,7 +240,7 @@ The row names are those of signoff/sabcap.limits.toml and signoff/sabcap.toml, w
 Typical curves
 --------------
 
-Every curve is drawn by scripts/plots.py (``make plots``) from the clean-clone CI run of commit ce0c043 (2026-12-25), whose name each plot carries.
+Every curve is drawn by scripts/plots.py (``make plots``) from the clean-clone CI run of commit ad9853b (2026-12-25), whose name each plot carries.
 
 .. figure:: frequency.png
 
@@ -285,7 +285,7 @@ sabcap_counter is synthesised by Yosys and placed and routed by the stock OpenRO
    * - count range
      - 1 to 2^21 - 1, the top value with overflow
 
-.. list-table:: Routed counter, from the flow bench in the clean-clone CI run of commit ce0c043 (2026-12-25)
+.. list-table:: Routed counter, from the flow bench in the clean-clone CI run of commit ad9853b (2026-12-25)
    :header-rows: 1
 
    * - Figure
@@ -318,11 +318,11 @@ The core, the bias and the mirror bank are drawn (doc/layout.rst). The comparato
    * - Block
      - Size (um)
    * - core
-     - 267.7 x 204.0
+     - 303.1 x 247.5
    * - bias
-     - 141.5 x 88.2
+     - 210.5 x 147.3
    * - mirror_bank
-     - 101.9 x 79.3
+     - 106.1 x 103.9
 
 .. image:: layout_core.png
 .. image:: layout_bias.png
@@ -333,11 +333,9 @@ Known limitations
 
 The rows and parts still open are listed in signoff/pending, which every sign-off run prints.
 
-- integrator_b_phase misses at fast_hot with 2 and 3 pF (6.17 and 5.45 mrad against 5 mrad). Every chain row holds at that corner, and the dynamic e, which judges the loop as a whole, holds in every sample. Three attempts are recorded in signoff/pending.
-- The THD stretch goal at typical (0.8%) is missed at 0.83%.
-- The figures here come from a run whose damping cell had larger mirror bottoms than the integrators (ota_damp). The damping cell is now the integrators' own cell, and the spread of e with its smaller bottoms has not been run since (signoff/pending).
-- At two crossings of the specification's ranges (ff_hot_low and fs_hot, 1.08 V and 85 C, 2 pF) the integrator B phase is 6.05 and 5.09 mrad (doc/crossings.rst).
-- The dynamic e at slow_cold with 4 pF holds 3.5% in every sample, but by 0.08 points in its worst.
+- The DC e at slow_hot lies over 12% in 2 of 64 mismatch samples (at most 14.22%), and the dynamic e at slow_cold with 4 pF under 3.5% in 1 of 64 (2.45%). sigma(e) is 0.86 point at slow_cold and 1.17 at slow_hot, and the 4.0% margin aimed at for the dynamic e holds in 62 of 64 samples.
+- The second harmonic at the sensor node is 0.27 to 0.75% over the sign-off corners, most of it from the limiter's tail, against the 0.2% aimed at.
+- At one crossing of the specification's ranges (ff_hot_low, 1.08 V and 85 C, 2 pF) the integrator B phase is 5.41 mrad (doc/crossings.rst).
 - The capacitance noise is an estimate from small-signal .noise densities, because ngspice has no periodic noise analysis and its devices are silent in transient.
 - The comparator, the reference and the hold block are simulated as schematics.
 - The chain testbench holds log2_periods at 3. The counter's other settings, its changes of k and its overflow are covered by the logic testbench.

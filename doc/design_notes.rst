@@ -115,6 +115,8 @@ Chain with mismatch at slow_cold
    16      6.94 %     52.7 mVpp  52.9 mVpp   48.1      0.67 %
    ======  =========  =========  ==========  ========  =====
 
+   On this revision ``make chain-mismatch`` was not run through. A chain of 800 us at slow_cold now takes about 25 CPU minutes, and the run was stopped after 8 of its 17 folders had started, to leave the machine to the clean-clone sign-off. The chain (800 us, slow_cold, 4 pF) was run by hand for the three samples with the lowest dynamic e in that sign-off run (51, 30 and 7: 2.45, 3.93 and 4.04%), from the chain-mismatch deck with the sample's seed. Sample 51 settled at 30.34 mVpp after 105.2 cycles with 0.40% THD, and sample 30 at 39.38 mVpp after 79.2 cycles with 0.40% THD (2026-12-25). Sample 7 had not finished when this revision was closed. The dynamic e predicts 31.4 mVpp for sample 51 from 8 n UT sqrt(e) with n of 1.25, which gives 47.4 mVpp for the nominal 5.57% (dynamic bench, no mismatch) where the sign-off chain swings 48.0 mVpp, so sample 51 would sit just over the 30 mVpp floor.
+
 Integrator lead at slow_cold
    After the changes above the phase bench gave a lead at slow_cold (int_a 1.68 mrad and int_b 0.91 mrad with 2 pF), which costs dynamic e where it is smallest. The lead capacitor across Rs went from 4.4 um to 4.15 um on a side. slow_cold with 2 pF then gives -0.01 and -0.77 mrad, and fast_hot with 2 pF -3.74 and -4.61 mrad, against the 5 mrad rows (phase bench, 2026-12-24). The spread of about 4.6 mrad between those two corners leaves little room either way.
 
@@ -500,5 +502,8 @@ Chain time steps
 Joined fingers in the core
    Magic gives every finger of the core a device of its own, 268 transistors against 88 with each transistor's fingers joined, and the bias 99 against 22. With both joined, a chain at typ with 3 pF ran 2.7 times faster, but gave 45.13 cycles, 71.56 mVpp, 0.800% THD and 462.67 kHz, against 43.21 cycles, 74.14 mVpp, 0.849% and 460.58 kHz with one device a finger. A 3.5% lower swing is a 7% lower dynamic e, more than the runs' own accuracy, and its cause was not found, so the core and the bias keep one device a finger.
 
+Sign-off over the half hour with the larger bias and bank
+   The clean-clone run of commit ad9853b spent 4097 s in ``make check`` on 8 cores, 3082 s of it in the sabcap spec rows. Against the run of ce0c043 every transistor bench runs three to four times as long per simulation: the chain 8.8 CPU minutes against 2.8, a dynamic-e sample 40 s against 10, a conductance sample 19 s against 4.3. The simulated netlists grew from 441 to 741 devices with the K = 24 bias and the stacked bank, which alone does not explain a factor of three to four. A bias netlist with its parallel fingers joined (41 devices against 241) made one dynamic-e sample run by hand no faster, and 261 AC points in place of 1301 saved under a tenth, so most of the time is in the operating point and the transient steps, whose cause is not found. The sign-off time is on signoff/pending.
+
 Identical damping cell
-   Two more attempts put one cell in all three places, with mirror bottoms between the integrators' and the damping cell's and the lead capacitor re-sized. With 2u/1u NMOS and 0.7u/0.7u PMOS bottoms and a 4.9 um lead capacitor, sigma(e) was 0.92 points at slow_cold, but the dynamic e at slow_cold with 4 pF fell to 2.00 to 5.86%, with 24 of 64 samples under 3.5%. With 3u/1.5u and 1u/1u bottoms and a 5.7 um lead capacitor, sigma(e) was 0.83 points and the dynamic e -0.74 to 2.92%. The integrators' larger bottoms raise the sensor node's conductance from 8.85 to 9.04 uS through int_a's output, which costs about 2.2 points of DC e, and the lead that int_b needs at fast_hot puts int_a into a lead at slow_cold that costs the rest. These were schematic runs of the phase, conductance and dynamic benches (2026-12-24). The schematic has no drawn tail wells, so its integrator phases (-5.6 to -12.9 mrad for the kept cells) cannot judge the phase rows, and the drawn phases of the two attempts are estimates from their change on the schematic. The damping cell stays ota_damp.
+   Two more attempts put one cell in all three places, with mirror bottoms between the integrators' and the damping cell's and the lead capacitor re-sized. With 2u/1u NMOS and 0.7u/0.7u PMOS bottoms and a 4.9 um lead capacitor, sigma(e) was 0.92 points at slow_cold, but the dynamic e at slow_cold with 4 pF fell to 2.00 to 5.86%, with 24 of 64 samples under 3.5%. With 3u/1.5u and 1u/1u bottoms and a 5.7 um lead capacitor, sigma(e) was 0.83 points and the dynamic e -0.74 to 2.92%. The integrators' larger bottoms raise the sensor node's conductance from 8.85 to 9.04 uS through int_a's output, which costs about 2.2 points of DC e, and the lead that int_b needs at fast_hot puts int_a into a lead at slow_cold that costs the rest. These were schematic runs of the phase, conductance and dynamic benches (2026-12-24). The schematic has no drawn tail wells, so its integrator phases (-5.6 to -12.9 mrad for the kept cells) cannot judge the phase rows, and the drawn phases of the two attempts are estimates from their change on the schematic. The damping cell stayed ota_damp then, and is now ota_degen (see Margin on e).

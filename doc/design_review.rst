@@ -350,7 +350,7 @@ The signed-off design was read as netlists, pending entries, benches and datashe
      - The dynamic e met its row by a redraw of the samples, not by design: sample 7 gave 3.575% against 3.5% at slow_cold with 4 pF, and with sigma(e) of 0.92 point about half of all draws of 64 samples would miss.
      - serious
      - Not closed. The bias went to K = 24 with larger mirrors, every bank unit became a stack and the limiter's tail units four times the area, the damping cell's bottoms grew, and the loss from the DC to the dynamic e fell by 1.6 points with longer NMOS tops. sigma(e) is 0.86 point at slow_cold and 1.17 at slow_hot, and sample 51 lies 3.9 sigma under the mean. The 4.0% margin is not reached.
-     - dynamic_epsilon (pending: 2.45 to 7.33%, one sample under 3.5%); epsilon (pending at slow_hot); the shares table in doc/design_notes.rst; ``make chain-mismatch``
+     - dynamic_epsilon (pending: 2.45 to 7.33%, one sample under 3.5%); epsilon (pending at slow_hot); the shares table in doc/design_notes.rst; ``make chain-mismatch``, not run through on this revision (chain_mismatch, pending)
    * - F2
      - The attempts at one cell in all three places left e off centre by about 2.2 points of DC e.
      - serious
@@ -370,5 +370,5 @@ The signed-off design was read as netlists, pending entries, benches and datashe
      - The second harmonic was 0.41% at typical with 3 pF and 1.39% at sf_cold with 4 pF, which van der Pol limiting does not make.
      - serious
      - The ota_degen pairs were short of room between their tails and NMOS diodes at sf_cold, so each cell's Gm moved with its input's common mode. ref rose from 0.35 to 0.44 V at typ. At typ the limiter's tail coupling through its gate capacitance makes most of what is left. The chain prints hd2_pct.
-     - thd (at most 1.12%), thd_typical, the harmonics bench (``make harmonics``), the crossings' chain runs
+     - thd (at most 1.12%), thd_typical (0.795%), hd2_pct of the chain (0.27 to 0.75% over the sign-off corners against the 0.2% aimed at, mostly the limiter's), the harmonics bench (``make harmonics``); the crossings' chain runs were not repeated
 

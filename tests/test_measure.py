@@ -11,11 +11,11 @@ CASES = "tests/cases"
 F0 = 500e3
 
 
-def sine(amplitude=0.05, harmonics=None, periods=60, points=200, offset=0.35):
+def sine(amplitude=0.05, harmonics=None, periods=60, points=200, offset=0.35, wave=np.sin):
     time = np.arange(periods * points) / (points * F0)
-    value = offset + amplitude * np.sin(2 * np.pi * F0 * time)
+    value = offset + amplitude * wave(2 * np.pi * F0 * time)
     for order, share in (harmonics or {}).items():
-        value += share * amplitude * np.sin(2 * np.pi * order * F0 * time)
+        value += share * amplitude * wave(2 * np.pi * order * F0 * time)
     return time, value
 
 
@@ -41,20 +41,12 @@ def test_thd_counts_harmonics_two_to_ten_only():
     assert thd_percent(time, value) < 0.01
 
 
-def cosine(amplitude=0.05, harmonics=None, periods=60, points=200, offset=0.35):
-    time = np.arange(periods * points) / (points * F0)
-    value = offset + amplitude * np.cos(2 * np.pi * F0 * time)
-    for order, share in (harmonics or {}).items():
-        value += share * amplitude * np.cos(2 * np.pi * order * F0 * time)
-    return time, value
-
-
 def test_hd2_takes_the_second_harmonic_alone():
-    time, value = cosine(harmonics={2: 0.004, 3: 0.007})
+    time, value = sine(wave=np.cos, harmonics={2: 0.004, 3: 0.007})
     assert hd2_percent(time, value) == pytest.approx(0.4, rel=1e-3)
-    time, value = cosine(harmonics={2: 0.007, 3: 0.004})
+    time, value = sine(wave=np.cos, harmonics={2: 0.007, 3: 0.004})
     assert hd2_percent(time, value) == pytest.approx(0.7, rel=1e-3)
-    time, value = cosine(harmonics={3: 0.02, 4: 0.01})
+    time, value = sine(wave=np.cos, harmonics={3: 0.02, 4: 0.01})
     assert hd2_percent(time, value) < 1e-3
 
 
@@ -66,7 +58,7 @@ def test_hd2_of_a_garbled_or_flat_waveform_fails(tmp_path):
     time = np.linspace(0, 100e-6, 1000)
     with pytest.raises(WaveformError):
         hd2_percent(time, np.full_like(time, 0.35))
-    time, value = cosine(periods=10)
+    time, value = sine(wave=np.cos, periods=10)
     with pytest.raises(WaveformError):
         hd2_percent(time, value)
 
