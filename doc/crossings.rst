@@ -42,6 +42,8 @@ The sign-off corners pair slow transistors with low supply and worst-case passiv
      - 1.08
      - -40, 85
 
+Fast transistors at 1.32 V and -40 C are in neither this list nor the sign-off corners, and were not run.
+
 Runs
 ----
 

@@ -109,7 +109,7 @@ where Gm is the integrators' transconductance, about 9.6 uS at typical. The damp
 
    Q = 2 pi f0 C1 / g_damp = sqrt(C1 / C2)      (near 1)
 
-The limiter adds a negative conductance of (1 + e) g_damp, so e g_damp is left at small signal and the oscillation grows. e is set by the bank ratio, the resistor ratio Rs/Rb and ln K, and not by any absolute value. Its DC value lies near 10% at the slow corners. The dynamic e, the net conductance of the sensor node at f0 with every loop closed and the sensor's Rx included, is about 4.4 points lower at slow_cold with 4 pF, and it is this value that sets the amplitude and the distortion.
+The limiter adds a negative conductance of (1 + e) g_damp, so e g_damp is left at small signal and the oscillation grows. As e is measured (conductance testbench), g_damp is everything that loads the sensor node at low frequency with n2 and ref_lim held: the damping cell's Gm and the output conductances of int_a, the damping cell and the limiter. e is set by the bank ratio, the resistor ratio Rs/Rb and ln K, and not by any absolute value. Its DC value lies near 10% at the slow corners. The dynamic e, the net conductance of the sensor node at f0 with every loop closed and the sensor's Rx included, is about 4.4 points lower at slow_cold with 4 pF, and it is this value that sets the amplitude and the distortion.
 
 Amplitude and distortion
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -126,7 +126,7 @@ The model takes the limiter's measured transfer curve in place of the tanh and g
 
    THD = e / (8 Q)
 
-so distortion rises with e and falls with Cx. It binds at fast_hot with 2 pF.
+so distortion rises with e and falls with Cx. Of the four sign-off corners it is highest at fast_hot with 2 pF. e, and THD with it, is higher on fast transistors at 1.32 V and -40 C, a crossing that neither the sign-off corners nor the crossings runs include.
 
 Bias and reference
 ~~~~~~~~~~~~~~~~~~
@@ -172,7 +172,7 @@ Change of k
    A change of log2_periods abandons the conversion under way, and the next rising edge starts a conversion with the new k. A change on the clock of the edge that ends a conversion still gives that result, with the old k in count_log2_periods, and the same edge starts a conversion with the new k.
 
 Overflow
-   If a conversion reaches 2^21 - 1 clk periods, count is loaded with that value, overflow and valid are asserted, and the next rising edge of osc starts a new conversion. A stalled oscillator therefore still ends its conversion with a result, 131 ms after its last edge.
+   If a conversion reaches 2^21 - 1 clk periods, count is loaded with that value, overflow and valid are asserted, and the next rising edge of osc starts a new conversion. A stalled oscillator therefore still ends a conversion under way with a result, 131 ms after its last edge. Only a rising edge of osc starts a conversion, and the first result after reset is dropped, overflow included, so an oscillator that never starts, or that stalls within the first conversion, gives no result, and the system needs a time-out of its own.
 
 Operating conditions
 --------------------

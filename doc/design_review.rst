@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading it against the specification, the locked rows and the reference paper, and working each case by hand from the kit's model files. A second review of the plan followed with four more cases (S1 to S4). The first cut was then reviewed with its own benches (C1 to C9), the revised plan once more (D1 to D7), the drawn blocks by their extracted netlists (L1 to L9), the drawn blocks once more in the sign-off on a clean clone (E1 to E5), and the signed-off design by its netlists, pending entries and plots (F1 to F6, F4 with the work on the model). Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. A row marked pending is on signoff/pending and is printed by every sign-off run.
+The plan was reviewed before any design work by reading it against the specification, the locked rows and the reference paper, and working each case by hand from the kit's model files. A second review of the plan followed with four more cases (S1 to S4). The first cut was then reviewed with its own benches (C1 to C9), the revised plan once more (D1 to D7), the drawn blocks by their extracted netlists (L1 to L9), the drawn blocks once more in the sign-off on a clean clone (E1 to E5), and the signed-off design by its netlists, pending entries and plots (F1 to F7, F4 with the work on the model). Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. A row marked pending is on signoff/pending and is printed by every sign-off run.
 
 First review
 ------------
@@ -371,4 +371,8 @@ The signed-off design was read as netlists, pending entries, benches and datashe
      - serious
      - The ota_degen pairs were short of room between their tails and NMOS diodes at sf_cold, so each cell's Gm moved with its input's common mode. ref rose from 0.35 to 0.44 V at typ. At typ the limiter's tail coupling through its gate capacitance makes most of what is left. The chain prints hd2_pct.
      - thd (at most 1.12%), thd_typical (0.795%), hd2_pct of the chain (0.27 to 0.75% over the sign-off corners against the 0.2% aimed at, mostly the limiter's), the harmonics bench (``make harmonics``); the crossings' chain runs were not repeated
-
+   * - F7
+     - The datasheet put the highest THD at fast_hot, left g_damp as measured undefined, and promised a result from any stalled oscillator.
+     - minor
+     - The datasheet and the dynamic_epsilon_high reason are corrected.
+     - none: documents only
